@@ -1,0 +1,147 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import tech
+from .shapes import Canvas
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+STRAP = 290  # nm, a strap takes a Via1 with its end enclosure
+
+
+@dataclass
+class Device:
+    """A drawn device: its cell, its M1 terminals and the line that describes it."""
+    canvas: Canvas
+    kind: str
+    terminals: dict
+    params: dict = field(default_factory=dict)
+
+    @property
+    def cell(self):
+        return self.canvas.cell
+
+    @property
+    def box(self):
+        return self.cell.bbox()
+
+
+def min_finger_width(kit=tech.KIT):
+    """Least finger width in nm with a contacted source and drain: Act.a, and Cnt.a inside Cnt.c on both sides."""
+    return max(tech.nm("Act_a", kit), tech.nm("Cnt_a", kit) + 2 * tech.nm("Cnt_c", kit))
+
+
+def check_mos(kind, w, l, fingers):
+    if kind not in MODELS:
+        raise tech.RuleError(f"unknown device kind {kind!r}; known kinds are {', '.join(MODELS)}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise tech.RuleError(f"fingers = {fingers!r}: a device has a whole number of fingers, at least 1")
+    length = tech.to_nm(l, "l")
+    rule = "Gat_a1" if kind == "nmos" else "Gat_a2"
+    if length < tech.nm(rule):
+        raise tech.RuleError(f"l = {l} um is under the kit's least gate length {tech.rule(rule)} um ({rule.replace('_', '.')})")
+    total = round(w * 1000, 3)
+    finger = total / fingers
+    if abs(finger - round(finger)) > 1e-6 or round(finger) % tech.GRID:
+        raise tech.RuleError(f"w = {w} um over {fingers} fingers gives {finger / 1000:g} um a finger, off the {tech.GRID} nm grid")
+    least = min_finger_width()
+    if round(finger) < least:
+        raise tech.RuleError(f"w = {w} um over {fingers} fingers gives {finger / 1000:g} um a finger, under the least contacted "
+                             f"width {least / 1000:g} um (Act.a, Cnt.a with Cnt.c)")
+    return round(finger), length
+
+
+def mos(layout, kind, w, l, fingers=1, name=None):
+    """A thin-oxide MOS: vertical gates, source strips joined below, drain strips above, gates joined at the bottom.
+
+    Terminals are horizontal Metal1 straps: 's' and 'g' below the channel, 'd' above it.
+    """
+    finger, length = check_mos(kind, w, l, fingers)
+    r = tech.mos_rules()
+    name = name or f"{kind}_w{round(w * 1000)}_l{length}_f{fingers}"
+    canvas = Canvas(layout, name)
+
+    end = r["active_cont"] + r["cont"] + r["cont_gate"]
+    inner = 2 * r["cont_gate"] + r["cont"]
+    pitch = length + inner
+    width = 2 * end + fingers * length + (fingers - 1) * inner
+    canvas.rect("Activ", 0, 0, width, finger)
+
+    # contacts and strips
+    count = max(1, (finger - 2 * r["active_cont"] + r["cont_space"]) // (r["cont"] + r["cont_space"]))
+    span = count * r["cont"] + (count - 1) * r["cont_space"]
+    low = (finger - span) // 2
+    low -= low % tech.GRID
+    high = low + span
+    gap = r["m1_space"]
+    source_top = low - r["m1_end"] - gap
+    source_bottom = source_top - STRAP
+    drain_bottom = high + r["m1_end"] + gap
+    drain_top = drain_bottom + STRAP
+    strips = []
+    for index in range(fingers + 1):
+        x0 = r["active_cont"] if index == 0 else end + length + (index - 1) * pitch + r["cont_gate"]
+        for row in range(count):
+            y = low + row * (r["cont"] + r["cont_space"])
+            canvas.rect("Cont", x0, y, x0 + r["cont"], y + r["cont"])
+        if index % 2 == 0:
+            canvas.rect("Metal1", x0, source_bottom, x0 + r["cont"], high + r["m1_end"])
+        else:
+            canvas.rect("Metal1", x0, low - r["m1_end"], x0 + r["cont"], drain_top)
+        strips.append(x0)
+
+    # gates and their bar
+    gate_top = source_bottom - gap
+    gate_bottom = gate_top - STRAP
+    cut_bottom = (gate_top + gate_bottom) // 2 - r["cont"] // 2
+    cut_bottom -= cut_bottom % tech.GRID
+    bar_bottom = cut_bottom - r["poly_cont"]
+    bar_top = cut_bottom + r["cont"] + r["poly_cont"]
+    first, last = end, end + (fingers - 1) * pitch + length
+    for index in range(fingers):
+        x = end + index * pitch
+        canvas.rect("GatPoly", x, bar_bottom, x + length, finger + r["endcap"])
+    middle = (first + last) // 2
+    bar_left = min(first, middle - r["cont"] // 2 - r["poly_cont"])
+    bar_right = max(last, middle + r["cont"] // 2 + r["poly_cont"])
+    bar_left -= bar_left % tech.GRID
+    bar_right = tech.snap_up(bar_right)
+    canvas.rect("GatPoly", bar_left, bar_bottom, bar_right, bar_top)
+    canvas.cuts("Cont", bar_left + r["poly_cont"], cut_bottom, bar_right - r["poly_cont"], cut_bottom + r["cont"],
+                r["cont"], r["cont_space"])
+
+    left, right = min(0, bar_left), max(width, bar_right)
+    terminals = {
+        "d": canvas.rect("Metal1", left, drain_bottom, right, drain_top),
+        "s": canvas.rect("Metal1", left, source_bottom, right, source_top),
+        "g": canvas.rect("Metal1", left, gate_bottom, right, gate_top),
+    }
+
+    if kind == "pmos":
+        canvas.rect("pSD", -r["psd_active"], -r["psd_gate"], width + r["psd_active"], finger + r["psd_gate"])
+        canvas.rect("NWell", -r["nwell_active"], -r["nwell_active"], width + r["nwell_active"], finger + r["nwell_active"])
+
+    params = {"model": MODELS[kind], "w": w, "l": length / 1000, "ng": fingers}
+    return Device(canvas, kind, terminals, params)
+
+
+def tap(layout, kind, w, l, name=None):
+    """A substrate tie (ptap, P+ Activ outside NWell) or a well tie (ntap, Activ in NWell), with contacts and Metal1."""
+    if kind not in ("ptap", "ntap"):
+        raise tech.RuleError(f"unknown tap kind {kind!r}; known kinds are ptap, ntap")
+    r = tech.mos_rules()
+    width, height = tech.to_nm(w, "w"), tech.to_nm(l, "l")
+    least = r["cont"] + 2 * r["active_cont"]
+    for value, what in ((width, "w"), (height, "l")):
+        if value < least:
+            raise tech.RuleError(f"{what} = {value / 1000:g} um is under the least contacted tap {least / 1000:g} um (Cnt.a with Cnt.c)")
+    canvas = Canvas(layout, name or f"{kind}_w{width}_l{height}")
+    canvas.rect("Activ", 0, 0, width, height)
+    canvas.cuts("Cont", r["active_cont"], r["active_cont"], width - r["active_cont"], height - r["active_cont"],
+                r["cont"], r["cont_space"])
+    metal = canvas.rect("Metal1", 0, 0, width, height)
+    if kind == "ptap":
+        canvas.rect("pSD", -tech.nm("pSD_c1"), -tech.nm("pSD_c1"), width + tech.nm("pSD_c1"), height + tech.nm("pSD_c1"))
+    else:
+        canvas.rect("NWell", -r["nwell_tap"], -r["nwell_tap"], width + r["nwell_tap"], height + r["nwell_tap"])
+    return Device(canvas, kind, {"t": metal}, {"w": w, "l": l})

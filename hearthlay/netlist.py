@@ -1,0 +1,81 @@
+import re
+from dataclasses import dataclass, field
+
+from . import tech
+
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    model: str
+    params: dict = field(default_factory=dict)
+
+    def line(self):
+        values = " ".join(f"{key}={format_value(key, value)}" for key, value in self.params.items())
+        return f"X{self.name} {' '.join(self.nets)} {self.model}" + (f" {values}" if values else "")
+
+
+def format_value(key, value):
+    if key in ("w", "l"):
+        return f"{value:.4g}u"
+    if isinstance(value, float) and value.is_integer():
+        return str(int(value))
+    return str(value)
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)
+
+    def add(self, name, nets, model, **params):
+        if not NAME.match(name):
+            raise tech.RuleError(f"instance name {name!r} is not a plain SPICE name")
+        if any(other.name == name for other in self.instances):
+            raise tech.RuleError(f"instance name {name!r} is used twice in {self.name}")
+        if "m" in params and model not in KIT_MODELS:
+            raise tech.RuleError(f"m on subcircuit {model} of {name}: repeat the instance instead")
+        self.instances.append(Instance(name, list(nets), model, params))
+        return self.instances[-1]
+
+    def nets(self):
+        return sorted({net for instance in self.instances for net in instance.nets} | set(self.ports))
+
+    def text(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [instance.line() for instance in self.instances]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+
+def mos_subckt(kind, w, l, fingers=1, name=None):
+    from .devices import MODELS, check_mos
+    check_mos(kind, w, l, fingers)
+    cell = Subckt(name or f"{kind}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}", ["d", "g", "s", "b"])
+    cell.add("M1", ["d", "g", "s", "b"], MODELS[kind], w=w, l=l, ng=fingers, m=1)
+    return cell
+
+
+def tap_subckt(kind, w, l, name=None):
+    if kind not in ("ptap", "ntap"):
+        raise tech.RuleError(f"unknown tap kind {kind!r}; known kinds are ptap, ntap")
+    cell = Subckt(name or f"{kind}_w{round(w * 1000)}_l{round(l * 1000)}", ["t", "b"])
+    cell.add("R1", ["t", "b"], f"{kind}1", w=w, l=l)
+    return cell
+
+
+def pair_subckt(kind, w, l, fingers=1, units=2, name=None):
+    """Two matched devices A and B sharing a source; w is each side's total width."""
+    from .devices import MODELS, check_mos
+    if not isinstance(units, int) or units < 1:
+        raise tech.RuleError(f"units = {units!r}: a side has a whole number of units, at least 1")
+    check_mos(kind, w / units, l, fingers)
+    cell = Subckt(name or f"pair_{kind}_w{round(w * 1000)}_l{round(l * 1000)}", ["da", "db", "ga", "gb", "s", "b"])
+    cell.add("MA", ["da", "ga", "s", "b"], MODELS[kind], w=w, l=l, ng=fingers * units, m=1)
+    cell.add("MB", ["db", "gb", "s", "b"], MODELS[kind], w=w, l=l, ng=fingers * units, m=1)
+    return cell

@@ -1,0 +1,170 @@
+import json
+import os
+import xml.etree.ElementTree as ElementTree
+from functools import lru_cache
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+GRID = 5  # nm
+DBU = 0.001  # um per database unit
+
+
+class KitError(RuntimeError):
+    pass
+
+
+class RuleError(ValueError):
+    pass
+
+
+def kit_root(kit=KIT):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's layer map and rule file cannot be read")
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"kit {kit!r} is not installed under PDK_ROOT ({root})")
+    return path
+
+
+def kit_file(relative, kit=KIT):
+    path = kit_root(kit) / relative
+    if not path.is_file():
+        raise KitError(f"kit {kit!r} has no file {relative}")
+    return path
+
+
+@lru_cache(maxsize=None)
+def layers(kit=KIT):
+    """{'Activ.drawing': (1, 0), ...} from the kit's KLayout layer properties."""
+    path = kit_file("libs.tech/klayout/tech/sg13g2.lyp", kit)
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise KitError(f"{path}: not a layer properties file ({error})") from None
+    found = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        number, datatype = source.split("@")[0].split("/")
+        found.setdefault(name.strip(), (int(number), int(datatype)))
+    if "Activ.drawing" not in found:
+        raise KitError(f"{path}: no Activ.drawing layer")
+    return found
+
+
+def layer(name, purpose="drawing", kit=KIT):
+    key = f"{name}.{purpose}"
+    try:
+        return layers(kit)[key]
+    except KeyError:
+        raise KitError(f"the kit's layer map has no layer {key}") from None
+
+
+@lru_cache(maxsize=None)
+def rules(kit=KIT):
+    path = kit_file("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json", kit)
+    try:
+        values = json.loads(path.read_text())["drc_rules"]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise KitError(f"{path}: not the kit's rule file ({error})") from None
+    return values
+
+
+def rule(name, kit=KIT):
+    """A rule value in um, as named in the kit's rule file (Cnt_a, M1_b, ...)."""
+    try:
+        return float(rules(kit)[name])
+    except KeyError:
+        raise KitError(f"the kit's rule file has no rule {name}") from None
+
+
+def nm(rule_name, kit=KIT):
+    return round(rule(rule_name, kit) * 1000)
+
+
+def snap_up(value_nm):
+    return -(-value_nm // GRID) * GRID
+
+
+def to_nm(microns, what):
+    """microns on the 5 nm grid, as integer nm; off-grid values are refused."""
+    value = round(microns * 1000, 3)
+    if abs(value - round(value)) > 1e-6 or round(value) % GRID:
+        raise RuleError(f"{what} = {microns} um is off the {GRID} nm grid")
+    return int(round(value))
+
+
+# rule values in nm, by the kit's rule names
+def mos_rules(kit=KIT):
+    return {
+        "active_width": nm("Act_a", kit),
+        "active_space": nm("Act_b", kit),
+        "gate_length": nm("Gat_a1", kit),
+        "gate_space": nm("Gat_b", kit),
+        "poly_to_active": nm("Gat_d", kit),
+        "endcap": 180 if "Gat_c" not in rules(kit) else nm("Gat_c", kit),
+        "cont": nm("Cnt_a", kit),
+        "cont_space": nm("Cnt_b", kit),
+        "active_cont": nm("Cnt_c", kit),
+        "poly_cont": nm("Cnt_d", kit),
+        "poly_cont_active": nm("Cnt_e", kit),
+        "cont_gate": nm("Cnt_f", kit),
+        "m1_width": nm("M1_a", kit),
+        "m1_space": nm("M1_b", kit),
+        "m1_end": nm("M1_c1", kit),
+        "psd_gate": nm("pSD_i", kit),
+        "psd_active": nm("pSD_c", kit),
+        "psd_nfet_gate": nm("pSD_j", kit),
+        "psd_space": nm("pSD_d", kit),
+        "nwell_active": nm("NW_c", kit),
+        "nwell_nactive": nm("NW_d", kit),
+        "nwell_tap": nm("NW_e", kit),
+        "nwell_ptap": nm("NW_f", kit),
+        "nwell_width": nm("NW_a", kit),
+        "nwell_space": nm("NW_b", kit),
+    }
+
+
+def metal_rules(index, kit=KIT):
+    """width, space, wide-line space (nm) and the via below's size, space and enclosure, for Metal1 to Metal5."""
+    if index == 1:
+        return {"width": nm("M1_a", kit), "space": nm("M1_b", kit), "wide_space": nm("M1_e", kit),
+                "wide": nm("M1_e_w", kit), "end": nm("M1_c1", kit)}
+    values = rules(kit)
+    width = values.get(f"M{index}_a", values.get("Mn_a"))
+    space = values.get(f"M{index}_b", values.get("Mn_b"))
+    wide_space = values.get(f"M{index}_e", values.get("Mn_e"))
+    wide = values.get(f"M{index}_e_w", values.get("Mn_e_w"))
+    if None in (width, space, wide_space, wide):
+        raise KitError(f"the kit's rule file lacks the Metal{index} width or space rules")
+    return {"width": round(width * 1000), "space": round(space * 1000), "wide_space": round(wide_space * 1000),
+            "wide": round(wide * 1000), "end": nm("V1_c1", kit)}
+
+
+def via_rules(index, kit=KIT):
+    """Via<index> joins Metal<index> to Metal<index + 1>; index 0 is Cont."""
+    if index == 0:
+        return {"size": nm("Cnt_a", kit), "space": nm("Cnt_b", kit), "below": nm("Cnt_c", kit), "above": nm("M1_c", kit),
+                "above_end": nm("M1_c1", kit)}
+    values = rules(kit)
+    name = "V1" if index == 1 else "Vn"
+    size, space = values.get(f"V{index}_a", values.get(f"{name}_a")), values.get(f"V{index}_b", values.get(f"{name}_b"))
+    below, below_end = values.get(f"V{index}_c", values.get(f"{name}_c")), values.get(f"V{index}_c1", values.get(f"{name}_c1"))
+    if None in (size, space, below, below_end):
+        raise KitError(f"the kit's rule file lacks the Via{index} rules")
+    return {"size": round(size * 1000), "space": round(space * 1000), "below": round(below * 1000),
+            "below_end": round(below_end * 1000), "above": 5, "above_end": 50}
+
+
+def mim_floor(kit=KIT):
+    """Smallest legal square MIM side in nm: the larger of MIM.a and the root of MIM.f, on the grid."""
+    values = rules(kit)
+    width, area = values.get("Mim_a"), values.get("Mim_f")
+    if width is None or area is None:
+        raise KitError("the kit's rule file lacks MIM.a or MIM.f")
+    side = snap_up(round(width * 1000))
+    while side * side < round(area * 1e6):
+        side += GRID
+    return side

@@ -1,0 +1,60 @@
+import tomllib
+from pathlib import Path
+
+from hearthlay import tech
+from hearthlay.devices import MODELS
+from hearthlay.netlist import Subckt
+
+NAME = "sar8_comparator"
+PORTS = ["vdd", "vss", "clk", "inp", "inn", "outp", "outn"]
+SIZES = Path(__file__).with_name("sizes.toml")
+
+# name, kind, size entry, drain, gate, source
+TRANSISTORS = [
+    ("MINP", "nmos", "input", "dip", "inp", "tail"),
+    ("MINN", "nmos", "input", "din", "inn", "tail"),
+    ("MTAIL", "nmos", "tail", "tail", "clk", "vss"),
+    ("MRP", "pmos", "reset1", "dip", "clk", "vdd"),
+    ("MRN", "pmos", "reset1", "din", "clk", "vdd"),
+    ("MSP", "nmos", "reset2", "outp", "dip", "vss"),
+    ("MSN", "nmos", "reset2", "outn", "din", "vss"),
+    ("MLNP", "nmos", "latch_n", "outp", "outn", "vss"),
+    ("MLNN", "nmos", "latch_n", "outn", "outp", "vss"),
+    ("MLPP", "pmos", "latch_p", "outp", "outn", "lt"),
+    ("MLPN", "pmos", "latch_p", "outn", "outp", "lt"),
+    ("MLT", "pmos", "latch_tail", "lt", "clkb", "vdd"),
+    ("MCN", "nmos", "clock_n", "clkb", "clk", "vss"),
+    ("MCP", "pmos", "clock_p", "clkb", "clk", "vdd"),
+]
+
+
+def load_sizes(path=SIZES):
+    try:
+        sizes = tomllib.loads(Path(path).read_text())["comparator"]
+    except FileNotFoundError:
+        raise tech.RuleError(f"no sizes file {path}") from None
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise tech.RuleError(f"{path}: no readable [comparator] table ({error})") from None
+    needed = {entry for _, _, entry, *_ in TRANSISTORS}
+    if missing := sorted(needed - set(sizes)):
+        raise tech.RuleError(f"{path}: [comparator] lacks {', '.join(missing)}")
+    for entry in needed:
+        for key in ("w", "l", "fingers"):
+            if key not in sizes[entry]:
+                raise tech.RuleError(f"{path}: comparator.{entry} has no {key}")
+    return sizes
+
+
+def device_fingers(sizes, entry):
+    size = sizes[entry]
+    return size["fingers"] * size.get("units", 1)
+
+
+def subckt(sizes):
+    cell = Subckt(NAME, PORTS)
+    for name, kind, entry, drain, gate, source in TRANSISTORS:
+        size = sizes[entry]
+        bulk = "vss" if kind == "nmos" else "vdd"
+        cell.add(name, [drain, gate, source, bulk], MODELS[kind], w=size["w"], l=size["l"],
+                 ng=device_fingers(sizes, entry), m=1)
+    return cell
