@@ -71,7 +71,10 @@ class Canvas:
             self.rect(CUTS[index], x - half, y - half, x + half, y + half)
         for index in range(lower, upper + 1):
             pad = via_pad(index, lower, upper)
-            self.rect(METALS[index - 1], x - pad, y - pad, x + pad, y + pad)
+            reach = pad
+            if lower < index < upper:
+                reach = max(pad, tech.snap_up(-(-min_area(index) // (4 * pad))))
+            self.rect(METALS[index - 1], x - pad, y - reach, x + pad, y + reach)
 
 
 def via_pad(index, lower, upper):
@@ -84,3 +87,8 @@ def via_pad(index, lower, upper):
         above = tech.via_rules(index)
         half = max(half, above["size"] // 2 + max(above.get("below_end", above["below"]), 50))
     return tech.snap_up(half)
+
+
+def min_area(index):
+    """Least area in nm2 of a Metal<index> shape (M1.d, Mn.d)."""
+    return round(tech.rule("M1_d" if index == 1 else "Mn_d") * 1e6)

@@ -58,3 +58,36 @@ def subckt(sizes):
         cell.add(name, [drain, gate, source, bulk], MODELS[kind], w=size["w"], l=size["l"],
                  ng=device_fingers(sizes, entry), m=1)
     return cell
+
+
+def rows(sizes):
+    """The comparator's rows, bottom up: the input pair, the other NMOS devices, the PMOS devices."""
+    from hearthlay.structures import Unit, pair_units
+
+    entry = sizes["input"]
+    pair = pair_units("nmos", entry["w"], entry["l"], entry["fingers"], entry.get("units", 2),
+                      {"d": "dip", "g": "inp", "s": "tail"}, {"d": "din", "g": "inn", "s": "tail"}, "ABBA", "MIN")
+    others = {"nmos": [], "pmos": []}
+    for name, kind, entry, drain, gate, source in TRANSISTORS:
+        if entry == "input":
+            continue
+        size = sizes[entry]
+        others[kind].append(Unit(name, kind, size["w"], size["l"], size["fingers"], {"d": drain, "g": gate, "s": source}))
+    return [("pair", pair, "p", "vss"), ("nmos", others["nmos"], "p", "vss"), ("pmos", others["pmos"], "n", "vdd")]
+
+
+def layout(sizes, layout=None):
+    import klayout.db as db
+
+    from hearthlay.route import Block
+    from hearthlay.shapes import Canvas
+
+    if layout is None:
+        layout = db.Layout()
+        layout.dbu = tech.DBU
+    canvas = Canvas(layout, NAME)
+    block = Block(canvas)
+    for name, units, ring_kind, ring_net in rows(sizes):
+        block.add_row(name, units, ring_kind, ring_net)
+    block.build(PORTS)
+    return canvas, block

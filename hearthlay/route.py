@@ -1,0 +1,135 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import tech
+from .shapes import via_pad
+from .structures import RING_CLEARANCE, draw_units, ring
+
+PITCH = 540  # nm between routing columns and between tracks
+GAP = 300  # nm between the slots of two devices in a row
+MARGIN = 400  # nm between a ring and the tracks of its channel, room for a stacked pad
+
+
+@dataclass
+class Row:
+    name: str
+    units: list
+    ring_kind: str
+    ring_net: str
+
+
+@dataclass
+class Pin:
+    net: str
+    x: int
+    y: int
+    row: int
+
+
+@dataclass
+class Block:
+    """Rows of devices, each in a guard ring with a channel of Metal2 tracks above it.
+
+    Every terminal strap is taken up to Metal3 at a column of its own and down onto its net's track.
+    Nets in more than one channel, and ports, are joined by Metal3 trunks left of the rows.
+    """
+    canvas: object
+    rows: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+    rings: list = field(default_factory=list)
+    trunks: dict = field(default_factory=dict)
+
+    def add_row(self, name, units, ring_kind, ring_net):
+        self.rows.append(Row(name, units, ring_kind, ring_net))
+
+    def build(self, ports):
+        half = via_pad(2, 1, 3)
+        y = 0
+        for index, row in enumerate(self.rows):
+            y = self.draw_row(index, row, y, half)
+        self.draw_trunks(ports, half)
+        missing = sorted(set(ports) - {pin.net for pin in self.pins})
+        if missing:
+            raise tech.RuleError(f"ports {', '.join(missing)} reach no device terminal")
+
+    def draw_row(self, index, row, y, half):
+        canvas, layout = self.canvas, self.canvas.layout
+        draw_units(layout, row.units)
+        placed, column = [], 1
+        for unit in row.units:
+            device = unit.device
+            box = device.box
+            terminals = sorted(device.terminals, key=lambda name: "dgs".index(name))
+            left = column * PITCH - half
+            columns = [(column + offset) * PITCH for offset in range(len(terminals))]
+            right = max(left + box.width(), columns[-1] + half)
+            shift = left - box.left
+            placed.append((unit, shift, left, right, dict(zip(terminals, columns))))
+            column = -(-(right + GAP + half) // PITCH)
+
+        low = min(unit.device.box.bottom for unit in row.units)
+        high = max(unit.device.box.top for unit in row.units)
+        width = ring_width_nm()
+        base = y + width + RING_CLEARANCE - low
+
+        for unit, shift, left, right, columns in placed:
+            instance = canvas.place(unit.device.canvas, shift, base)
+            for terminal, x in columns.items():
+                strap = unit.device.terminals[terminal].moved(shift, base)
+                canvas.rect("Metal1", left, strap.bottom, right, strap.top)
+                self.pins.append(Pin(unit.nets[terminal], x, strap.center().y, index))
+            unit.instance = instance
+
+        inner = db.Box(min(p[2] for p in placed) - RING_CLEARANCE, base + low - RING_CLEARANCE,
+                       max(p[3] for p in placed) + RING_CLEARANCE, base + high + RING_CLEARANCE)
+        inner = db.Box(*(snap(value) for value in (inner.left, inner.bottom, inner.right, inner.top)))
+        guard = ring(layout, row.ring_kind, inner, row.ring_net, f"{row.ring_kind}_{row.name}")
+        canvas.place(guard.canvas)
+        self.rings.append(guard)
+        top_side = guard.top_side
+        self.pins.append(Pin(row.ring_net, 0, top_side.center().y, index))
+
+        nets = sorted({pin.net for pin in self.pins if pin.row == index})
+        first = guard.outer.top + MARGIN + half
+        self.tracks[index] = {net: first + k * PITCH for k, net in enumerate(nets)}
+        return first + (len(nets) - 1) * PITCH + half + MARGIN + PITCH
+
+    def draw_trunks(self, ports, half):
+        canvas = self.canvas
+        channels = {}
+        for pin in self.pins:
+            channels.setdefault(pin.net, set()).add(pin.row)
+        trunked = sorted(net for net, rows in channels.items() if len(rows) > 1 or net in ports)
+        self.trunks = {net: -(k + 2) * PITCH for k, net in enumerate(trunked)}
+
+        for index, tracks in self.tracks.items():
+            for net, track in tracks.items():
+                xs = [pin.x for pin in self.pins if pin.net == net and pin.row == index]
+                if net in self.trunks:
+                    xs.append(self.trunks[net])
+                canvas.rect("Metal2", min(xs) - half, track - half, max(xs) + half, track + half)
+
+        for pin in self.pins:
+            track = self.tracks[pin.row][pin.net]
+            canvas.via(1, 3, pin.x, pin.y)
+            canvas.via(2, 3, pin.x, track)
+            canvas.rect("Metal3", pin.x - half, pin.y - half, pin.x + half, track + half)
+
+        for net, x in self.trunks.items():
+            ys = [tracks[net] for tracks in self.tracks.values() if net in tracks]
+            for y in ys:
+                canvas.via(2, 3, x, y)
+            top = max(ys) + (PITCH if net in ports else 0)
+            canvas.rect("Metal3", x - half, min(ys) - half, x + half, top + half)
+            if net in ports:
+                canvas.pin("Metal3", net, x - half, top - half, x + half, top + half)
+
+
+def ring_width_nm():
+    return tech.nm("Cnt_a") + 2 * tech.nm("Cnt_c")
+
+
+def snap(value):
+    return value - value % tech.GRID
