@@ -1,0 +1,47 @@
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from hearthlay import tech
+from sar8 import comparator
+
+CELLS = {"sar8_comparator": comparator}
+
+
+def build(name, folder, sizes_path=comparator.SIZES):
+    module = CELLS[name]
+    sizes = module.load_sizes(sizes_path)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    canvas, _ = module.layout(sizes, layout)
+    gds = Path(folder) / "gds" / f"{name}.gds"
+    subckt = Path(folder) / "subckt" / f"{name}.spice"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    subckt.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    subckt.write_text(module.subckt(sizes).text())
+    return gds, subckt
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sar8.build")
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--sizes", default=str(comparator.SIZES))
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        if name not in CELLS:
+            parser.error(f"unknown cell {name!r}; cells with a generator are {', '.join(sorted(CELLS))}")
+        try:
+            gds, _ = build(name, args.out, args.sizes)
+        except (tech.RuleError, tech.KitError) as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
