@@ -1,0 +1,137 @@
+import klayout.db as db
+import pytest
+
+from hearthlay import devices, netlist, structures, tech
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+def least_width():
+    return max(tech.rule("Act_a"), tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_width_just_under_least_is_refused(kind):
+    width = round(least_width() - 0.005, 3)
+    with pytest.raises(tech.RuleError, match=rf"w = {width} um.*under the least contacted width"):
+        devices.mos(new_layout(), kind, width, 0.13)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_width_just_over_least_is_drawn(kind):
+    width = round(least_width() + 0.005, 3)
+    device = devices.mos(new_layout(), kind, width, 0.13)
+    active = db.Region(device.cell.begin_shapes_rec(device.cell.layout().layer(*tech.layer("Activ"))))
+    assert active.bbox().height() == round(width * 1000)
+
+
+def test_least_width_reads_the_kit():
+    assert devices.min_finger_width() == round(least_width() * 1000)
+
+
+def test_length_off_grid_is_refused():
+    with pytest.raises(tech.RuleError, match=r"l = 0.132 um is off the 5 nm grid"):
+        devices.mos(new_layout(), "nmos", 1.0, 0.132)
+
+
+def test_length_under_least_is_refused():
+    length = round(tech.rule("Gat_a1") - 0.005, 3)
+    with pytest.raises(tech.RuleError, match=r"under the kit's least gate length"):
+        devices.mos(new_layout(), "nmos", 1.0, length)
+
+
+def test_zero_fingers_is_refused():
+    with pytest.raises(tech.RuleError, match=r"fingers = 0"):
+        devices.mos(new_layout(), "nmos", 1.0, 0.13, 0)
+
+
+def test_finger_width_off_grid_is_refused():
+    with pytest.raises(tech.RuleError, match=r"off the 5 nm grid"):
+        devices.mos(new_layout(), "nmos", 1.0, 0.13, 3)
+
+
+def test_unknown_kind_is_refused():
+    with pytest.raises(tech.RuleError, match=r"unknown device kind 'nfet'"):
+        devices.mos(new_layout(), "nfet", 1.0, 0.13)
+    with pytest.raises(tech.RuleError, match=r"unknown tap kind 'ptie'"):
+        devices.tap(new_layout(), "ptie", 0.3, 1.0)
+
+
+def test_tap_under_least_is_refused():
+    with pytest.raises(tech.RuleError, match=r"under the least contacted tap"):
+        devices.tap(new_layout(), "ptap", 0.295, 1.0)
+
+
+def test_missing_kit_fails_clearly():
+    with pytest.raises(tech.KitError, match=r"kit 'nokit' is not installed"):
+        tech.rules("nokit")
+    with pytest.raises(tech.KitError, match=r"kit 'nokit' is not installed"):
+        tech.layers("nokit")
+
+
+def test_missing_kit_root_fails_clearly(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(tech.KitError, match=r"PDK_ROOT is not set"):
+        tech.kit_root()
+
+
+def test_garbled_rule_file_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "nokit" / "libs.tech/klayout/tech/drc/rule_decks"
+    folder.mkdir(parents=True)
+    (folder / "sg13g2_tech_default.json").write_text("{ not json")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(tech.KitError, match=r"not the kit's rule file"):
+        tech.rules("nokit")
+
+
+def test_mim_floor_is_the_larger_of_width_and_area():
+    side = tech.mim_floor()
+    assert side >= tech.nm("Mim_a")
+    assert side * side >= tech.rule("Mim_f") * 1e6
+    assert (side - tech.GRID) ** 2 < tech.rule("Mim_f") * 1e6 or side - tech.GRID < tech.nm("Mim_a")
+    assert side == 1145
+
+
+def test_mos_terminals_and_fingers():
+    layout = new_layout()
+    device = devices.mos(layout, "nmos", 2.0, 0.15, 2)
+    poly = db.Region(device.cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly"))))
+    active = db.Region(device.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
+    gates = poly & active
+    assert gates.count() == 2
+    assert all(gate.bbox().width() == 150 and gate.bbox().height() == 1000 for gate in gates.each())
+    assert set(device.terminals) == {"d", "g", "s"}
+    assert device.terminals["d"].bottom > active.bbox().top
+    assert device.terminals["s"].top < active.bbox().bottom
+
+
+def test_pair_order_and_bad_input():
+    units = structures.pair_units("nmos", 4.0, 0.15, 2, 2, {"d": "da"}, {"d": "db"}, "ABBA")
+    assert [unit.name[0] for unit in units] == list("ABBA")
+    assert all(unit.w == 2.0 for unit in units)
+    units = structures.pair_units("nmos", 4.0, 0.15, 2, 2, {"d": "da"}, {"d": "db"}, "ABAB")
+    assert [unit.name[0] for unit in units] == list("ABAB")
+    with pytest.raises(tech.RuleError, match=r"even count of units"):
+        structures.pair_units("nmos", 3.0, 0.15, 1, 3, {}, {}, "ABBA")
+    with pytest.raises(tech.RuleError, match=r"unknown pair style 'AABB'"):
+        structures.pair_units("nmos", 4.0, 0.15, 1, 2, {}, {}, "AABB")
+
+
+def test_ring_is_one_closed_loop():
+    layout = new_layout()
+    guard = structures.ring(layout, "p", db.Box(0, 0, 4000, 3000), "vss", "test")
+    active = db.Region(guard.canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ")))).merged()
+    assert active.count() == 1
+    assert next(active.each()).holes() == 1
+    with pytest.raises(tech.RuleError, match=r"unknown ring kind 'x'"):
+        structures.ring(layout, "x", db.Box(0, 0, 4000, 3000), "vss", "bad")
+
+
+def test_subckt_refuses_m_on_own_cells():
+    cell = netlist.Subckt("top", ["a"])
+    with pytest.raises(tech.RuleError, match=r"m on subcircuit"):
+        cell.add("X1", ["a"], "sar8_comparator", m=2)
