@@ -3,7 +3,7 @@ BUILD := build
 CELLS := sar8_comparator
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml
 
-.PHONY: all layouts netlists test signoff clean
+.PHONY: all layouts netlists check-rings test signoff clean
 
 all: layouts netlists
 
@@ -16,6 +16,9 @@ netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(PYTHON) -m hearthlay.xschem netlist $* $(BUILD)/netlist
+
+check-rings: layouts
+	$(PYTHON) -m hearthlay.checks.rings $(CELLS:%=$(BUILD)/gds/%.gds)
 
 test:
 	$(PYTHON) -m pytest -q tests
