@@ -1,0 +1,59 @@
+Design review
+=============
+
+Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A ``convert`` run that held 21 conversions (three, plus three bisections of six transitions) would need 900 to 1,150 CPU-minutes, against 60 minutes of CI.
+     - Blocks sign-off
+     - ``convert`` makes three conversions. Carry transitions move to ``carry`` on ``sar8_core`` with forced bit sequences and to ``carry_adc`` at three corners. The budget is kept in CPU-minutes for 2 cores.
+     - Open: ``hearthlay:bench:convert``, ``hearthlay:study:cost``
+   * - R2
+     - At 5 MS/s the next rising ``clk`` starts a sample 150 ns after the falling edge, so a slow conversion never raises ``done``. The measure fails and the run is void, which counts as a crash and not as a catch.
+     - Blocks sign-off
+     - ``t_conv_ns`` is taken from a conversion with ``clk`` held low for 500 ns. The 5 MS/s frame stays for the supply current and the steady code.
+     - Open: ``hearthlay:bench:convert``, ``hearthlay:fault:tail_quarter``
+   * - R3
+     - One deleted unit of 64 gives a DNL of 0.504 LSB without mismatch, so a catch at three corners rests on a margin of 0.004 LSB.
+     - Blocks sign-off
+     - The DNL entry of ``msb_unit_deleted`` names ``spec:dnl_mc``, where mismatch adds to the systematic error. Transitions are taken noise-free from linear-analysis weights.
+     - Open: ``hearthlay:fault:msb_unit_deleted``
+   * - R4
+     - A 1.14 um square MIM has 1.2996 um2, under the 1.30 um2 of MIM.f, so every unit and dummy would fail DRC.
+     - Blocks sign-off
+     - The unit floor is the larger of MIM.a and the square root of MIM.f, on the grid, which gives 1.145 um. ``hearthlay.tech.mim_floor`` reads both rules from the kit.
+     - ``tests/test_devices.py::test_mim_floor_is_the_larger_of_width_and_area``; DRC of ``sar8_cdac`` is open (``hearthlay:cell:sar8_cdac``)
+   * - R5
+     - At ss, -40 C and 1.08 V a 1/0.13 um and 2/0.13 um transmission gate has about 120 kOhm at vdd/2, so a 0.1 V step leaves 6 LSB after 50 ns.
+     - Misses a row at a crossing
+     - The sampling switch and the comparator tail are sized at slow_hot and at that crossing. If the plain gate still fails there, ``sar8_sample_boot`` becomes the signed-off switch.
+     - Open: ``hearthlay:study:crossings``, ``hearthlay:study:sizing``
+   * - R6
+     - ``pd`` falling 149 ns before a rising ``clk`` gives a wake of 304 ns, and the bench tested only the best phase.
+     - Misses a row in use
+     - The ``pd`` window is 20 ns to 60 ns before the rising edge. The bench wakes at the early end, which is the longest wake, and a sweep of the phase over a whole period runs outside CI.
+     - Open: ``hearthlay:bench:convert``, ``hearthlay:study:pd_phase``
+   * - R7
+     - With one variant run in CI, the ``bootstrap`` deck measured the transmission gate and the bootstrapped layout had no DRC or LVS.
+     - False stretch rows
+     - ``sar8_sample_boot`` is a cell of its own, always listed in ``signoff/sar8.toml``, and the ``bootstrap`` bench names it.
+     - ``signoff/sar8.toml`` lists the cell; its layout and bench are open (``hearthlay:cell:sar8_sample_boot``, ``hearthlay:bench:bootstrap``)
+   * - R8
+     - At ff, 1.32 V and 27 C a logic block of 800 transistors leaks 90 nA to 120 nA against 100 nA.
+     - Misses a stretch row
+     - The logic is bounded to 600 transistors and the row is budgeted at ff. A header switch on the logic supply is the mend if the row misses.
+     - Open: ``hearthlay:bench:sleep``, ``hearthlay:cell:sar8_logic``
+   * - R9
+     - 45 uA at 1.2 V and 5 MS/s is 10.8 pJ a conversion, not the 6.5 pJ of the power basis.
+     - Costs rework
+     - The budget is 10.8 pJ and the estimate 6.5 pJ (27 uA).
+     - Open: ``sar8:spec:supply_current``, ``sar8:spec:supply_current_mc``

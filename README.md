@@ -1,0 +1,39 @@
+# hearthlay
+
+hearthlay is a Python library of layout generators for the IHP SG13G2 process. It draws its own sg13_lv_nmos, sg13_lv_pmos and tap devices with klayout.db, builds guard rings, matched pairs and routed device rows from them, and writes the xschem symbol and schematic of what it draws. No kit PCell or kit macro is placed or copied.
+
+The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The first block drawn is the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair.
+
+## Setting up
+
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, and xschem, ngspice, Magic and KLayout must be on the path. The Python package and its dependencies (klayout, gdstk, numpy, scipy, and pytest for the tests) install with
+
+    python3 -m pip install -e '.[test]'
+
+Then two commands do the work:
+
+    make        # every layout, netlist and view, into build/
+    make test   # the tests (pytest)
+
+`make check-rings` runs the project's guard-ring closure check on every built layout.
+
+## Sign-off
+
+Sign-off needs the `signoff` command, which is not part of this repository. It is run as
+
+    signoff run signoff/sar8.toml
+
+and judges DRC, LVS, extraction, the specification's rows over corners and mismatch, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has items that are still open, and every one of them is listed with its reason in `signoff/pending`.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `hearthlay/` | the library: kit layers and rules (`tech.py`), shapes, devices, structures, the row router, netlists, xschem views |
+| `hearthlay/checks/` | the project's own layout checks |
+| `sar8/` | the block generators and their sizes (`sizes.toml`) |
+| `xschem/` | generated symbols and schematics, and the project's `xschemrc` |
+| `benches/` | the specification's benches |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review and reports |
+| `tests/` | pytest, with `cases/`, `fixtures/` and the fault patches in `faults/` |
