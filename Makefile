@@ -3,7 +3,7 @@ BUILD := build
 CELLS := sar8_comparator
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml
 
-.PHONY: all layouts netlists check-rings test signoff clean
+.PHONY: all layouts netlists check-rings test signoff studies clean
 
 all: layouts netlists
 
@@ -25,6 +25,14 @@ test:
 
 signoff: all
 	signoff run signoff/sar8.toml
+
+studies: $(BUILD)/studies/plain_gate_settle.log
+
+$(BUILD)/studies/%.log: benches/studies/%.sp
+	mkdir -p $(BUILD)/studies
+	cp $< $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/
+	cd $(BUILD)/studies && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
+	grep -E '^(error_lsb|ron_kohm)' $@
 
 clean:
 	rm -rf $(BUILD)

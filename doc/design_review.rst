@@ -57,3 +57,18 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Costs rework
      - The budget is 10.8 pJ and the estimate 6.5 pJ (27 uA).
      - Open: ``sar8:spec:supply_current``, ``sar8:spec:supply_current_mc``
+   * - C1
+     - No bench makes the sampling switch settle from a different voltage. ``convert`` starts with the top plates already near the test input, so a switch that is too slow passes ``wake_code``. At ss, -40 C and 1.08 V the plain gate (1/0.13 um and 2/0.13 um) has 122 kOhm at vdd/2, and with 250 fF a side the top plates are still 3.2 LSB apart (differential) after 50 ns when they start from opposite full scale. The case held, with a smaller error than the 24 LSB of a small-signal estimate, because the gate is far stronger over most of the step.
+     - Misses a row at a crossing
+     - ``convert`` will hold the inputs at opposite full scale until ``pd`` falls, then apply the test input, and require the top plates to be within LSB/2 of it when sampling ends. It runs at the crossings too.
+     - ``make studies`` (``benches/studies/plain_gate_settle.sp``); the bench rule is open as ``hearthlay:review:settle_from_full_scale``
+   * - C2
+     - Releasing ``pd`` while ``clk`` is low leaves the loop in the same state as just after a falling edge of ``clk``, so it can start a conversion of whatever the plates hold and raise ``done`` with a meaningless code before the first sample.
+     - Misses a row in use
+     - After ``pd`` falls the loop stays idle, with ``done`` low, until ``clk`` has risen and fallen. ``convert`` will fail if ``done`` or the comparator clock rises before then.
+     - Not built yet: ``hearthlay:review:no_start_before_clk``
+   * - C4
+     - The cost table's rows add up to 70 + 12 + 14 + 14 + 25 = 135 CPU-minutes, which is 67.5 minutes on 2 cores even with perfect sharing, over the 60 minutes of CI.
+     - Blocks sign-off
+     - ``convert`` will merge its second and third conversions. With ``clk`` held low it reads ``t_conv_ns``, the steady code and the supply current over the first 200 ns, which brings the total to about 111 CPU-minutes.
+     - Not built yet: ``hearthlay:review:convert_two_conversions``, ``hearthlay:study:cost``
