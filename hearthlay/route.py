@@ -32,14 +32,17 @@ class Block:
     """Rows of devices, each in a guard ring with a channel of Metal2 tracks above it.
 
     Every terminal strap is taken up to Metal3 at a column of its own and down onto its net's track.
-    Nets in more than one channel, and ports, are joined by Metal3 trunks left of the rows.
+    Nets in more than one channel, and ports, are joined by Metal3 trunks left of the rows. order lists the nets
+    as their tracks stack up and their trunks step out from the rows; an entry name* is a shield, laid in every
+    channel, so that a differential pair placed between two shields sees the same neighbours on both sides.
     """
     canvas: object
     rows: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
     rings: list = field(default_factory=list)
-    trunks: dict = field(default_factory=dict)
+    trunks: list = field(default_factory=list)
+    order: list = field(default_factory=list)
 
     def add_row(self, name, units, ring_kind, ring_net):
         self.rows.append(Row(name, units, ring_kind, ring_net))
@@ -91,40 +94,65 @@ class Block:
         top_side = guard.top_side
         self.pins.append(Pin(row.ring_net, 0, top_side.center().y, index))
 
-        nets = sorted({pin.net for pin in self.pins if pin.row == index})
+        nets = {pin.net for pin in self.pins if pin.row == index}
+        names = channel_order(self.order, nets)
         first = guard.outer.top + MARGIN + half
-        self.tracks[index] = {net: first + k * PITCH for k, net in enumerate(nets)}
-        return first + (len(nets) - 1) * PITCH + half + MARGIN + PITCH
+        self.tracks[index] = [(net, first + k * PITCH) for k, net in enumerate(names)]
+        return first + (len(names) - 1) * PITCH + half + MARGIN + PITCH
 
     def draw_trunks(self, ports, half):
         canvas = self.canvas
         channels = {}
-        for pin in self.pins:
-            channels.setdefault(pin.net, set()).add(pin.row)
-        trunked = sorted(net for net, rows in channels.items() if len(rows) > 1 or net in ports)
-        self.trunks = {net: -(k + 2) * PITCH for k, net in enumerate(trunked)}
+        for index, tracks in self.tracks.items():
+            for net, _ in tracks:
+                channels.setdefault(net, set()).add(index)
+        trunked = {net for net, rows in channels.items() if len(rows) > 1 or net in ports}
+        names = [entry.rstrip("*") for entry in self.order if entry.rstrip("*") in trunked]
+        names += sorted(trunked - set(names))
+        self.trunks = [(net, -(k + 2) * PITCH) for k, net in enumerate(names)]
 
         for index, tracks in self.tracks.items():
-            for net, track in tracks.items():
-                xs = [pin.x for pin in self.pins if pin.net == net and pin.row == index]
-                if net in self.trunks:
-                    xs.append(self.trunks[net])
+            for net, track in tracks:
+                xs = [x for name, x in self.trunks if name == net]
+                if track == self.track_of(index, net):
+                    xs += [pin.x for pin in self.pins if pin.net == net and pin.row == index]
                 canvas.rect("Metal2", min(xs) - half, track - half, max(xs) + half, track + half)
 
         for pin in self.pins:
-            track = self.tracks[pin.row][pin.net]
+            track = self.track_of(pin.row, pin.net)
             canvas.via(1, 3, pin.x, pin.y)
             canvas.via(2, 3, pin.x, track)
             canvas.rect("Metal3", pin.x - half, pin.y - half, pin.x + half, track + half)
 
-        for net, x in self.trunks.items():
-            ys = [tracks[net] for tracks in self.tracks.values() if net in tracks]
+        labelled = set()
+        for net, x in self.trunks:
+            ys = [y for tracks in self.tracks.values() for name, y in tracks if name == net]
             for y in ys:
                 canvas.via(2, 3, x, y)
-            top = max(ys) + (PITCH if net in ports else 0)
+            top = max(ys) + (PITCH if net in ports and net not in labelled else 0)
             canvas.rect("Metal3", x - half, min(ys) - half, x + half, top + half)
-            if net in ports:
+            if net in ports and net not in labelled:
                 canvas.pin("Metal3", net, x - half, top - half, x + half, top + half)
+                labelled.add(net)
+
+    def track_of(self, index, net):
+        return next(y for name, y in self.tracks[index] if name == net)
+
+
+def channel_order(order, nets):
+    """Track names of one channel, bottom up: the order's entries that the channel holds, shields (name*) always,
+    never two shields in a row, then the channel's other nets by name."""
+    names = []
+    for entry in order:
+        net, shield = entry.rstrip("*"), entry.endswith("*")
+        if not (shield or net in nets):
+            continue
+        if shield and names and names[-1] == net:
+            continue
+        names.append(net)
+    while len(names) > 1 and names[-1] == names[-2]:
+        names.pop()
+    return names + sorted(nets - set(names))
 
 
 def ring_width_nm():

@@ -28,6 +28,10 @@ TRANSISTORS = [
 ]
 
 
+# tracks bottom up and trunks outward; each differential pair between two vss shields
+ORDER = ["vss*", "dip", "din", "vss*", "outp", "outn", "vss*", "inp", "inn", "vss*", "tail", "lt", "clkb", "clk", "vdd"]
+
+
 def load_sizes(path=SIZES):
     try:
         sizes = tomllib.loads(Path(path).read_text())["comparator"]
@@ -86,7 +90,7 @@ def layout(sizes, layout=None):
         layout = db.Layout()
         layout.dbu = tech.DBU
     canvas = Canvas(layout, NAME)
-    block = Block(canvas)
+    block = Block(canvas, order=ORDER)
     for name, units, ring_kind, ring_net in rows(sizes):
         block.add_row(name, units, ring_kind, ring_net)
     block.build(PORTS)
