@@ -21,7 +21,7 @@ class Instance:
 
 def format_value(key, value):
     if key in ("w", "l"):
-        return f"{value:.4g}u"
+        return f"{round(value, 4):g}u"
     if isinstance(value, float) and value.is_integer():
         return str(int(value))
     return str(value)
@@ -78,4 +78,13 @@ def pair_subckt(kind, w, l, fingers=1, units=2, name=None):
     cell = Subckt(name or f"pair_{kind}_w{round(w * 1000)}_l{round(l * 1000)}", ["da", "db", "ga", "gb", "s", "b"])
     cell.add("MA", ["da", "ga", "s", "b"], MODELS[kind], w=w, l=l, ng=fingers * units, m=1)
     cell.add("MB", ["db", "gb", "s", "b"], MODELS[kind], w=w, l=l, ng=fingers * units, m=1)
+    return cell
+
+
+def ring_subckt(kind, w, l):
+    """The closed guard ring as the schematic sees it: one tap between its metal and the body."""
+    if kind not in ("ptap", "ntap"):
+        raise tech.RuleError(f"unknown ring kind {kind!r}; known kinds are ptap, ntap")
+    cell = Subckt(f"ring_{kind[0]}", ["t", "b"])
+    cell.add("R1", ["t", "b"], f"{kind}1", w=w, l=l)
     return cell
