@@ -3,7 +3,7 @@ BUILD := build
 CELLS := sar8_comparator
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml
 
-.PHONY: all layouts netlists check-rings test signoff studies clean
+.PHONY: all layouts netlists check-rings test signoff studies clean sizing
 
 all: layouts netlists
 
@@ -14,6 +14,9 @@ $(BUILD)/gds/%.gds: $(SOURCES)
 
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
+xschem/%.sch: $(SOURCES) hearthlay/xschem.py
+	$(PYTHON) -m hearthlay.xschem write
+
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(PYTHON) -m hearthlay.xschem netlist $* $(BUILD)/netlist
 
@@ -23,10 +26,18 @@ check-rings: layouts
 test:
 	$(PYTHON) -m pytest -q tests
 
+sizing:
+	$(PYTHON) -m sizing
+
 signoff: all
 	signoff run signoff/sar8.toml
 
-studies: $(BUILD)/studies/plain_gate_settle.log
+studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt
+
+$(BUILD)/studies/latch_release.txt: benches/studies/latch_release.py $(SOURCES)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.latch_release --out $(BUILD)/studies/latch_release > $@ || { rm -f $@; exit 1; }
+	cat $@
 
 $(BUILD)/studies/%.log: benches/studies/%.sp
 	mkdir -p $(BUILD)/studies

@@ -67,8 +67,28 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Misses a row in use
      - After ``pd`` falls the loop stays idle, with ``done`` low, until ``clk`` has risen and fallen. ``convert`` will fail if ``done`` or the comparator clock rises before then.
      - Not built yet: ``hearthlay:review:no_start_before_clk``
+   * - C3
+     - Comparator noise taken at one common mode. Monotonic switching raises the common mode from vdd/2 at the first decision to nearly vdd at the eighth, where the input pair leaves saturation sooner, and the latch's own noise is left out.
+     - Misses a row in use
+     - The ``noise`` bench runs at the first decision's common mode (vdd/2) and at the last one's (0.971 vdd) and prints the larger as ``vn_rms_mv``. In the extracted comparator the first decision was the larger at every corner (0.431 mV against 0.374 mV at slow_hot). The latch's noise is not included. The bench prints stage one's gain at the end of integration (1.7 to 2.6), so the latch's noise is divided down by little and can be the larger part. That half of the case stays open.
+     - ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``; open: ``hearthlay:noise:latch``
    * - C4
      - The cost table's rows add up to 70 + 12 + 14 + 14 + 25 = 135 CPU-minutes, which is 67.5 minutes on 2 cores even with perfect sharing, over the 60 minutes of CI.
      - Blocks sign-off
      - ``convert`` will merge its second and third conversions. With ``clk`` held low it reads ``t_conv_ns``, the steady code and the supply current over the first 200 ns, which brings the total to about 111 CPU-minutes.
      - Not built yet: ``hearthlay:review:convert_two_conversions``, ``hearthlay:study:cost``
+   * - S1
+     - With a 2.4 um latch tail the latch left reset 54 ps to 115 ps after ``clk`` rose, before stage one had any gain (0.57 at slow_hot and vdd/2), so the latch's noise and offset were hardly divided down at all.
+     - Misses a row in use
+     - The latch tail was narrowed to 0.6 um. Stage one's gain at the latch's release is then 3.8 to 6.2 over the three corners, the cold crossing and both common modes, at the cost of slower decisions, which stay far inside the budget (3.6 ns summed over eight decisions at slow_hot).
+     - ``make studies`` (``benches/studies/latch_release.py``, schematic); ``stage_one_gain_first`` and ``stage_one_gain_last`` of the ``noise`` bench
+   * - S2
+     - The tail search of the sizing method assumes that a wider tail decides faster. In this double-tail comparator a wider tail also discharges stage one sooner and hands the latch a smaller split, so a wider tail need not decide faster. The smallest drawable tail (0.6 um by 0.5 um) meets 60 ns with 3.6 ns, and the ``tail_quarter`` fault cannot be drawn or caught as planned.
+     - Costs rework
+     - The tail keeps the smallest width, which also gives stage one the longest integration. The conversion-time row needs another planted fault.
+     - ``make sizing`` (``doc/sizing.rst``); open: ``hearthlay:fault:tail_quarter``
+   * - S3
+     - For a small input both comparator outputs rise together toward vdd/2 before the latch resolves, so a valid detection that fires on either output passing its threshold can see a decision before there is one.
+     - Misses a row in use
+     - None yet. The valid detection of ``sar8_logic`` must respond to the outputs' difference, not to a common rise.
+     - Open: ``hearthlay:logic:valid_detect``

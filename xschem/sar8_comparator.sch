@@ -56,7 +56,7 @@ C {lab_pin.sym} 840 60 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 840 0 950 0 {lab=vss}
 C {lab_pin.sym} 950 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 0 0 0 {name=MTAIL
-w=2u
+w=0.6u
 l=0.5u
 ng=2
 m=1
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1200 -60 0 1 {name=l15 sig_type=std_logic lab=vdd}
 N 1200 0 1310 0 {lab=vdd}
 C {lab_pin.sym} 1310 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 0 0 0 {name=MRP
-w=0.6u
+w=0.3u
 l=0.13u
 ng=1
 m=1
@@ -88,7 +88,7 @@ C {lab_pin.sym} 120 160 0 1 {name=l19 sig_type=std_logic lab=vdd}
 N 120 220 230 220 {lab=vdd}
 C {lab_pin.sym} 230 220 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MRN
-w=0.6u
+w=0.3u
 l=0.13u
 ng=1
 m=1
@@ -104,7 +104,7 @@ C {lab_pin.sym} 480 280 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 480 220 590 220 {lab=vss}
 C {lab_pin.sym} 590 220 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 220 0 0 {name=MSP
-w=0.6u
+w=0.3u
 l=0.13u
 ng=1
 m=1
@@ -120,7 +120,7 @@ C {lab_pin.sym} 840 280 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 840 220 950 220 {lab=vss}
 C {lab_pin.sym} 950 220 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 220 0 0 {name=MSN
-w=0.6u
+w=0.3u
 l=0.13u
 ng=1
 m=1
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1200 380 0 1 {name=l47 sig_type=std_logic lab=vdd}
 N 1200 440 1310 440 {lab=vdd}
 C {lab_pin.sym} 1310 440 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 440 0 0 {name=MLT
-w=2.4u
+w=0.6u
 l=0.13u
 ng=2
 m=1

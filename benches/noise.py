@@ -1,0 +1,467 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hearthlay import tech
+from sar8 import comparator
+
+KIT = "ihp-sg13g2"
+CELL = "sar8_comparator"
+
+# Monotonic switching lifts the top plates by half of each switched step, vdd/2 * (1 - 1/128) over the
+# seven switchings before the eighth decision. The last common mode takes 5 % off that rise for the
+# top-plate parasitic's share of the array.
+FIRST_COMMON_MODE = 0.5
+LAST_COMMON_MODE = 0.5 + 0.95 * 0.5 * (1 - 1 / 128)
+
+# decision transient
+DIFFERENTIAL = 1e-3
+CLOCK_DELAY = 0.2e-9
+CLOCK_EDGE = 20e-12
+DECISION_WINDOW = 2e-9
+TIME_STEP = 2e-12
+RELEASE_LEVEL = 0.1
+
+# noise runs
+START_FREQUENCY = 1e3
+POINTS_PER_DECADE = 20
+HOLD_INDUCTANCE = 1e6
+
+# static case
+STATIC_LOAD = 2e3
+POLE_RATIO = 20
+CORRELATION_TIMES = 700
+SETTLE_TIMES = 20
+
+RUN_LIMIT = 600
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls, environment=os.environ):
+        values = {}
+        for key in ("SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not environment.get(key):
+                raise BenchError(f"{key} is not set; the noise bench runs under signoff, once for each corner and sample")
+            values[key] = environment[key]
+        try:
+            vdd = float(values["SIGNOFF_VDD"])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_VDD = {values['SIGNOFF_VDD']!r} is not a number") from None
+        if not vdd > 0:
+            raise BenchError(f"SIGNOFF_VDD = {vdd} is not a positive supply")
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(values[key]).is_file():
+                raise BenchError(f"{key} names {values[key]}, which is not a file")
+        header, netlist, folder = (Path(values[key]).resolve() for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                                                           "SIGNOFF_DIR"))
+        return cls(vdd, header, netlist, folder)
+
+
+@dataclass
+class Decision:
+    name: str
+    common_mode: float
+    t_int: float = math.nan
+    hold_p: float = math.nan
+    hold_n: float = math.nan
+    current_p: float = math.nan
+    current_n: float = math.nan
+    density: float = math.nan
+    vn: float = math.nan
+    gain: float = math.nan
+
+    @property
+    def bandwidth(self):
+        return 1 / (2 * self.t_int)
+
+
+# ngspice
+
+def spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's .spiceinit cannot be copied beside the decks")
+    path = Path(root) / KIT / "libs.tech/ngspice/.spiceinit"
+    if not path.is_file():
+        raise BenchError(f"the kit has no {path}")
+    return path
+
+
+def run_ngspice(folder, deck, outputs):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK=KIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=RUN_LIMIT)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{folder}/deck.sp did not finish within {RUN_LIMIT} s") from None
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{folder}/deck.sp: ngspice exited with {result.returncode}; see ngspice.log there")
+    for line in log.splitlines():
+        text = line.strip()
+        if text.startswith("Error") or "aborted" in text or "Timestep too small" in text:
+            raise BenchError(f"{folder}/deck.sp failed: {text}")
+    return [folder / name for name in outputs]
+
+
+def read_values(path, names):
+    """Values that ngspice printed as 'name = number', one a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the simulation printed no values")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or not math.isfinite(value):
+            raise BenchError(f"{path} line {number}: {line.strip()!r} is not 'name = number'")
+        found[name.strip()] = value
+    if missing := [name for name in names if name not in found]:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, checked against their names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; the simulation wrote no table")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    header = lines[0].split()
+    if header != list(names):
+        raise BenchError(f"{path}: the columns are {' '.join(header)}, not {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path} line {number}: {line.strip()!r} is not a row of numbers") from None
+        if len(row) != len(names):
+            raise BenchError(f"{path} line {number}: {len(row)} values where {len(names)} columns are named")
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path} line {number}: {line.strip()!r} holds a value that is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds {len(rows)} rows, too few for a sweep")
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# measurements
+
+def rising_crossing(time, values, level, after=-math.inf):
+    above = values >= level
+    for index in range(1, len(time)):
+        if time[index] > after and above[index] and not above[index - 1]:
+            t0, t1 = time[index - 1], time[index]
+            v0, v1 = values[index - 1], values[index]
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return None
+
+
+def integration_window(time, clk, dip, din, outp, outn, vdd, threshold):
+    # T_int runs from clk crossing vdd/2 on its rise to the earlier of two events: the first of outp and outn
+    # rising through vdd/10, when the latch has power and its outputs leave reset, and the first of dip and din
+    # falling a threshold voltage below vdd, past which a pair with its gates near vdd leaves saturation and
+    # both drains fall together. The threshold is that of an input device of the cell's size at the corner,
+    # at vgs = vds = vdd/2.
+    start = rising_crossing(time, clk, vdd / 2)
+    if start is None:
+        raise BenchError("clk never rises through vdd/2 in the decision transient")
+    if not 0 < threshold < vdd:
+        raise BenchError(f"threshold voltage {threshold:g} V is not between 0 and vdd = {vdd:g} V")
+    released = [rising_crossing(time, output, RELEASE_LEVEL * vdd, start) for output in (outp, outn)]
+    fallen = [rising_crossing(time, -drain, threshold - vdd, start) for drain in (dip, din)]
+    ends = [t for t in released + fallen if t is not None]
+    if not ends:
+        raise BenchError(f"within {time[-1] - start:.3g} s of the clock edge neither output rises through"
+                         f" {RELEASE_LEVEL:g} vdd and neither drain falls by {threshold:.3f} V")
+    return start, min(ends)
+
+
+def stage_one_gain(wave, reversed_wave, at):
+    # two transients of opposite input difference, so that the cell's own offset cancels
+    def split(table):
+        return float(np.interp(at, table["time"], table["v(xcomp.din)"]) - np.interp(at, table["time"], table["v(xcomp.dip)"]))
+
+    if not wave["time"][0] <= at <= min(wave["time"][-1], reversed_wave["time"][-1]):
+        raise BenchError(f"the end of integration, {at:.4g} s, lies outside the decision transients")
+    return (split(wave) - split(reversed_wave)) / (2 * DIFFERENTIAL)
+
+
+def spectrum_checked(frequency, density):
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if len(frequency) < 2 or len(frequency) != len(density):
+        raise BenchError("a noise spectrum needs two or more frequencies, each with one density")
+    if not (frequency[0] > 0 and np.all(np.diff(frequency) > 0)):
+        raise BenchError("the noise frequencies are not positive and rising")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BenchError("a noise density is negative or not finite")
+    return frequency, density
+
+
+def band_power(frequency, density, bandwidth):
+    """Integral of density**2 from 0 to bandwidth, in V**2.
+
+    The density is taken flat below the first frequency. The trapezoids are over ln f, which is exact for
+    1/f noise and within 0.1 % for white noise at 20 points a decade.
+    """
+    frequency, density = spectrum_checked(frequency, density)
+    if not frequency[0] <= bandwidth <= frequency[-1]:
+        raise BenchError(f"bandwidth {bandwidth:.4g} Hz lies outside the sweep, {frequency[0]:.4g} to"
+                         f" {frequency[-1]:.4g} Hz")
+    logf = np.log(frequency)
+    inside = frequency < bandwidth
+    points = np.append(logf[inside], math.log(bandwidth))
+    logs = np.log(np.maximum(density**2 * frequency, 1e-300))
+    weights = np.exp(np.append(logs[inside], np.interp(math.log(bandwidth), logf, logs)))
+    return float(frequency[0] * density[0]**2 + np.trapezoid(weights, points))
+
+
+def larger(first, last):
+    """The decision with the larger noise; the first wins a tie."""
+    return last if last.vn > first.vn else first
+
+
+def trnoise_setting(density_squared, bandwidth):
+    """trnoise rms and step whose one-sided white density is density_squared, with 1/(2 step) = bandwidth."""
+    if not (density_squared > 0 and bandwidth > 0):
+        raise BenchError(f"trnoise needs a positive density and bandwidth, not {density_squared:g} V^2/Hz"
+                         f" and {bandwidth:g} Hz")
+    return math.sqrt(density_squared * bandwidth), 1 / (2 * bandwidth)
+
+
+def time_rms(time, values):
+    span = time[-1] - time[0]
+    mean = np.trapezoid(values, time) / span
+    return math.sqrt(np.trapezoid((values - mean)**2, time) / span)
+
+
+def static_agreement(spectrum, wave, density_squared, bandwidth, settle):
+    """Transient output rms over the .noise prediction, and the expected spread of that ratio.
+
+    The prediction is the white input density through the circuit's gain, onoise over inoise, from 0 to
+    the bandwidth. The spread is the relative deviation of an rms read over the transient's steady part
+    for Gaussian noise of the predicted spectrum.
+    """
+    frequency, output = spectrum_checked(spectrum["frequency"], spectrum["onoise_spectrum"])
+    if np.any(spectrum["inoise_spectrum"] <= 0):
+        raise BenchError("an input-referred density of the static case is not positive, so its gain is unknown")
+    gain = output / spectrum["inoise_spectrum"]
+    predicted = band_power(frequency, math.sqrt(density_squared) * gain, bandwidth)
+
+    steady = wave["time"] >= settle
+    if np.count_nonzero(steady) < 2:
+        raise BenchError(f"the static transient ends before its output settles at {settle:.3g} s")
+    time = wave["time"][steady]
+    measured = time_rms(time, wave["vd"][steady])
+    if not (predicted > 0 and math.isfinite(measured)):
+        raise BenchError(f"the static case cannot be compared: prediction {predicted:g} V^2, transient rms"
+                         f" {measured:g} V")
+
+    power = density_squared * gain**2
+    logf = np.log(frequency)
+    total = np.trapezoid(power * frequency, logf)
+    square = np.trapezoid(power**2 * frequency, logf)
+    spread = 0.5 * math.sqrt(square / (time[-1] - time[0])) / total
+    return measured / math.sqrt(predicted), spread
+
+
+# decks
+
+def deck_top(title, corner, decision, clk, noise_source="", difference=DIFFERENTIAL):
+    return "\n".join([
+        f"* noise bench: {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"vdd vdd 0 {corner.vdd}",
+        "vss vss 0 0",
+        clk,
+        f"vinp inp 0 dc {decision.common_mode + difference / 2} ac 1 {noise_source}".rstrip(),
+        f"vinn inn 0 dc {decision.common_mode - difference / 2}",
+        f"xcomp vdd vss clk inp inn outp outn {CELL}",
+    ])
+
+
+def control(*lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, "quit",
+                      ".endc", ".end", ""])
+
+
+def noise_sweep(bandwidth):
+    return f"noise v(xcomp.dip,xcomp.din) vinp dec {POINTS_PER_DECADE} {START_FREQUENCY} {2 * bandwidth}"
+
+
+def transient_deck(corner, decision, device, difference=DIFFERENTIAL):
+    width, length, fingers = device
+    clk = f"vclk clk 0 pulse(0 {corner.vdd} {CLOCK_DELAY} {CLOCK_EDGE} {CLOCK_EDGE} 1 2)"
+    return "\n".join([
+        deck_top(f"decision at {decision.common_mode:.4f} V", corner, decision, clk, difference=difference),
+        f"vreference reference 0 {corner.vdd / 2}",
+        f"xreference reference reference 0 0 sg13_lv_nmos w={width}u l={length}u ng={fingers}",
+        control(
+            "op",
+            "let threshold = @n.xreference.nsg13_lv_nmos[vth]",
+            "print threshold > threshold.txt",
+            f"tran {TIME_STEP} {CLOCK_DELAY + DECISION_WINDOW} 0 {TIME_STEP}",
+            "wrdata decision.txt v(clk) v(xcomp.dip) v(xcomp.din) v(outp) v(outn)",
+        ),
+    ])
+
+
+def noise_deck(corner, decision):
+    # The inductors hold dip and din at their mid-integration voltages at DC and leave them open in the
+    # noise band, so that the drains integrate as in the decision.
+    return "\n".join([
+        deck_top(f"stage one held at {decision.common_mode:.4f} V", corner, decision, f"vclk clk 0 {corner.vdd}"),
+        f"lholdp xcomp.dip holdp {HOLD_INDUCTANCE}",
+        f"vholdp holdp 0 {decision.hold_p}",
+        f"lholdn xcomp.din holdn {HOLD_INDUCTANCE}",
+        f"vholdn holdn 0 {decision.hold_n}",
+        control(
+            "op",
+            "let current_p = -i(vholdp)",
+            "let current_n = -i(vholdn)",
+            "print current_p current_n > hold.txt",
+            noise_sweep(decision.bandwidth),
+            "setplot noise1",
+            "wrdata density.txt inoise_spectrum",
+        ),
+    ])
+
+
+def static_deck(corner, decision, rms, step, capacitance, duration):
+    # trnoise draws from a pool that ngspice fills at start-up from its process id, and no seed reaches it,
+    # so the transient is long enough for the spread that static_agreement reports.
+    return "\n".join([
+        deck_top(f"static case at {decision.common_mode:.4f} V", corner, decision, f"vclk clk 0 {corner.vdd}",
+                 f"trnoise({rms} {step} 0 0)"),
+        f"iholdp 0 xcomp.dip {decision.current_p}",
+        f"vholdp holdp 0 {decision.hold_p}",
+        f"rloadp xcomp.dip holdp {STATIC_LOAD} noisy=0",
+        f"cloadp xcomp.dip holdp {capacitance}",
+        f"iholdn 0 xcomp.din {decision.current_n}",
+        f"vholdn holdn 0 {decision.hold_n}",
+        f"rloadn xcomp.din holdn {STATIC_LOAD} noisy=0",
+        f"cloadn xcomp.din holdn {capacitance}",
+        control(
+            noise_sweep(decision.bandwidth),
+            "setplot noise1",
+            "wrdata gain.txt inoise_spectrum onoise_spectrum",
+            f"tran {step / 2} {duration} 0 {step / 2}",
+            "let vd = v(xcomp.dip) - v(xcomp.din)",
+            "wrdata output.txt vd",
+        ),
+    ])
+
+
+# steps
+
+def input_device():
+    try:
+        sizes = comparator.load_sizes()
+    except tech.RuleError as error:
+        raise BenchError(str(error)) from None
+    entry = sizes["input"]
+    return entry["w"], entry["l"], comparator.device_fingers(sizes, "input")
+
+
+def decide(corner, name, common_mode):
+    decision = Decision(name, common_mode)
+    threshold_path, path = run_ngspice(corner.folder / f"{name}_decision",
+                                       transient_deck(corner, decision, input_device()),
+                                       ["threshold.txt", "decision.txt"])
+    threshold = read_values(threshold_path, ["threshold"])["threshold"]
+    wave = read_table(path, ["time", "v(clk)", "v(xcomp.dip)", "v(xcomp.din)", "v(outp)", "v(outn)"])
+    start, end = integration_window(wave["time"], wave["v(clk)"], wave["v(xcomp.dip)"], wave["v(xcomp.din)"],
+                                    wave["v(outp)"], wave["v(outn)"], corner.vdd, threshold)
+    middle = (start + end) / 2
+    decision.t_int = end - start
+
+    _, path = run_ngspice(corner.folder / f"{name}_reversed", transient_deck(corner, decision, input_device(), -DIFFERENTIAL),
+                          ["threshold.txt", "decision.txt"])
+    reversed_wave = read_table(path, ["time", "v(clk)", "v(xcomp.dip)", "v(xcomp.din)", "v(outp)", "v(outn)"])
+    decision.gain = stage_one_gain(wave, reversed_wave, end)
+    decision.hold_p = float(np.interp(middle, wave["time"], wave["v(xcomp.dip)"]))
+    decision.hold_n = float(np.interp(middle, wave["time"], wave["v(xcomp.din)"]))
+
+    hold_path, path = run_ngspice(corner.folder / f"{name}_noise", noise_deck(corner, decision),
+                                  ["hold.txt", "density.txt"])
+    currents = read_values(hold_path, ["current_p", "current_n"])
+    decision.current_p, decision.current_n = currents["current_p"], currents["current_n"]
+    spectrum = read_table(path, ["frequency", "inoise_spectrum"])
+    power = band_power(spectrum["frequency"], spectrum["inoise_spectrum"], decision.bandwidth)
+    decision.vn = math.sqrt(power)
+    decision.density = power / decision.bandwidth
+    return decision
+
+
+def static_case(corner, decision):
+    rms, step = trnoise_setting(decision.density, decision.bandwidth)
+    correlation = POLE_RATIO / (2 * math.pi * decision.bandwidth)
+    capacitance = correlation / STATIC_LOAD
+    settle = SETTLE_TIMES * correlation
+    duration = settle + CORRELATION_TIMES * correlation
+    deck = static_deck(corner, decision, rms, step, capacitance, duration)
+    gain_path, output_path = run_ngspice(corner.folder / "static", deck, ["gain.txt", "output.txt"])
+    spectrum = read_table(gain_path, ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    wave = read_table(output_path, ["time", "vd"])
+    return static_agreement(spectrum, wave, decision.density, decision.bandwidth, settle)
+
+
+def main():
+    try:
+        corner = Corner.from_environment()
+        decisions = []
+        for name, fraction in (("first", FIRST_COMMON_MODE), ("last", LAST_COMMON_MODE)):
+            decision = decide(corner, name, fraction * corner.vdd)
+            decisions.append(decision)
+            print(f"vn_{name}_mv = {decision.vn * 1e3:.4f}")
+            print(f"t_int_{name}_ps = {decision.t_int * 1e12:.2f}")
+            print(f"stage_one_gain_{name} = {decision.gain:.3f}")
+        worst = larger(*decisions)
+        print(f"vn_rms_mv = {worst.vn * 1e3:.4f}")
+        agreement, spread = static_case(corner, worst)
+        print(f"noise_agreement = {agreement:.4f}")
+        print(f"noise_agreement_sigma = {spread:.4f}")
+    except BenchError as error:
+        print(f"noise bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

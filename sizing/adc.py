@@ -1,0 +1,47 @@
+from dataclasses import dataclass
+
+BITS = 8
+UNITS = 128
+WEIGHTS = (64, 32, 16, 8, 4, 2, 1)
+T_CONV = 150.0
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    @property
+    def lsb(self):
+        return self.vdd / UNITS
+
+
+SLOW_HOT = Corner("slow_hot", "ss", 1.08, 125, "wcs", "wcs")
+COLD = Corner("ss_cold", "ss", 1.08, -40, "wcs", "wcs")
+CORNERS = (SLOW_HOT, COLD)
+
+
+def common_modes(vdd):
+    """Top-plate common mode at each of the eight decisions under monotonic switching."""
+    levels = [vdd / 2]
+    for weight in WEIGHTS:
+        levels.append(levels[-1] + vdd * weight / (2 * UNITS))
+    return levels
+
+
+def residue_ranges(vdd):
+    """Smallest and largest input difference that each decision sees on the LSB/8 input grid."""
+    lsb = vdd / UNITS
+    return [(lsb / 16, vdd / 2**index) for index in range(BITS)]
+
+
+def step_sizes(vdd):
+    return [vdd * weight / UNITS for weight in WEIGHTS]

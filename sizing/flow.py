@@ -1,0 +1,163 @@
+import hashlib
+import json
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from sar8 import comparator
+
+from .adc import CORNERS, SLOW_HOT, SizingError, common_modes, residue_ranges, step_sizes
+from .budget import budget
+from .curves import fit_tcmp
+from .inputs import input_grid, worst_input
+from .reset import size_reset
+from .spice import DecisionBench, NoDecision, ResetBench, Runner, snap, with_widths
+from .tail import size_tail
+
+# loop edges at slow_hot: a register's clock to output and two gates on each of Tr and Tf
+CLOCK_TO_OUTPUT = 0.45
+GATE = 0.2
+EDGES = 2 * (CLOCK_TO_OUTPUT + 2 * GATE)
+
+TAIL_FINE = 0.05
+TAIL_COARSE = 0.5
+TAIL_WIDEST = 10.0
+RESET_STEP = 0.1
+RESET_WIDEST = 4.0
+ROUNDS = 3
+
+
+@dataclass
+class Study:
+    corner: object
+    width: float
+    curves: list = None
+    slowest: object = None
+    records: list = field(default_factory=list)
+    failure: str = None
+
+    @property
+    def total(self):
+        return math.inf if self.slowest is None else self.slowest.total
+
+
+@dataclass
+class Outcome:
+    run: str
+    plan: object
+    reset_time: float
+    sizes: dict
+    reset: object = None
+    searches: list = None
+    studies: dict = field(default_factory=dict)
+    final: Study = None
+    direct: list = None
+    reset_records: list = None
+    rounds: int = 0
+    steps: dict = field(default_factory=dict)
+    requested: int = 0
+    distinct: int = 0
+    ran: int = 0
+    seconds: float = 0.0
+
+    def count(self, step, runner, before):
+        requested, distinct = self.steps.get(step, (0, 0))
+        self.steps[step] = (requested + runner.requested - before[0], distinct + len(runner.seen) - before[1])
+
+
+def reset_time(plan):
+    """Time (ns) left for max(Tdac, Trst) in each bit once the loop's edges are taken."""
+    return plan.loop_per_bit - EDGES
+
+
+def study(runner, sizes, corner):
+    vdd = corner.vdd
+    bench = DecisionBench(runner, sizes, corner)
+    result = Study(corner, sizes["tail"]["w"], records=bench.records)
+    try:
+        result.curves = fit_tcmp(bench, common_modes(vdd), residue_ranges(vdd), corner.lsb / 8)
+    except NoDecision as error:
+        result.failure = str(error)
+        return result
+    except SizingError as error:
+        raise SizingError(f"tail width {result.width:g} um at {corner.name}: {error}") from None
+    result.slowest = worst_input(result.curves, step_sizes(vdd), input_grid(vdd))
+    return result
+
+
+def starting_sizes(sizes):
+    """The sizes with every width that the method sets at its smallest, so that a run never depends on its last result."""
+    return with_widths(sizes, {entry: snap(0, sizes[entry]["fingers"]) for entry in ("tail", "reset1", "reset2")})
+
+
+def run_id(alpha, sizes):
+    digest = hashlib.sha256(f"{alpha}\n{json.dumps(sizes, sort_keys=True)}".encode())
+    for path in sorted(Path(__file__).parent.glob("*.py")):
+        digest.update(path.read_bytes())
+    return f"sizing-{digest.hexdigest()[:10]}"
+
+
+def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
+    started = time.monotonic()
+    plan = budget(alpha_cmp)
+    sizes = starting_sizes(comparator.load_sizes(sizes_path))
+    outcome = Outcome(run_id(alpha_cmp, sizes), plan, reset_time(plan), sizes)
+    if outcome.reset_time <= 0:
+        raise SizingError(f"the loop budget of {plan.loop_per_bit:.3g} ns a bit leaves no reset time after "
+                         f"{EDGES:.3g} ns of loop edges")
+
+    with Runner(folder, workers) as runner:
+        for rounds in range(1, ROUNDS + 1):
+            outcome.rounds = rounds
+
+            # reset switches
+            before = runner.requested, len(runner.seen)
+            settle = ResetBench(runner, sizes, CORNERS, 2 * outcome.reset_time)
+            fingers = {entry: sizes[entry]["fingers"] for entry in ("reset1", "reset2")}
+            if fingers["reset1"] != fingers["reset2"]:
+                raise SizingError(f"reset1 and reset2 have {fingers['reset1']} and {fingers['reset2']} fingers; "
+                                 "the alternating search steps both alike")
+            count = fingers["reset1"]
+            outcome.reset = size_reset(outcome.reset_time, settle, snap(0, count), RESET_STEP * count,
+                                       RESET_WIDEST * count)
+            outcome.reset_records = settle.records
+            outcome.count("reset switches", runner, before)
+            previous = (sizes["reset1"]["w"], sizes["reset2"]["w"])
+            sizes = with_widths(sizes, outcome.reset.widths)
+            if outcome.searches is not None and previous == (sizes["reset1"]["w"], sizes["reset2"]["w"]):
+                break
+
+            # tail
+            def summed_time(width, corner):
+                result = study(runner, with_widths(sizes, {"tail": width}), corner)
+                outcome.studies[(width, corner.name)] = result
+                return result.total
+
+            before = runner.requested, len(runner.seen)
+            outcome.studies.clear()
+            count = sizes["tail"]["fingers"]
+            width, outcome.searches = size_tail(plan.comparator, summed_time, CORNERS, snap(0, count),
+                                                TAIL_COARSE * count, TAIL_FINE * count, TAIL_WIDEST * count)
+            outcome.count("tail and curves", runner, before)
+            sizes = with_widths(sizes, {"tail": width})
+        else:
+            raise SizingError(f"reset and tail widths still moved after {ROUNDS} rounds")
+
+        # slowest input at slow_hot, predicted and simulated
+        outcome.sizes = sizes
+        for corner in CORNERS:
+            if (sizes["tail"]["w"], corner.name) not in outcome.studies:
+                outcome.studies[(sizes["tail"]["w"], corner.name)] = study(runner, sizes, corner)
+        outcome.final = outcome.studies[(sizes["tail"]["w"], SLOW_HOT.name)]
+        if outcome.final.slowest is None:
+            raise SizingError(f"no curves at slow_hot for the tail width kept: {outcome.final.failure}")
+        slowest = outcome.final.slowest
+        before = runner.requested, len(runner.seen)
+        direct = DecisionBench(runner, sizes, SLOW_HOT)
+        direct(list(zip(common_modes(SLOW_HOT.vdd), map(abs, slowest.residues))))
+        outcome.direct = direct.records
+        outcome.count("slowest input, direct", runner, before)
+        outcome.requested, outcome.distinct, outcome.ran = runner.requested, len(runner.seen), runner.ran
+    outcome.seconds = time.monotonic() - started
+    return outcome
