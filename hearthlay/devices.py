@@ -145,3 +145,19 @@ def tap(layout, kind, w, l, name=None):
     else:
         canvas.rect("NWell", -r["nwell_tap"], -r["nwell_tap"], width + r["nwell_tap"], height + r["nwell_tap"])
     return Device(canvas, kind, {"t": metal}, {"w": w, "l": l})
+
+
+def nmos(layout, w, l, fingers=1, name=None):
+    return mos(layout, "nmos", w, l, fingers, name)
+
+
+def pmos(layout, w, l, fingers=1, name=None):
+    return mos(layout, "pmos", w, l, fingers, name)
+
+
+def ptap(layout, w, l, name=None):
+    return tap(layout, "ptap", w, l, name)
+
+
+def ntap(layout, w, l, name=None):
+    return tap(layout, "ntap", w, l, name)

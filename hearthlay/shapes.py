@@ -64,12 +64,17 @@ class Canvas:
         return columns * rows
 
     def via(self, lower, upper, x, y):
-        """A stack of single cuts centred on (x, y) from metal index lower to upper (1 is Metal1)."""
+        """A stack of single cuts centred on (x, y) from metal index lower to upper (1 is Metal1, 6 is TopMetal1).
+
+        lower 0 starts with a Cont on whatever diffusion or poly lies below; the stack draws no diffusion or poly.
+        """
+        if not 0 <= lower < upper <= len(METALS):
+            raise tech.RuleError(f"via stack from {lower} to {upper}: levels run from 0 (Cont) to {len(METALS)} (TopMetal1)")
         for index in range(lower, upper):
             rules = tech.via_rules(index)
             half = rules["size"] // 2
             self.rect(CUTS[index], x - half, y - half, x + half, y + half)
-        for index in range(lower, upper + 1):
+        for index in range(max(lower, 1), upper + 1):
             pad = via_pad(index, lower, upper)
             reach = pad
             if lower < index < upper:
@@ -79,7 +84,7 @@ class Canvas:
 
 def via_pad(index, lower, upper):
     """Half-side of the square metal pad at a stack's level: every cut it touches enclosed by its end rule."""
-    half = 0
+    half = tech.metal_rules(index)["width"] // 2 if index < 6 else tech.nm("TM1_a") // 2
     if index > lower:
         below = tech.via_rules(index - 1)
         half = max(half, below["size"] // 2 + max(below["above_end"], 50))

@@ -118,3 +118,16 @@ def draw_units(layout, units):
             cache[key] = mos(layout, unit.kind, unit.w, unit.l, unit.fingers)
         unit.device = cache[key]
     return units
+
+
+def pair(layout, kind, w, l, fingers=1, units=2, style="ABBA", name=None):
+    """A matched pair in its own guard ring, routed, with ports da db ga gb s b; w is each side's total width."""
+    from .route import Block
+
+    units_placed = pair_units(kind, w, l, fingers, units, {"d": "da", "g": "ga", "s": "s"},
+                              {"d": "db", "g": "gb", "s": "s"}, style)
+    canvas = Canvas(layout, name or f"pair_{kind}_w{round(w * 1000)}_l{round(l * 1000)}")
+    block = Block(canvas, order=["b*", "da", "db", "b*", "ga", "gb", "b*", "s"])
+    block.add_row("pair", units_placed, "p" if kind == "nmos" else "n", "b")
+    block.build(["da", "db", "ga", "gb", "s", "b"])
+    return canvas, block

@@ -135,3 +135,45 @@ def test_subckt_refuses_m_on_own_cells():
     cell = netlist.Subckt("top", ["a"])
     with pytest.raises(tech.RuleError, match=r"m on subcircuit"):
         cell.add("X1", ["a"], "sar8_comparator", m=2)
+
+
+def test_pair_draws_its_units_in_a_closed_ring(tmp_path):
+    from hearthlay.checks import rings
+
+    layout = new_layout()
+    canvas, _ = structures.pair(layout, "nmos", 4.0, 0.15, 2, 2, "ABBA", name="pair_test")
+    gates = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly")))) & \
+        db.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
+    assert gates.count() == 8
+    assert set(canvas.ports) == {"da", "db", "ga", "gb", "s", "b"}
+    path = tmp_path / "pair.gds"
+    layout.write(str(path))
+    assert rings.check_layout(path) == ([], 1)
+
+
+def test_via_stack_from_cont_to_top_metal_keeps_the_kit_rules():
+    from hearthlay import shapes
+
+    layout = new_layout()
+    canvas = shapes.Canvas(layout, "stack")
+    canvas.via(0, 6, 0, 0)
+    top = db.Region(canvas.cell.shapes(canvas.index("TopMetal1"))).bbox()
+    cut = db.Region(canvas.cell.shapes(canvas.index("TopVia1"))).bbox()
+    assert cut.width() == tech.nm("TV1_a")
+    assert top.width() >= tech.nm("TM1_a")
+    assert (top.width() - cut.width()) // 2 >= tech.nm("TV1_d")
+    metal5 = db.Region(canvas.cell.shapes(canvas.index("Metal5"))).bbox()
+    assert (metal5.width() - cut.width()) // 2 >= tech.nm("TV1_c")
+    assert db.Region(canvas.cell.shapes(canvas.index("Cont"))).bbox().width() == tech.nm("Cnt_a")
+    with pytest.raises(tech.RuleError, match=r"via stack from 3 to 2"):
+        canvas.via(3, 2, 0, 0)
+    with pytest.raises(tech.RuleError, match=r"via stack from 0 to 7"):
+        canvas.via(0, 7, 0, 0)
+
+
+def test_device_shorthands_match_mos():
+    layout = new_layout()
+    assert devices.nmos(layout, 1.0, 0.13).params["model"] == "sg13_lv_nmos"
+    assert devices.pmos(layout, 1.0, 0.13).params["model"] == "sg13_lv_pmos"
+    assert devices.ptap(layout, 0.3, 1.0).kind == "ptap"
+    assert devices.ntap(layout, 0.3, 1.0).kind == "ntap"
