@@ -15,7 +15,7 @@ Then two commands do the work:
     make        # every layout, netlist and view, into build/
     make test   # the tests (pytest)
 
-`make check-rings` runs the project's guard-ring closure check on every built layout.
+`make check-rings` runs the project's guard-ring closure check on every built layout. `make sizing` runs the comparator steps of the sizing method, which rewrite the sized widths in `sar8/sizes.toml` and write `doc/sizing.rst`. `make studies` runs the short studies of the design review under `benches/studies/`.
 
 ## Sign-off
 
@@ -33,7 +33,8 @@ and judges DRC, LVS, extraction, the specification's rows over corners and misma
 | `hearthlay/checks/` | the project's own layout checks |
 | `sar8/` | the block generators and their sizes (`sizes.toml`) |
 | `xschem/` | generated symbols and schematics, and the project's `xschemrc` |
-| `benches/` | the specification's benches |
+| `sizing/` | the sizing method |
+| `benches/` | the specification's benches, and the design review's studies |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review and reports |
 | `tests/` | pytest, with `cases/`, `fixtures/` and the fault patches in `faults/` |
