@@ -1,17 +1,15 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from hearthlay import tech
+from hearthlay import spice, tech
 from sar8 import comparator
 
-KIT = "ihp-sg13g2"
 CELL = "sar8_comparator"
 
 # Monotonic switching lifts the top plates by half of each switched step, vdd/2 * (1 - 1/128) over the
@@ -39,7 +37,7 @@ POLE_RATIO = 20
 CORRELATION_TIMES = 700
 SETTLE_TIMES = 20
 
-RUN_LIMIT = 600
+RUN_MINUTES = 10
 
 
 class BenchError(RuntimeError):
@@ -94,39 +92,18 @@ class Decision:
 
 # ngspice
 
-def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set, so the kit's .spiceinit cannot be copied beside the decks")
-    path = Path(root) / KIT / "libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise BenchError(f"the kit has no {path}")
-    return path
-
-
 def run_ngspice(folder, deck, outputs):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK=KIT)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=RUN_LIMIT)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{folder}/deck.sp did not finish within {RUN_LIMIT} s") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{folder}/deck.sp: ngspice exited with {result.returncode}; see ngspice.log there")
-    for line in log.splitlines():
-        text = line.strip()
-        if text.startswith("Error") or "aborted" in text or "Timestep too small" in text:
-            raise BenchError(f"{folder}/deck.sp failed: {text}")
+        code, log = spice.run(deck, folder, minutes=RUN_MINUTES)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    if code != 0:
+        raise BenchError(f"{folder}/deck.sp: ngspice exited with {code}; see run.log there")
+    if problems := spice.failures(log):
+        raise BenchError(f"{folder}/deck.sp failed: {problems[0]}")
     return [folder / name for name in outputs]
 
 

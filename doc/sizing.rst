@@ -1,7 +1,7 @@
 Comparator sizing
 =================
 
-This file and the tail, reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-2276142a8b`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
+This file and the tail, reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-67df901ddf`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
 
 The comparator is sized by the comparator steps of the systematic sizing method. The input pair and the latch keep their sizes. Every width that the method sets starts at the smallest that the layout generator draws. The reset switches are sized first, because stage two is reset through stage one and both load the decision. The first-stage tail is then sized to the comparator's share of the conversion time, with its length held at 0.5 um. The reset switches are checked again with the new tail, and the two searches took 2 rounds to agree.
 

@@ -4,16 +4,16 @@ import json
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from functools import partial
 from pathlib import Path
 
 from sar8 import comparator
 
+from hearthlay.spice import SpiceError, failures, kit_ngspice, run
+
 from .adc import SizingError, common_modes
 
-KIT = "ihp-sg13g2"
 LOAD = 8e-15
 EDGE = 100e-12
 START = 1e-9
@@ -22,11 +22,7 @@ WINDOW = 40e-9
 HOLD = 10e-9
 MINUTES = 5
 
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|no such command|^Undefined parameter|Unable to open input file|"
-                   r"^Too (few|many) parameters for subcircuit|singular matrix|could(n't| not) be loaded", re.M)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
-FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s+\w+|\.?meas(ure)?\s.*failed!)", re.I)
 
 
 class NoDecision(SizingError):
@@ -34,13 +30,10 @@ class NoDecision(SizingError):
 
 
 def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set; the decks need the kit's ngspice models")
-    folder = Path(root, KIT, "libs.tech", "ngspice")
-    if not (folder / "models" / "cornerMOSlv.lib").is_file():
-        raise SizingError(f"no cornerMOSlv.lib under {folder / 'models'}; is {KIT} installed under PDK_ROOT?")
-    return folder
+    try:
+        return kit_ngspice()
+    except SpiceError as error:
+        raise SizingError(str(error)) from None
 
 
 def header(corner):
@@ -122,30 +115,12 @@ quit
 
 
 def execute(deck, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    spiceinit = (kit_models() / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    for stale in ("nodes.txt", "run.log"):
-        (folder / stale).unlink(missing_ok=True)
-    environment = dict(os.environ, PDK=KIT)
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=MINUTES * 60)
-    except FileNotFoundError:
-        raise SizingError("ngspice is not on the path") from None
-    except subprocess.TimeoutExpired:
-        raise SizingError(f"ngspice ran over {MINUTES} minutes in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    data = folder / "nodes.txt"
-    return done.returncode, log, data.read_text() if data.exists() else None
-
-
-def failures(log):
-    """Error lines of a log; a failed measure is left to the parser, which knows whether it may fail."""
-    return [line.strip() for line in log.split("\n") if ERROR.search(line) and not FAILED_MEASURE.match(line)]
+        code, log = run(deck, folder, stale=("nodes.txt",), minutes=MINUTES)
+    except SpiceError as error:
+        raise SizingError(str(error)) from None
+    data = Path(folder) / "nodes.txt"
+    return code, log, data.read_text() if data.exists() else None
 
 
 def values(log):

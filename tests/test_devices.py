@@ -177,3 +177,18 @@ def test_device_shorthands_match_mos():
     assert devices.pmos(layout, 1.0, 0.13).params["model"] == "sg13_lv_pmos"
     assert devices.ptap(layout, 0.3, 1.0).kind == "ptap"
     assert devices.ntap(layout, 0.3, 1.0).kind == "ntap"
+
+
+def test_spice_runner_fails_clearly_without_the_kit(monkeypatch, tmp_path):
+    from hearthlay import spice
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match=r"kit 'ihp-sg13g2' is not installed"):
+        spice.run("* empty\n.end\n", tmp_path / "run")
+
+
+def test_spice_failures_keep_failed_measures_for_the_parser():
+    from hearthlay import spice
+
+    log = "meas tran x find v(a) at=1n failed!\nError: measure  x  :no such vector\nError: no such vector v(b)\n"
+    assert spice.failures(log) == ["Error: no such vector v(b)"]
