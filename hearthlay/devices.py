@@ -31,7 +31,12 @@ def min_finger_width(kit=tech.KIT):
     return max(tech.nm("Act_a", kit), tech.nm("Cnt_a", kit) + 2 * tech.nm("Cnt_c", kit))
 
 
-def check_mos(kind, w, l, fingers):
+def plural(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+def check_mos(kind, w, l, fingers, units=None):
+    """The finger width and gate length in nm; with units, w is a pair side's total width over that many devices."""
     if kind not in MODELS:
         raise tech.RuleError(f"unknown device kind {kind!r}; known kinds are {', '.join(MODELS)}")
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
@@ -41,12 +46,16 @@ def check_mos(kind, w, l, fingers):
     if length < tech.nm(rule):
         raise tech.RuleError(f"l = {l} um is under the kit's least gate length {tech.rule(rule)} um ({rule.replace('_', '.')})")
     total = round(w * 1000, 3)
-    finger = total / fingers
+    finger = total / (fingers * (units or 1))
+    if units is None:
+        split = f"w = {w} um over {plural(fingers, 'finger')}"
+    else:
+        split = f"w = {w} um a side over {plural(units, 'unit')} of {plural(fingers, 'finger')}"
     if abs(finger - round(finger)) > 1e-6 or round(finger) % tech.GRID:
-        raise tech.RuleError(f"w = {w} um over {fingers} fingers gives {finger / 1000:g} um a finger, off the {tech.GRID} nm grid")
+        raise tech.RuleError(f"{split} gives {finger / 1000:g} um a finger, off the {tech.GRID} nm grid")
     least = min_finger_width()
     if round(finger) < least:
-        raise tech.RuleError(f"w = {w} um over {fingers} fingers gives {finger / 1000:g} um a finger, under the least contacted "
+        raise tech.RuleError(f"{split} gives {finger / 1000:g} um a finger, under the least contacted "
                              f"width {least / 1000:g} um (Act.a, Cnt.a with Cnt.c)")
     return round(finger), length
 
@@ -138,7 +147,7 @@ def tap(layout, kind, w, l, name=None):
     canvas = Canvas(layout, name or f"{kind}_w{width}_l{height}")
     canvas.rect("Activ", 0, 0, width, height)
     canvas.cuts("Cont", r["active_cont"], r["active_cont"], width - r["active_cont"], height - r["active_cont"],
-                r["cont"], r["cont_space"])
+                r["cont"], r["cont_space"], tech.nm("Cnt_b1"), round(tech.rule("Cnt_b1_nr")))
     metal = canvas.rect("Metal1", 0, 0, width, height)
     if kind == "ptap":
         canvas.rect("pSD", -tech.nm("pSD_c1"), -tech.nm("pSD_c1"), width + tech.nm("pSD_c1"), height + tech.nm("pSD_c1"))

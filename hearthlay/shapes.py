@@ -12,6 +12,11 @@ def on_grid(*values):
             raise tech.RuleError(f"coordinate {value} nm is off the {tech.GRID} nm grid")
 
 
+def fit(length, size, space):
+    """How many cuts of size at space fit in length; at least one."""
+    return max(1, (length + space) // (size + space))
+
+
 class Canvas:
     """A cell with drawing helpers; coordinates are integer nm on the 5 nm grid."""
 
@@ -50,10 +55,16 @@ class Canvas:
         trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, x, y)
         return self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
 
-    def cuts(self, name, left, bottom, right, top, size, space):
-        """As many square cuts as fit in the box, centred; at least one."""
-        columns = max(1, (right - left + space) // (size + space))
-        rows = max(1, (top - bottom + space) // (size + space))
+    def cuts(self, name, left, bottom, right, top, size, space, array_space=None, array_limit=None):
+        """As many square cuts as fit in the box, centred; at least one.
+
+        With array_space, an array of more than array_limit rows and more than array_limit columns at space is
+        drawn at array_space instead, both ways.
+        """
+        columns, rows = fit(right - left, size, space), fit(top - bottom, size, space)
+        if array_space is not None and min(columns, rows) > array_limit:
+            space = array_space
+            columns, rows = fit(right - left, size, space), fit(top - bottom, size, space)
         x0 = left + ((right - left) - (columns * size + (columns - 1) * space)) // 2
         y0 = bottom + ((top - bottom) - (rows * size + (rows - 1) * space)) // 2
         x0, y0 = x0 - x0 % tech.GRID, y0 - y0 % tech.GRID

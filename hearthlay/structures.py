@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .devices import mos
+from .devices import check_mos, mos
 from .shapes import Canvas
 
 RING_PREFIX = "ring_"
@@ -100,6 +100,7 @@ def pair_units(kind, w, l, fingers, units, nets_a, nets_b, style="ABBA", prefix=
         order = "AB" * units
     else:
         raise tech.RuleError(f"unknown pair style {style!r}; known styles are ABBA, ABAB")
+    check_mos(kind, w, l, fingers, units)
     unit_w = round(w / units, 6)
     counts = {"A": 0, "B": 0}
     placed = []

@@ -1,7 +1,16 @@
+import subprocess
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from hearthlay import devices, netlist, structures, tech
+from hearthlay.shapes import Canvas
+
+ROOT = Path(__file__).resolve().parents[1]
+PAST_ARRAY = [(1.66, 1.66, 4, 4)]
+UNDER_ARRAY = [(1.655, 1.655, 4, 4), (1.66, 1.655, 5, 4), (1.655, 1.66, 4, 5)]
+LARGEST_TAP = (4.0, 4.0)
 
 
 def new_layout():
@@ -66,6 +75,83 @@ def test_tap_under_least_is_refused():
         devices.tap(new_layout(), "ptap", 0.295, 1.0)
 
 
+def cut_array(device):
+    """Columns, rows and the set of gaps between neighbouring cuts each way, from the drawn Cont."""
+    cell = device.cell
+    boxes = [shape.bbox() for shape in cell.shapes(cell.layout().layer(*tech.layer("Cont"))).each()]
+    size = tech.nm("Cnt_a")
+    assert all(box.width() == size and box.height() == size for box in boxes)
+    lefts, bottoms = sorted({box.left for box in boxes}), sorted({box.bottom for box in boxes})
+    assert len(boxes) == len(lefts) * len(bottoms)
+    across = {b - a - size for a, b in zip(lefts, lefts[1:])}
+    up = {b - a - size for a, b in zip(bottoms, bottoms[1:])}
+    return len(lefts), len(bottoms), across, up
+
+
+def cuts_at_cnt_b(side):
+    inside = tech.to_nm(side, "side") - 2 * tech.nm("Cnt_c")
+    return (inside + tech.nm("Cnt_b")) // (tech.nm("Cnt_a") + tech.nm("Cnt_b"))
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+@pytest.mark.parametrize("w, l, columns, rows", PAST_ARRAY)
+def test_tap_past_the_array_limit_is_spaced_by_cnt_b1(kind, w, l, columns, rows):
+    limit = round(tech.rule("Cnt_b1_nr"))
+    assert cuts_at_cnt_b(w) > limit and cuts_at_cnt_b(l) > limit
+    drawn = cut_array(devices.tap(new_layout(), kind, w, l))
+    assert drawn == (columns, rows, {tech.nm("Cnt_b1")}, {tech.nm("Cnt_b1")})
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+@pytest.mark.parametrize("w, l, columns, rows", UNDER_ARRAY)
+def test_tap_within_the_array_limit_keeps_cnt_b(kind, w, l, columns, rows):
+    assert min(columns, rows) == round(tech.rule("Cnt_b1_nr"))
+    assert (columns, rows) == (cuts_at_cnt_b(w), cuts_at_cnt_b(l))
+    drawn = cut_array(devices.tap(new_layout(), kind, w, l))
+    assert drawn == (columns, rows, {tech.nm("Cnt_b")}, {tech.nm("Cnt_b")})
+
+
+def test_tap_without_cnt_b1_fails_clearly(monkeypatch):
+    values = {name: value for name, value in tech.rules().items() if name != "Cnt_b1"}
+    monkeypatch.setattr(tech, "rules", lambda kit=tech.KIT: values)
+    with pytest.raises(tech.KitError, match=r"has no rule Cnt_b1"):
+        devices.tap(new_layout(), "ptap", 0.3, 1.0)
+
+
+def test_taps_pass_signoff_drc(tmp_path):
+    sizes = [(w, l) for w, l, _, _ in PAST_ARRAY + UNDER_ARRAY] + [LARGEST_TAP]
+    assert max(max(size) for size in sizes) == min(LARGEST_TAP)
+    layout = new_layout()
+    top = Canvas(layout, "taps")
+    for row, kind in enumerate(["ptap", "ntap"]):
+        for column, (w, l) in enumerate(sizes):
+            tap = devices.tap(layout, kind, w, l)
+            top.place(tap.canvas, column * 8000, row * 8000)
+        columns, rows, across, up = cut_array(tap)
+        assert across == up == {tech.nm("Cnt_b1")} and min(columns, rows) > round(tech.rule("Cnt_b1_nr"))
+    layout.write(str(tmp_path / "taps.gds"))
+    config = tmp_path / "taps.toml"
+    config.write_text(f"""kind = "analog"
+kit = "ihp-sg13g2"
+[[cell]]
+name = "taps"
+layout = "{tmp_path / 'taps.gds'}"
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
+""")
+    run = subprocess.run(["signoff", "run", str(config), "--only", "drc", "--out", str(tmp_path / "signoff")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    lines = run.stdout.strip().splitlines()
+    report = run.stdout + run.stderr
+    drc = [line for line in lines if line.split()[:2] in (["PASS", "drc"], ["FAIL", "drc"], ["ERROR", "drc"])]
+    assert run.returncode == 0, report
+    assert len(drc) == 1 and drc[0].startswith("PASS") and "1 of 1 items passed" in drc[0], report
+    assert lines[-1].startswith("SIGNOFF PARTIAL"), report
+
+
 def test_missing_kit_fails_clearly():
     with pytest.raises(tech.KitError, match=r"kit 'nokit' is not installed"):
         tech.rules("nokit")
@@ -119,6 +205,32 @@ def test_pair_order_and_bad_input():
         structures.pair_units("nmos", 3.0, 0.15, 1, 3, {}, {}, "ABBA")
     with pytest.raises(tech.RuleError, match=r"unknown pair style 'AABB'"):
         structures.pair_units("nmos", 4.0, 0.15, 1, 2, {}, {}, "AABB")
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_pair_refusal_names_the_width_a_side(fingers):
+    least = devices.min_finger_width()
+    units = 2
+    under = round((least - tech.GRID) * units * fingers / 1000, 3)
+    split = rf"w = {under} um a side over {units} units of {fingers} fingers? gives {(least - tech.GRID) / 1000:g} um a finger"
+    with pytest.raises(tech.RuleError, match=split + r", under the least contacted width"):
+        structures.pair_units("nmos", under, 0.15, fingers, units, {}, {})
+    with pytest.raises(tech.RuleError, match=split):
+        structures.pair(new_layout(), "nmos", under, 0.15, fingers, units)
+    over = round((least + tech.GRID) * units * fingers / 1000, 3)
+    layout = new_layout()
+    canvas, _ = structures.pair(layout, "nmos", over, 0.15, fingers, units)
+    gates = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly")))) & \
+        db.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
+    assert gates.count() == 2 * units * fingers
+    assert {gate.bbox().height() for gate in gates.each()} == {least + tech.GRID}
+
+
+def test_pair_refusal_message_reads_whole():
+    with pytest.raises(tech.RuleError) as refusal:
+        structures.pair_units("nmos", 0.5, 0.15, 1, 2, {}, {})
+    assert str(refusal.value) == ("w = 0.5 um a side over 2 units of 1 finger gives 0.25 um a finger, under the least "
+                                  "contacted width 0.3 um (Act.a, Cnt.a with Cnt.c)")
 
 
 def test_ring_is_one_closed_loop():
