@@ -43,9 +43,18 @@ def load_sizes(path=SIZES):
     if missing := sorted(needed - set(sizes)):
         raise tech.RuleError(f"{path}: [comparator] lacks {', '.join(missing)}")
     for entry in needed:
-        for key in ("w", "l", "fingers"):
-            if key not in sizes[entry]:
+        size = sizes[entry]
+        for key in ("l", "fingers"):
+            if key not in size:
                 raise tech.RuleError(f"{path}: comparator.{entry} has no {key}")
+        if ("w" in size) == ("finger" in size):
+            raise tech.RuleError(f"{path}: comparator.{entry} needs either w (total width) or finger (one finger's "
+                                 "width), not both or neither")
+        if "finger" in size:
+            finger, count = size.pop("finger"), device_fingers(sizes, entry)
+            if isinstance(finger, bool) or not isinstance(finger, (int, float)) or finger <= 0:
+                raise tech.RuleError(f"{path}: comparator.{entry} finger = {finger!r} is not a positive width in um")
+            size["w"] = round(finger * count, 6)
     return sizes
 
 

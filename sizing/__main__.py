@@ -22,9 +22,10 @@ def main(argv=None):
 
     try:
         outcome = size_comparator(options.alpha, options.sizes, options.build, options.workers)
-        widths = {entry: snap(outcome.sizes[entry]["w"], outcome.sizes[entry]["fingers"],
-                              outcome.sizes[entry].get("units", 1)) for entry in SIZED}
-        text = rewrite_sizes(options.sizes.read_text(), widths)
+        changes = {entry: {"w": snap(outcome.sizes[entry]["w"], outcome.sizes[entry]["fingers"],
+                                     outcome.sizes[entry].get("units", 1))} for entry in SIZED}
+        changes["tail"]["l"] = outcome.sizes["tail"]["l"]
+        text = rewrite_sizes(options.sizes.read_text(), changes)
         report = document(outcome)
     except (SizingError, RuleError) as error:
         print(f"sizing: {error}", file=sys.stderr)
@@ -36,11 +37,15 @@ def main(argv=None):
     slowest = outcome.final.slowest
     print(f"run {outcome.run}: alpha_cmp {options.alpha:g}, comparator budget {outcome.plan.comparator:g} ns, "
           f"reset time {outcome.reset_time:.4g} ns")
-    print("widths: " + ", ".join(f"{entry} {width_text(outcome.sizes[entry]['w'])} um" for entry in SIZED))
+    print("widths: " + ", ".join(f"{entry} {width_text(outcome.sizes[entry]['w'])} um" for entry in SIZED)
+          + f"; tail length {width_text(outcome.sizes['tail']['l'])} um")
+    land = outcome.landing
+    print(f"binding corner {land.corner.name}: summed Tcmp {land.total:.3f} ns at {width_text(land.width)} um, "
+          f"{land.narrower_total:.3f} ns at {width_text(land.narrower)} um")
     print(f"slowest input at slow_hot: {slowest.input * 1e3:.4f} mV, summed Tcmp {slowest.total:.3f} ns from the "
           f"curves, {sum(record[2] for record in outcome.direct):.3f} ns simulated")
     print(f"simulations: {outcome.requested} asked for, {outcome.distinct} distinct, {outcome.ran} ngspice runs "
-          f"(the rest from build cache), {outcome.seconds:.0f} s")
+          f"(the rest from build cache), {outcome.extractions} extractions, {outcome.seconds:.0f} s")
     print(f"wrote {options.sizes} and {options.doc}")
     return 0
 

@@ -10,6 +10,10 @@ class SizingError(ValueError):
     pass
 
 
+class WrongSide(SizingError):
+    """The comparator does not decide by the sign of its input at some common mode."""
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -27,6 +31,8 @@ class Corner:
 SLOW_HOT = Corner("slow_hot", "ss", 1.08, 125, "wcs", "wcs")
 COLD = Corner("ss_cold", "ss", 1.08, -40, "wcs", "wcs")
 CORNERS = (SLOW_HOT, COLD)
+TYPICAL = Corner("typical", "tt", 1.2, 27)
+FAST_COLD = Corner("fast_cold", "ff", 1.32, -40, "bcs", "bcs")
 
 
 def common_modes(vdd):

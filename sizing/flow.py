@@ -1,3 +1,4 @@
+import copy
 import hashlib
 import json
 import math
@@ -10,10 +11,11 @@ from sar8 import comparator
 from .adc import CORNERS, SLOW_HOT, SizingError, common_modes, residue_ranges, step_sizes
 from .budget import budget
 from .curves import fit_tcmp
+from .extract import Extractor
 from .inputs import input_grid, worst_input
 from .reset import size_reset
 from .spice import DecisionBench, NoDecision, ResetBench, Runner, snap, with_widths
-from .tail import size_tail
+from .tail import LADDER, binding, choose_length, nm, size_tail
 
 # loop edges at slow_hot: a register's clock to output and two gates on each of Tr and Tf
 CLOCK_TO_OUTPUT = 0.45
@@ -23,6 +25,9 @@ EDGES = 2 * (CLOCK_TO_OUTPUT + 2 * GATE)
 TAIL_FINE = 0.05
 TAIL_COARSE = 0.5
 TAIL_WIDEST = 10.0
+TAIL_QUARTERS = 4
+BALANCE_SPAN = 1 / 16
+BALANCE_RESOLUTION = 1 / 256
 RESET_STEP = 0.1
 RESET_WIDEST = 4.0
 ROUNDS = 3
@@ -32,14 +37,25 @@ ROUNDS = 3
 class Study:
     corner: object
     width: float
+    length: float
     curves: list = None
     slowest: object = None
     records: list = field(default_factory=list)
+    balances: dict = field(default_factory=dict)
     failure: str = None
 
     @property
     def total(self):
         return math.inf if self.slowest is None else self.slowest.total
+
+
+@dataclass
+class Landing:
+    corner: object
+    width: float
+    total: float
+    narrower: float
+    narrower_total: float
 
 
 @dataclass
@@ -49,9 +65,11 @@ class Outcome:
     reset_time: float
     sizes: dict
     reset: object = None
+    rungs: list = None
     searches: list = None
     studies: dict = field(default_factory=dict)
     final: Study = None
+    landing: Landing = None
     direct: list = None
     reset_records: list = None
     rounds: int = 0
@@ -59,6 +77,7 @@ class Outcome:
     requested: int = 0
     distinct: int = 0
     ran: int = 0
+    extractions: int = 0
     seconds: float = 0.0
 
     def count(self, step, runner, before):
@@ -71,31 +90,61 @@ def reset_time(plan):
     return plan.loop_per_bit - EDGES
 
 
-def study(runner, sizes, corner):
+def with_tail(sizes, width, length):
+    sizes = copy.deepcopy(sizes)
+    sizes["tail"]["w"], sizes["tail"]["l"] = width, length
+    return sizes
+
+
+def study(runner, sizes, corner, netlist):
     vdd = corner.vdd
-    bench = DecisionBench(runner, sizes, corner)
-    result = Study(corner, sizes["tail"]["w"], records=bench.records)
+    bench = DecisionBench(runner, sizes, corner, netlist=netlist)
+    result = Study(corner, sizes["tail"]["w"], sizes["tail"]["l"], records=bench.records)
     try:
+        result.balances = bench.balance(common_modes(vdd), BALANCE_SPAN * vdd, corner.lsb * BALANCE_RESOLUTION)
         result.curves = fit_tcmp(bench, common_modes(vdd), residue_ranges(vdd), corner.lsb / 8)
     except NoDecision as error:
         result.failure = str(error)
         return result
     except SizingError as error:
-        raise SizingError(f"tail width {result.width:g} um at {corner.name}: {error}") from None
+        raise type(error)(f"tail {result.width:g} um by {result.length:g} um at {corner.name}: {error}") from None
     result.slowest = worst_input(result.curves, step_sizes(vdd), input_grid(vdd))
     return result
 
 
+def tail_fingers(sizes):
+    """The tail's finger count, which must be a whole number of quarters so that a quarter tail is whole fingers."""
+    count = comparator.device_fingers(sizes, "tail")
+    if count < TAIL_QUARTERS or count % TAIL_QUARTERS:
+        raise SizingError(f"the tail has {count} fingers; it is drawn as a multiple of {TAIL_QUARTERS}, "
+                          f"at least {TAIL_QUARTERS}, so that a quarter of it is whole fingers")
+    return count
+
+
 def starting_sizes(sizes):
     """The sizes with every width that the method sets at its smallest, so that a run never depends on its last result."""
-    return with_widths(sizes, {entry: snap(0, sizes[entry]["fingers"]) for entry in ("tail", "reset1", "reset2")})
+    tail_fingers(sizes)
+    return with_widths(sizes, {entry: snap(0, comparator.device_fingers(sizes, entry))
+                               for entry in ("tail", "reset1", "reset2")})
 
 
 def run_id(alpha, sizes):
     digest = hashlib.sha256(f"{alpha}\n{json.dumps(sizes, sort_keys=True)}".encode())
-    for path in sorted(Path(__file__).parent.glob("*.py")):
+    root = Path(__file__).parent.parent
+    for path in sorted(root.glob("sizing/*.py")) + [root / "sar8" / "comparator.py"] + sorted(root.glob("hearthlay/*.py")):
         digest.update(path.read_bytes())
     return f"sizing-{digest.hexdigest()[:10]}"
+
+
+def landing(searches):
+    """The summed time at the kept width and one fine step narrower, at the corner that binds."""
+    found = binding(searches)
+    widths = sorted(width for width in found.tried if width < nm(found.width))
+    if not widths:
+        raise SizingError(f"the tail search at {found.corner.name} ended at its smallest width, {found.width:g} um, "
+                          "so the budget did not set the tail")
+    narrower = widths[-1]
+    return Landing(found.corner, found.width, found.tried[nm(found.width)], narrower / 1000, found.tried[narrower])
 
 
 def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
@@ -106,6 +155,7 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
     if outcome.reset_time <= 0:
         raise SizingError(f"the loop budget of {plan.loop_per_bit:.3g} ns a bit leaves no reset time after "
                          f"{EDGES:.3g} ns of loop edges")
+    extract = Extractor(folder)
 
     with Runner(folder, workers) as runner:
         for rounds in range(1, ROUNDS + 1):
@@ -113,7 +163,7 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
 
             # reset switches
             before = runner.requested, len(runner.seen)
-            settle = ResetBench(runner, sizes, CORNERS, 2 * outcome.reset_time)
+            settle = ResetBench(runner, sizes, CORNERS, 2 * outcome.reset_time, netlist=extract)
             fingers = {entry: sizes[entry]["fingers"] for entry in ("reset1", "reset2")}
             if fingers["reset1"] != fingers["reset2"]:
                 raise SizingError(f"reset1 and reset2 have {fingers['reset1']} and {fingers['reset2']} fingers; "
@@ -128,36 +178,43 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
             if outcome.searches is not None and previous == (sizes["reset1"]["w"], sizes["reset2"]["w"]):
                 break
 
-            # tail
-            def summed_time(width, corner):
-                result = study(runner, with_widths(sizes, {"tail": width}), corner)
-                outcome.studies[(width, corner.name)] = result
+            # tail length, then width
+            def summed_time(width, length, corner):
+                result = study(runner, with_tail(sizes, width, length), corner, extract)
+                outcome.studies[(nm(width), nm(length), corner.name)] = result
                 return result.total
 
             before = runner.requested, len(runner.seen)
             outcome.studies.clear()
-            count = sizes["tail"]["fingers"]
-            width, outcome.searches = size_tail(plan.comparator, summed_time, CORNERS, snap(0, count),
-                                                TAIL_COARSE * count, TAIL_FINE * count, TAIL_WIDEST * count)
-            outcome.count("tail and curves", runner, before)
-            sizes = with_widths(sizes, {"tail": width})
+            count = tail_fingers(sizes)
+            smallest = snap(0, count)
+            length, outcome.rungs = choose_length(plan.comparator, summed_time, LADDER, CORNERS, smallest)
+            width, outcome.searches = size_tail(plan.comparator, lambda width, corner: summed_time(width, length, corner),
+                                                CORNERS, smallest, TAIL_COARSE * count, TAIL_FINE * count,
+                                                TAIL_WIDEST * count)
+            outcome.count("tail length and width, with curves", runner, before)
+            sizes = with_tail(sizes, width, length)
         else:
             raise SizingError(f"reset and tail widths still moved after {ROUNDS} rounds")
 
         # slowest input at slow_hot, predicted and simulated
         outcome.sizes = sizes
+        outcome.landing = landing(outcome.searches)
+        tail = sizes["tail"]
         for corner in CORNERS:
-            if (sizes["tail"]["w"], corner.name) not in outcome.studies:
-                outcome.studies[(sizes["tail"]["w"], corner.name)] = study(runner, sizes, corner)
-        outcome.final = outcome.studies[(sizes["tail"]["w"], SLOW_HOT.name)]
+            key = (nm(tail["w"]), nm(tail["l"]), corner.name)
+            if key not in outcome.studies:
+                outcome.studies[key] = study(runner, sizes, corner, extract)
+        outcome.final = outcome.studies[(nm(tail["w"]), nm(tail["l"]), SLOW_HOT.name)]
         if outcome.final.slowest is None:
-            raise SizingError(f"no curves at slow_hot for the tail width kept: {outcome.final.failure}")
+            raise SizingError(f"no curves at slow_hot for the tail kept: {outcome.final.failure}")
         slowest = outcome.final.slowest
         before = runner.requested, len(runner.seen)
-        direct = DecisionBench(runner, sizes, SLOW_HOT)
+        direct = DecisionBench(runner, sizes, SLOW_HOT, netlist=extract)
         direct(list(zip(common_modes(SLOW_HOT.vdd), map(abs, slowest.residues))))
         outcome.direct = direct.records
         outcome.count("slowest input, direct", runner, before)
         outcome.requested, outcome.distinct, outcome.ran = runner.requested, len(runner.seen), runner.ran
+    outcome.extractions = extract.extractions
     outcome.seconds = time.monotonic() - started
     return outcome

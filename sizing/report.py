@@ -8,6 +8,7 @@ from .spice import EDGE, HOLD, LOAD, STEP, WINDOW
 
 COMMAND = "python3 -m sizing (make sizing)"
 SIZED = ("tail", "reset1", "reset2")
+SIZED_TEXT = "the tail's length and finger width and the reset1 and reset2 widths are the sizing method's"
 
 
 def width_text(width):
@@ -15,8 +16,16 @@ def width_text(width):
     return text + "0" if text.endswith(".") else text
 
 
-def rewrite_sizes(text, widths):
-    """sizes.toml with new w values for the given entries and a first line naming the command."""
+def rewrite_sizes(text, changes):
+    """sizes.toml with new values in place and a first line naming the command.
+
+    changes maps an entry to its new w (total width) and, for the tail, l. A table that gives finger in
+    place of w gets the total width over its fingers.
+    """
+    try:
+        before = tomllib.loads(text)["comparator"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise SizingError(f"sizes file: no readable [comparator] table ({error})") from None
     lines = text.rstrip("\n").split("\n")
     while lines and re.match(r"#\s*(starting point|written by)", lines[0]):
         lines.pop(0)
@@ -26,18 +35,29 @@ def rewrite_sizes(text, widths):
             table = found[1]
         elif re.match(r"\s*\[", line):
             table = None
-        elif table in widths and re.match(r"\s*w\s*=", line):
-            if table in done:
-                raise SizingError(f"sizes file: comparator.{table} has two w lines")
-            lines[index] = f"w = {width_text(widths[table])}"
-            done.add(table)
-    if missing := sorted(set(widths) - done):
-        raise SizingError(f"sizes file: no w line for comparator.{', comparator.'.join(missing)}")
-    head = f"# written by {COMMAND}; the {', '.join(SIZED[:-1])} and {SIZED[-1]} widths are the sizing method's"
+        elif table in changes and (found := re.match(r"\s*(w|finger|l)\s*=", line)):
+            key = found[1]
+            value = changes[table].get("w" if key == "finger" else key)
+            if value is None:
+                continue
+            if (table, key) in done or (key != "l" and {(table, "w"), (table, "finger")} & done):
+                raise SizingError(f"sizes file: comparator.{table} has two {key} lines")
+            if key == "finger":
+                value /= before[table]["fingers"] * before[table].get("units", 1)
+            lines[index] = f"{key} = {width_text(value)}"
+            done.add((table, key))
+    for entry, values in changes.items():
+        for key in values:
+            if not ({(entry, key)} | ({(entry, "finger")} if key == "w" else set())) & done:
+                raise SizingError(f"sizes file: no {key} line for comparator.{entry}")
+    head = f"# written by {COMMAND}; {SIZED_TEXT}"
     text = "\n".join([head] + lines) + "\n"
     written = tomllib.loads(text)["comparator"]
-    if any(abs(written[entry]["w"] - width) > 1e-9 for entry, width in widths.items()):
-        raise SizingError("sizes file: a width did not survive rewriting")
+    for entry, values in changes.items():
+        size = written[entry]
+        total = size["w"] if "w" in size else size["finger"] * size["fingers"] * size.get("units", 1)
+        if abs(total - values.get("w", total)) > 1e-9 or abs(size["l"] - values.get("l", size["l"])) > 1e-9:
+            raise SizingError(f"sizes file: comparator.{entry} did not survive rewriting")
     return text
 
 

@@ -12,14 +12,16 @@ from sar8 import comparator
 
 from hearthlay.spice import SpiceError, failures, kit_ngspice, run
 
-from .adc import SizingError, common_modes
+from .adc import SizingError, WrongSide, common_modes
 
 LOAD = 8e-15
 EDGE = 100e-12
 START = 1e-9
 STEP = 5e-12
-WINDOW = 40e-9
-HOLD = 10e-9
+WINDOW = 200e-9
+LONGEST_STEP = 50e-12
+HOLD = 40e-9
+DISCHARGED = 0.1
 MINUTES = 5
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
@@ -48,6 +50,10 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def schematic(sizes):
+    return comparator.subckt(sizes).text()
+
+
 def with_widths(sizes, widths):
     sizes = copy.deepcopy(sizes)
     for entry, width in widths.items():
@@ -62,9 +68,10 @@ def snap(width, fingers, units=1, least=0.30):
     return finger * count / 1000
 
 
-def bench(title, sizes, corner, common_mode, difference, clock):
+def bench(title, netlist, corner, common_mode, difference, clock):
     return f"""* {title}
-{header(corner)}{comparator.subckt(sizes).text()}
+{header(corner)}{netlist.rstrip()}
+
 Vdd vdd 0 {corner.vdd}
 Vss vss 0 0
 Vclk clk 0 PULSE(0 {corner.vdd} {START:.6g} {EDGE:.6g} {EDGE:.6g} {clock:.6g} 1)
@@ -76,33 +83,35 @@ Cloadn outn 0 {LOAD:.6g}
 """
 
 
-def decision_deck(sizes, corner, common_mode, difference, window=WINDOW):
+def decision_deck(netlist, corner, common_mode, difference, window=WINDOW):
     """Tcmp runs from clk's rise to the first output crossing vdd/2. The run stops once the outputs are a
     quarter of vdd beyond vdd/2 on either side, so the loser's peak before that is also known."""
     half = corner.vdd / 2
-    return bench("sar8_comparator decision time", sizes, corner, common_mode, difference, 1) + f"""\
+    return bench("sar8_comparator decision time", netlist, corner, common_mode, difference, 1) + f"""\
 Bfirst first 0 V=max(v(outp),v(outn))
 Bsecond second 0 V=min(v(outp),v(outn))
 Bapart apart 0 V=min(v(first)-{half},{half}-v(second))
 .control
 stop when v(apart) > {corner.vdd / 4}
-tran {STEP:.6g} {START + window:.6g}
+tran {STEP:.6g} {START + window:.6g} 0 {LONGEST_STEP:.6g}
 meas tran tcmp trig v(clk) val={half} rise=1 targ v(first) val={half} rise=1
 meas tran loser max v(second)
 let apart_end = v(apart)[length(v(apart)) - 1]
+let lead_end = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
 print apart_end
+print lead_end
 quit
 .endc
 .end
 """
 
 
-def reset_deck(sizes, corner, window):
+def reset_deck(netlist, corner, window):
     """A decision at the eighth decision's common mode and 1 LSB, held for HOLD so that stage one is fully
     discharged, then clk falls and the four nodes are written for window after the fall."""
     common_mode = common_modes(corner.vdd)[-1]
     stop = START + EDGE + HOLD + EDGE + window
-    return bench("sar8_comparator reset", sizes, corner, common_mode, corner.lsb, HOLD) + f"""\
+    return bench("sar8_comparator reset", netlist, corner, common_mode, corner.lsb, HOLD) + f"""\
 .control
 set wr_singlescale
 set wr_vecnames
@@ -142,8 +151,10 @@ def parse_decision(log, data, where):
     found = values(log)
     apart = number(found, "apart_end", where)
     if apart <= 0:
-        return {"tcmp": None, "loser": None}
-    return {"tcmp": number(found, "tcmp", where) * 1e9, "loser": number(found, "loser", where)}
+        return {"tcmp": None, "loser": None, "winner": None}
+    lead = number(found, "lead_end", where)
+    return {"tcmp": number(found, "tcmp", where) * 1e9, "loser": number(found, "loser", where),
+            "winner": "outp" if lead > 0 else "outn"}
 
 
 def settling(times, nodes, target, band, start):
@@ -178,8 +189,16 @@ def parse_reset(log, data, where, vdd):
         raise SizingError(f"{where}: clk never falls through vdd/2")
     k = falls[0]
     fall = times[k - 1] + (times[k] - times[k - 1]) * (clock[k - 1] - vdd / 2) / (clock[k - 1] - clock[k])
+    before = [j for j in range(k) if clock[j] >= (1 - DISCHARGED) * vdd]
+    if not before:
+        raise SizingError(f"{where}: clk is never high before it falls")
+    held = max(dip[before[-1]], din[before[-1]])
+    if held > DISCHARGED * vdd:
+        raise SizingError(f"{where}: stage one still holds {held:.3g} V when clk falls, so the reset starts from a "
+                          f"partial state; the decision needs longer than the {HOLD * 1e9:g} ns hold")
     lsb = vdd / 128
-    return {"stage1": settling(times, (dip, din), vdd, lsb, fall), "stage2": settling(times, (outp, outn), 0.0, lsb, fall)}
+    return {"stage1": settling(times, (dip, din), vdd, lsb, fall), "stage2": settling(times, (outp, outn), 0.0, lsb, fall),
+            "outputs_low": settling(times, (outp, outn), 0.0, vdd / 2, fall)}
 
 
 class Runner:
@@ -243,14 +262,57 @@ class Runner:
 class DecisionBench:
     """The decision time (ns) of the comparator with the given sizes, for a list of (common mode, difference)."""
 
-    def __init__(self, runner, sizes, corner, window=WINDOW):
+    def __init__(self, runner, sizes, corner, window=WINDOW, netlist=schematic):
         self.runner, self.sizes, self.corner, self.window = runner, sizes, corner, window
+        self.netlist = netlist(sizes)
         self.records = []
+        self.balances = {}
+
+    def entries(self, requests):
+        decks = [decision_deck(self.netlist, self.corner, common_mode, difference, self.window)
+                 for common_mode, difference in requests]
+        return self.runner.run("decision", [(deck, parse_decision) for deck in decks])
+
+    def balance(self, common_modes, span, resolution):
+        """The input difference at which the decision changes sides at each common mode, by bisection.
+
+        A drawn comparator decides slowest at its own offset, not at zero, so the curves are taken about
+        this point. A run that stays undecided for the whole window is taken as the balance.
+        """
+        low = {common_mode: -span for common_mode in common_modes}
+        high = {common_mode: span for common_mode in common_modes}
+        ends = self.entries([(common_mode, -span) for common_mode in common_modes]
+                            + [(common_mode, span) for common_mode in common_modes])
+        for common_mode, below, above in zip(common_modes, ends, ends[len(common_modes):]):
+            for entry in (below, above):
+                if entry["result"]["winner"] is None:
+                    raise NoDecision(f"no decision within {self.window * 1e9:g} ns of clk's rise at {self.corner.name}, "
+                                     f"common mode {common_mode:.4g} V, difference {span:.4g} V from zero "
+                                     f"({entry['run']})")
+            if (below["result"]["winner"], above["result"]["winner"]) != ("outn", "outp"):
+                raise WrongSide(f"at common mode {common_mode:.4g} V and {self.corner.name} the decision does not "
+                                  f"change sides between -{span * 1e3:.4g} and +{span * 1e3:.4g} mV "
+                                  f"({below['run']}, {above['run']})")
+        open_modes = list(common_modes)
+        while open_modes:
+            middles = [(common_mode, (low[common_mode] + high[common_mode]) / 2) for common_mode in open_modes]
+            for (common_mode, middle), entry in zip(middles, self.entries(middles)):
+                winner = entry["result"]["winner"]
+                if winner is None:
+                    low[common_mode] = high[common_mode] = middle
+                elif winner == "outp":
+                    high[common_mode] = middle
+                else:
+                    low[common_mode] = middle
+            open_modes = [common_mode for common_mode in open_modes if high[common_mode] - low[common_mode] > resolution]
+        self.balances = {common_mode: (low[common_mode] + high[common_mode]) / 2 for common_mode in common_modes}
+        return self.balances
 
     def __call__(self, requests):
-        decks = [decision_deck(self.sizes, self.corner, common_mode, difference, self.window)
-                 for common_mode, difference in requests]
-        entries = self.runner.run("decision", [(deck, parse_decision) for deck in decks])
+        """Decision times for (common mode, difference) pairs, each difference counted from that common mode's
+        balance where one was found."""
+        shifted = [(common_mode, self.balances.get(common_mode, 0.0) + difference) for common_mode, difference in requests]
+        entries = self.entries(shifted)
         times = []
         for (common_mode, difference), entry in zip(requests, entries):
             result = entry["result"]
@@ -265,18 +327,19 @@ class DecisionBench:
 class ResetBench:
     """Settling time (ns) of each stage after clk falls, the longest over the corners, for given reset widths."""
 
-    def __init__(self, runner, sizes, corners, window):
-        self.runner, self.sizes, self.corners, self.window = runner, sizes, corners, window
+    def __init__(self, runner, sizes, corners, window, netlist=schematic):
+        self.runner, self.sizes, self.corners, self.window, self.netlist = runner, sizes, corners, window, netlist
         self.records = []
 
     def __call__(self, reset1, reset2):
-        sizes = with_widths(self.sizes, {"reset1": reset1, "reset2": reset2})
-        jobs = [(reset_deck(sizes, corner, self.window * 1e-9), partial(parse_reset, vdd=corner.vdd))
+        netlist = self.netlist(with_widths(self.sizes, {"reset1": reset1, "reset2": reset2}))
+        jobs = [(reset_deck(netlist, corner, self.window * 1e-9), partial(parse_reset, vdd=corner.vdd))
                 for corner in self.corners]
         stage1, stage2 = 0.0, 0.0
         for corner, entry in zip(self.corners, self.runner.run("reset", jobs)):
             result = entry["result"]
-            self.records.append((reset1, reset2, corner.name, result["stage1"], result["stage2"], entry["run"]))
+            self.records.append((reset1, reset2, corner.name, result["stage1"], result["stage2"], entry["run"],
+                                 result["outputs_low"]))
             stage1 = max(stage1, math.inf if result["stage1"] is None else result["stage1"])
             stage2 = max(stage2, math.inf if result["stage2"] is None else result["stage2"])
         return stage1, stage2

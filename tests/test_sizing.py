@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 
 from sar8.comparator import load_sizes
 from sizing.__main__ import main
-from sizing.adc import BITS, SLOW_HOT, Corner, SizingError, common_modes, residue_ranges, step_sizes
+from sizing.adc import BITS, SLOW_HOT, Corner, SizingError, WrongSide, common_modes, residue_ranges, step_sizes
 from sizing.budget import budget
 from sizing.curves import Curve, fit_tcmp, lookup_count, needs_point
 from sizing.inputs import input_grid, residues, worst_input
@@ -15,7 +16,7 @@ from sizing.report import rewrite_sizes
 from sizing.reset import size_reset
 from sizing.spice import (DecisionBench, NoDecision, Runner, failures, parse_decision, parse_reset, snap,
                           with_widths)
-from sizing.tail import search, size_tail
+from sizing.tail import Search, binding, choose_length, search, size_tail
 
 CASES = Path(__file__).parent / "cases"
 
@@ -231,6 +232,144 @@ def test_tail_keeps_the_wider_corner(order):
     assert {search.corner.name: search.width for search in searches} == pytest.approx({"hot": 1.0, "cold": 2.0})
 
 
+# tail length
+
+HOT, COLD_CORNER = Corner("hot", "ss", 1.08, 125), Corner("cold", "ss", 1.08, -40)
+
+
+def ladder_time(times, wrong=()):
+    """times[length] is the summed time at the smallest width; a length in wrong decides the wrong way."""
+    def summed(width, length, corner):
+        if (length, corner.name) in wrong:
+            raise WrongSide(f"wrong way at {length:g} um")
+        value = times[length]
+        return value[corner.name] if isinstance(value, dict) else value
+    return summed
+
+
+def test_ladder_takes_the_first_rung_when_it_already_misses():
+    length, rungs = choose_length(60.0, ladder_time({0.5: 61.0, 1.0: 90.0}), (0.5, 1.0), [HOT], 1.2)
+    assert length == 0.5 and [rung.length for rung in rungs] == [0.5]
+
+
+def test_ladder_takes_the_shortest_rung_that_misses():
+    times = {0.5: 10.0, 1.0: 20.0, 2.0: 60.0, 4.0: 60.001, 8.0: 200.0}
+    length, rungs = choose_length(60.0, ladder_time(times), (0.5, 1.0, 2.0, 4.0, 8.0), [HOT], 1.2)
+    assert length == 4.0 and [rung.length for rung in rungs] == [0.5, 1.0, 2.0, 4.0]
+
+
+def test_ladder_takes_the_last_rung_when_only_it_misses():
+    times = {0.5: 10.0, 1.0: 20.0, 2.0: 40.0, 4.0: 59.0, 8.0: 61.0}
+    length, rungs = choose_length(60.0, ladder_time(times), (0.5, 1.0, 2.0, 4.0, 8.0), [HOT, COLD_CORNER], 1.2)
+    assert length == 8.0 and len(rungs) == 5 and rungs[-1].times == {"hot": 61.0, "cold": 61.0}
+
+
+@pytest.mark.parametrize("order", [("hot", "cold"), ("cold", "hot")])
+def test_ladder_misses_at_either_corner(order):
+    times = {0.5: {"hot": 30.0, "cold": 40.0}, 1.0: {"hot": 50.0, "cold": 70.0}, 2.0: {"hot": 70.0, "cold": 90.0}}
+    corners = [Corner(name, "ss", 1.08, 0) for name in order]
+    length, rungs = choose_length(60.0, ladder_time(times), (0.5, 1.0, 2.0), corners, 1.2)
+    assert length == 1.0 and rungs[-1].times == {"hot": 50.0, "cold": 70.0}
+
+
+def test_ladder_fails_when_no_rung_misses():
+    with pytest.raises(SizingError, match=r"no tail length up to 8 um makes the smallest width 1.2 um miss the "
+                                          r"comparator budget of 60 ns: the summed decision time there is at most 59 ns"):
+        choose_length(60.0, ladder_time(dict.fromkeys((0.5, 1.0, 2.0, 4.0, 8.0), 59.0)), (0.5, 1.0, 2.0, 4.0, 8.0),
+                      [HOT], 1.2)
+
+
+def test_ladder_passes_a_rung_that_decides_the_wrong_way():
+    times = {0.5: 70.0, 1.0: 70.0}
+    length, rungs = choose_length(60.0, ladder_time(times, wrong={(0.5, "cold")}), (0.5, 1.0), [HOT, COLD_CORNER], 1.2)
+    assert length == 1.0 and rungs[0].times == {"hot": 70.0, "cold": None} and "wrong way" in rungs[0].wrong["cold"]
+
+
+def test_ladder_fails_when_its_last_rung_decides_the_wrong_way():
+    with pytest.raises(SizingError, match=r"at 1 um it decides the wrong way \(hot: wrong way at 1 um\)"):
+        choose_length(60.0, ladder_time({0.5: 10.0}, wrong={(1.0, "hot")}), (0.5, 1.0), [HOT], 1.2)
+
+
+@pytest.mark.parametrize("lengths", [(), (1.0, 0.5), (0.5, 0.5), (0.0, 1.0)])
+def test_ladder_needs_rising_positive_lengths(lengths):
+    with pytest.raises(SizingError, match="needs positive lengths in rising order"):
+        choose_length(60.0, ladder_time({}), lengths, [HOT], 1.2)
+
+
+def test_ladder_fails_on_a_garbled_sum():
+    with pytest.raises(SizingError, match=r"summed decision time nan at tail 1.2 um by 0.5 um at hot"):
+        choose_length(60.0, ladder_time({0.5: math.nan}), (0.5,), [HOT], 1.2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_binding_is_the_wider_search(order):
+    found = [Search(HOT, 2.0, {2000: 59.0}), Search(COLD_CORNER, 2.4, {2400: 58.0})]
+    assert binding([found[k] for k in order]).corner.name == "cold"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_binding_of_equal_widths_lies_nearest_the_budget(order):
+    found = [Search(HOT, 2.0, {2000: 59.5}), Search(COLD_CORNER, 2.0, {2000: 58.0})]
+    assert binding([found[k] for k in order]).corner.name == "hot"
+
+
+# balance
+
+class OffsetRunner:
+    """A comparator with offset (V) at every common mode: outp wins above it; undecided inside dead (V)."""
+
+    def __init__(self, offset, dead=0.0):
+        self.offset, self.dead, self.asked = offset, dead, []
+
+    def run(self, kind, jobs):
+        results = []
+        for deck, _ in jobs:
+            plus = float(re.search(r"^Vinp inp 0 (\S+)", deck, re.M)[1])
+            minus = float(re.search(r"^Vinn inn 0 (\S+)", deck, re.M)[1])
+            difference = plus - minus
+            self.asked.append(difference)
+            if abs(difference - self.offset) <= self.dead:
+                winner = None
+            else:
+                winner = "outp" if difference > self.offset else "outn"
+            results.append({"run": "runs/x", "result": {"tcmp": 1.0, "loser": 0.1, "winner": winner}})
+        return results
+
+
+@pytest.mark.parametrize("offset", [4.25e-3, -4.25e-3, 0.0])
+def test_balance_finds_the_offset(offset):
+    bench = DecisionBench(OffsetRunner(offset), load_sizes(CASES / "sizing_sizes.toml"), SLOW_HOT)
+    found = bench.balance([0.54, 1.0], 0.0675, 1e-5)
+    assert found == pytest.approx({0.54: offset, 1.0: offset}, abs=1e-5)
+
+
+def test_balance_shifts_the_differences():
+    runner = OffsetRunner(4e-3)
+    bench = DecisionBench(runner, load_sizes(CASES / "sizing_sizes.toml"), SLOW_HOT)
+    bench.balances = {0.54: 4e-3}
+    bench([(0.54, 1e-3), (1.0, 1e-3)])
+    assert runner.asked == pytest.approx([5e-3, 1e-3])
+
+
+def test_balance_takes_an_undecided_middle_as_the_balance():
+    bench = DecisionBench(OffsetRunner(2e-3, dead=1e-3), load_sizes(CASES / "sizing_sizes.toml"), SLOW_HOT)
+    found = bench.balance([0.54], 0.0675, 1e-6)
+    assert abs(found[0.54] - 2e-3) <= 1e-3
+
+
+@pytest.mark.parametrize("offset", [0.07, -0.07])
+def test_balance_outside_its_span_decides_the_wrong_way(offset):
+    bench = DecisionBench(OffsetRunner(offset), load_sizes(CASES / "sizing_sizes.toml"), SLOW_HOT)
+    with pytest.raises(WrongSide, match=r"at common mode 0.54 V and slow_hot the decision does not change sides"):
+        bench.balance([0.54], 0.0675, 1e-5)
+
+
+def test_balance_with_an_undecided_end_is_no_decision():
+    bench = DecisionBench(OffsetRunner(0.0, dead=0.1), load_sizes(CASES / "sizing_sizes.toml"), SLOW_HOT)
+    with pytest.raises(NoDecision, match="no decision within 200 ns"):
+        bench.balance([0.54], 0.0675, 1e-5)
+
+
 # reset switches
 
 def test_reset_widens_stage_one_again_after_stage_two():
@@ -264,13 +403,26 @@ def test_reset_fails_on_a_garbled_settling_time(times):
 # simulation results
 
 def test_decision_log_is_read():
-    assert parse_decision(case("sizing_decision.txt"), None, "run") == pytest.approx({"tcmp": 0.307353, "loser": 0.4358352})
+    found = parse_decision(case("sizing_decision.txt"), None, "run")
+    assert found.pop("winner") == "outp"
+    assert found == pytest.approx({"tcmp": 0.307353, "loser": 0.4358352})
+
+
+def test_decision_winner_follows_the_sign_of_the_lead():
+    text = case("sizing_decision.txt").replace("lead_end = 7.215562e-01", "lead_end = -7.215562e-01")
+    assert parse_decision(text, None, "run")["winner"] == "outn"
+
+
+def test_decision_without_a_lead_fails():
+    text = case("sizing_decision.txt").replace("lead_end = 7.215562e-01", "")
+    with pytest.raises(SizingError, match="no number for lead_end"):
+        parse_decision(text, None, "run")
 
 
 def test_undecided_run_is_no_decision_not_an_error():
     text = case("sizing_decision_undecided.txt")
     assert failures(text) == []
-    assert parse_decision(text, None, "run") == {"tcmp": None, "loser": None}
+    assert parse_decision(text, None, "run") == {"tcmp": None, "loser": None, "winner": None}
 
 
 @pytest.mark.parametrize("name, message", [("sizing_decision_no_tcmp.txt", "no number for tcmp"),
@@ -286,7 +438,25 @@ def test_ngspice_error_is_found():
 
 def test_reset_nodes_are_read():
     found = parse_reset(None, case("sizing_reset_nodes.txt"), "run", 1.08)
-    assert found == pytest.approx({"stage1": 0.35, "stage2": 0.55})
+    assert found == pytest.approx({"stage1": 0.35, "stage2": 0.55, "outputs_low": 0.1})
+
+
+def held(level):
+    """The reset case with dip at level (V) in the last row before clk falls."""
+    lines = case("sizing_reset_nodes.txt").split("\n")
+    words = lines[4].split()
+    words[2] = f"{level:.8e}"
+    lines[4] = " " + "  ".join(words)
+    return "\n".join(lines)
+
+
+def test_reset_from_a_discharged_stage_one_just_under_the_limit():
+    assert parse_reset(None, held(0.099 * 1.08), "run", 1.08)["stage1"] == pytest.approx(0.35)
+
+
+def test_reset_from_a_partial_stage_one_fails():
+    with pytest.raises(SizingError, match=r"stage one still holds 0\.108 V when clk falls"):
+        parse_reset(None, held(0.1001 * 1.08), "run", 1.08)
 
 
 @pytest.mark.parametrize("name, data, message", [
@@ -304,9 +474,9 @@ def test_undecided_simulation_stops_the_fit():
         requested = ran = 0
 
         def run(self, kind, jobs):
-            return [{"run": "runs/x", "result": {"tcmp": None, "loser": None}} for _ in jobs]
+            return [{"run": "runs/x", "result": {"tcmp": None, "loser": None, "winner": None}} for _ in jobs]
     bench = DecisionBench(Stub(), load_sizes(CASES / "sizing_sizes.toml"), SLOW_HOT)
-    with pytest.raises(NoDecision, match="no decision within 40 ns"):
+    with pytest.raises(NoDecision, match="no decision within 200 ns"):
         fit_tcmp(bench, [0.54], [(2**-4, 1.0)], step=2**-4)
 
 
@@ -328,21 +498,37 @@ def test_snap_puts_each_finger_on_the_grid():
 
 def test_sizes_are_rewritten_in_place():
     original = case("sizing_sizes.toml")
-    text = rewrite_sizes(original, {"tail": 1.3, "reset1": 0.35, "reset2": 0.3})
+    changes = {"tail": {"w": 1.3, "l": 2.0}, "reset1": {"w": 0.35}, "reset2": {"w": 0.3}}
+    text = rewrite_sizes(original, changes)
     assert text.startswith("# written by python3 -m sizing")
     assert text.count("\n") == original.count("\n")
     written, before = tomllib.loads(text)["comparator"], tomllib.loads(original)["comparator"]
-    assert written["tail"] == dict(before["tail"], w=1.3)
+    assert written["tail"] == dict(before["tail"], w=1.3, l=2.0)
     assert written["reset1"]["w"] == 0.35 and written["reset2"]["w"] == 0.3
     assert {key: value for key, value in written.items() if key not in ("tail", "reset1", "reset2")} == \
         {key: value for key, value in before.items() if key not in ("tail", "reset1", "reset2")}
-    assert rewrite_sizes(text, {"tail": 1.3, "reset1": 0.35, "reset2": 0.3}) == text
+    assert rewrite_sizes(text, changes) == text
+
+
+def test_a_finger_line_gets_the_width_over_the_fingers(tmp_path):
+    original = case("sizing_sizes.toml").replace("[comparator.tail]\nw = 2.0\nl = 0.5\nfingers = 2\n",
+                                                  "[comparator.tail]\nfinger = 0.3\nl = 0.5\nfingers = 4\n")
+    text = rewrite_sizes(original, {"tail": {"w": 2.4, "l": 8.0}})
+    assert "[comparator.tail]\nfinger = 0.6\nl = 8.0\nfingers = 4\n" in text
+    (tmp_path / "sizes.toml").write_text(text)
+    assert load_sizes(tmp_path / "sizes.toml")["tail"] == {"w": 2.4, "l": 8.0, "fingers": 4}
 
 
 def test_sizes_without_a_width_line_fail():
     text = case("sizing_sizes.toml").replace("[comparator.tail]\nw = 2.0\n", "[comparator.tail]\n")
     with pytest.raises(SizingError, match="no w line for comparator.tail"):
-        rewrite_sizes(text, {"tail": 1.3})
+        rewrite_sizes(text, {"tail": {"w": 1.3}})
+
+
+def test_sizes_without_a_length_line_fail():
+    text = case("sizing_sizes.toml").replace("[comparator.tail]\nw = 2.0\nl = 0.5\n", "[comparator.tail]\nw = 2.0\n")
+    with pytest.raises(SizingError, match="no l line for comparator.tail"):
+        rewrite_sizes(text, {"tail": {"w": 1.3, "l": 2.0}})
 
 
 def test_with_widths_leaves_the_original_alone():

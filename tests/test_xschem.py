@@ -211,13 +211,14 @@ def test_width_just_past_equal_is_caught(comparator_netlist):
         xschem.check_netlist(cell, comparator_netlist, "comparator")
 
 
-@pytest.mark.parametrize("key, value, message", [
-    ("l", 0.14, r"XMTAIL: l = 5e-07 where 1.4e-07 is expected"),
-    ("ng", 3, r"XMTAIL: ng = 2 where 3 is expected"),
-    ("m", 2, r"XMTAIL: m = 1 where 2 is expected"),
-])
-def test_changed_size_is_caught(comparator_netlist, key, value, message):
+@pytest.mark.parametrize("key", ["l", "ng", "m"])
+def test_changed_size_is_caught(comparator_netlist, key):
+    tail = next(instance for instance in comparator_cell().instances if instance.name == "MTAIL")
+    drawn = tail.params[key] * (1e-6 if key == "l" else 1)
+    value = {"l": tail.params["l"] + 0.01, "ng": tail.params["ng"] + 1, "m": 2}[key]
+    expected = value * (1e-6 if key == "l" else 1)
     cell = changed(comparator_cell(), "MTAIL", **{key: value})
+    message = re.escape(f"XMTAIL: {key} = {drawn:g} where {expected:g} is expected")
     with pytest.raises(xschem.NetlistError, match=message):
         xschem.check_netlist(cell, comparator_netlist, "comparator")
 

@@ -5,10 +5,7 @@ from pathlib import Path
 
 from sar8 import comparator
 from sizing import spice
-from sizing.adc import COLD, SLOW_HOT, Corner, SizingError
-
-TYPICAL = Corner("typical", "tt", 1.2, 27)
-FAST_COLD = Corner("fast_cold", "ff", 1.32, -40, "bcs", "bcs")
+from sizing.adc import COLD, FAST_COLD, SLOW_HOT, TYPICAL, SizingError
 DIFFERENCE = 1e-3
 RELEASE = 0.1
 
@@ -16,7 +13,7 @@ RELEASE = 0.1
 def deck(sizes, corner, common_mode, difference):
     """Stage one's split at the moment the first output rises through a tenth of vdd, when the latch leaves reset."""
     half = corner.vdd / 2
-    return spice.bench("sar8_comparator latch release", sizes, corner, common_mode, difference, 1) + f"""\
+    return spice.bench("sar8_comparator latch release", spice.schematic(sizes), corner, common_mode, difference, 1) + f"""\
 Bfirst first 0 V=max(v(outp),v(outn))
 .control
 tran 2p 4n
