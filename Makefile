@@ -28,6 +28,8 @@ test:
 
 sizing:
 	$(PYTHON) -m sizing
+	$(PYTHON) -m hearthlay.xschem write
+	$(MAKE) all
 
 signoff: all
 	signoff run signoff/sar8.toml

@@ -8,11 +8,13 @@ from pathlib import Path
 
 from sar8 import comparator
 
-from .adc import CORNERS, SLOW_HOT, SizingError, common_modes, residue_ranges, step_sizes
+from .adc import CORNERS, FAST_COLD, SLOW_HOT, TYPICAL, SizingError, common_modes, residue_ranges, step_sizes
 from .budget import budget
+from .clock import clock_load
 from .curves import fit_tcmp
 from .extract import Extractor
 from .inputs import input_grid, worst_input
+from .quarter import quarter_tail
 from .reset import size_reset
 from .spice import DecisionBench, NoDecision, ResetBench, Runner, snap, with_widths
 from .tail import LADDER, binding, choose_length, nm, size_tail
@@ -72,6 +74,9 @@ class Outcome:
     landing: Landing = None
     direct: list = None
     reset_records: list = None
+    clock: list = None
+    log: list = field(default_factory=list)
+    quarter: object = None
     rounds: int = 0
     steps: dict = field(default_factory=dict)
     requested: int = 0
@@ -79,6 +84,8 @@ class Outcome:
     ran: int = 0
     extractions: int = 0
     seconds: float = 0.0
+    smallest: float = 0.0
+    workers: int = 0
 
     def count(self, step, runner, before):
         requested, distinct = self.steps.get(step, (0, 0))
@@ -158,6 +165,7 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
     extract = Extractor(folder)
 
     with Runner(folder, workers) as runner:
+        outcome.workers = runner.workers
         for rounds in range(1, ROUNDS + 1):
             outcome.rounds = rounds
 
@@ -176,6 +184,7 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
             previous = (sizes["reset1"]["w"], sizes["reset2"]["w"])
             sizes = with_widths(sizes, outcome.reset.widths)
             if outcome.searches is not None and previous == (sizes["reset1"]["w"], sizes["reset2"]["w"]):
+                outcome.log.append((rounds, dict(outcome.reset.widths), None, None))
                 break
 
             # tail length, then width
@@ -187,13 +196,14 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
             before = runner.requested, len(runner.seen)
             outcome.studies.clear()
             count = tail_fingers(sizes)
-            smallest = snap(0, count)
+            smallest = outcome.smallest = snap(0, count)
             length, outcome.rungs = choose_length(plan.comparator, summed_time, LADDER, CORNERS, smallest)
             width, outcome.searches = size_tail(plan.comparator, lambda width, corner: summed_time(width, length, corner),
                                                 CORNERS, smallest, TAIL_COARSE * count, TAIL_FINE * count,
                                                 TAIL_WIDEST * count)
             outcome.count("tail length and width, with curves", runner, before)
             sizes = with_tail(sizes, width, length)
+            outcome.log.append((rounds, dict(outcome.reset.widths), length, width))
         else:
             raise SizingError(f"reset and tail widths still moved after {ROUNDS} rounds")
 
@@ -214,6 +224,14 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
         direct(list(zip(common_modes(SLOW_HOT.vdd), map(abs, slowest.residues))))
         outcome.direct = direct.records
         outcome.count("slowest input, direct", runner, before)
+
+        # clock load, and the tail_quarter fault as a study
+        before = runner.requested, len(runner.seen)
+        outcome.clock = [clock_load(runner, sizes, extract, corner) for corner in (TYPICAL, SLOW_HOT, FAST_COLD)]
+        outcome.count("clock load", runner, before)
+        before = runner.requested, len(runner.seen)
+        outcome.quarter = quarter_tail(runner, sizes, outcome.final, extract, study, 2 * outcome.reset_time)
+        outcome.count("quarter tail", runner, before)
         outcome.requested, outcome.distinct, outcome.ran = runner.requested, len(runner.seen), runner.ran
     outcome.extractions = extract.extractions
     outcome.seconds = time.monotonic() - started

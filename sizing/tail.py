@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from .adc import SizingError, WrongSide
 
 
-LADDER = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
+LADDER = (0.5, 1.0, 2.0, 4.0, 8.0, 10.0, 12.0, 14.0, 16.0)
 
 
 @dataclass

@@ -15,7 +15,7 @@ Then two commands do the work:
     make        # every layout, netlist and view, into build/
     make test   # the tests (pytest)
 
-`make check-rings` runs the project's guard-ring closure check on every built layout. `make sizing` runs the comparator steps of the sizing method, which rewrite the sized widths in `sar8/sizes.toml` and write `doc/sizing.rst`. `make studies` runs the short studies of the design review under `benches/studies/`.
+`make check-rings` runs the project's guard-ring closure check on every built layout. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`.
 
 ## Sign-off
 
