@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
+Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from the review of the first landing, which measured its extracted comparator. Rows S1 onward are failures that the project's own runs found. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -77,18 +77,78 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Blocks sign-off
      - ``convert`` will merge its second and third conversions. With ``clk`` held low it reads ``t_conv_ns``, the steady code and the supply current over the first 200 ns, which brings the total to about 111 CPU-minutes.
      - Not built yet: ``hearthlay:review:convert_two_conversions``, ``hearthlay:study:cost``
+   * - R10
+     - The tail search never acted. At a length of 0.5 um the smallest tail (0.6 um) summed 3.6 ns at the slowest input against 60 ns at slow_hot, so the search ended at its lower bound, stage one's gain at the latch's release stayed 1.7 to 2.6, and ``tail_quarter`` could not fail 150 ns.
+     - Blocks sign-off
+     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget: 10 um, where it sums 61.652 ns at slow_hot. The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.35 um, which sums 58.695 ns at slow_hot, one fine step under 60 ns (run ``SIZING_RUN``).
+     - ``make sizing`` (``doc/sizing.rst``, sections Tail length and Tail width); ``tests/test_sizing.py`` (ladder and search tests)
+   * - R11
+     - The comparator's offset changes with the decisions' common mode. In the extracted comparator of the first landing, typical, from 0.6 V to 1.14 V the change was 46.3 mV rms over 40 samples (4.9 LSB), 29.7 mV of it nominal from unequal wiring of dip and din, and DNL at code 128 is the first decision's offset less the eighth's.
+     - Blocks sign-off
+     - Not built yet. Split monotonic switching holds the common mode, the comparator's layout becomes mirror-symmetric, and an ``offset`` bench measures the spread.
+     - Open: ``hearthlay:review:offset_spread``
+   * - R12
+     - A ptap or ntap of 1.66 um or more on both sides gets a contact array over 4 by 4 at the Cnt.b spacing (0.18 um), which Cnt.b1 (0.20 um) refuses.
+     - Misses DRC on a later block
+     - Arrays with more than Cnt.b1's count of contacts on both sides are spaced by Cnt.b1, both read from the kit. A kit without Cnt.b1 is refused.
+     - ``tests/test_devices.py`` (taps just past and just within the array limit in both directions, and ``test_taps_pass_signoff_drc``, which runs ``signoff`` DRC on every tap that the tests draw, up to 4.0 by 4.0 um)
+   * - R13
+     - A tail sized on the schematic. With 18 to 20 fF of wiring on dip and din against about 5 fF of the devices' own, a tail sized to 60 ns on the schematic sums about 265 ns once drawn.
+     - Blocks sign-off
+     - Every size that the searches try is drawn, extracted by ``signoff extract`` and simulated from its extracted netlist; the schematic is not simulated. The run made 17 extractions.
+     - ``make sizing`` (``doc/sizing.rst``, run ``SIZING_RUN``)
+   * - R14
+     - A long tail is a clock load. A 2.4 um width floor at the needed W/L means a length of 8 to 16 um and 0.2 to 0.4 pF switched eight times a conversion, 10 to 20 uA at 5 MS/s.
+     - Costs rework
+     - The tail is four fingers of the smallest finger that the search needs (0.35 um by 10 um). Its gate is 181.4 fF at typical (215.8 fF by W L eps/tox) and costs 6.92 uA at 5 MS/s. The comparator as a whole draws 33.24 uA at typical against its 10 uA share, most of it not through the tail's gate (row S5).
+     - ``make sizing`` (``doc/sizing.rst``, section Clock load); open: ``hearthlay:power:comparator``
+   * - R15
+     - Top-plate or bit-line difference is DNL: at code 128, 1 fF of difference between 64 units and 63 moves the transition by about 0.23 LSB, and the first comparator's like nets differed by 1 to 2 fF.
+     - Misses DNL rows
+     - Not built yet. Mirror-image arrays, drivers and core routing, with the top plates within 0.4 fF and each bit within 0.1 unit in the extracted DAC and core.
+     - Open: ``hearthlay:review:dac_symmetry``
+   * - R16
+     - The cold crossing sets the tail, so the fault's catch is thin: with ss at -40 C 1.13 times slower, a quarter tail would give about 140 ns, plus a shortest loop of 19 ns, a 6% catch.
+     - Costs rework
+     - slow_hot binds in the extracted comparator (ss_cold sums 36.982 ns with the kept tail). The ``tail_quarter`` study adds the shortest loop of measured cell delays at slow_hot to the quarter tail's decisions: 84.996 ns and 13.989 ns, 98.985 ns in all, 34.0% under 150 ns. The quarter tail is only 1.45 times slower, so the conversion-time row does not catch the fault. The design is not weakened to catch it; the fault stays open with that figure, and the three-budget study shows how alpha_cmp moves it.
+     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail); ``tests/test_quarter.py``; open: ``hearthlay:fault:tail_quarter``, ``hearthlay:study:sizing_budgets``
+   * - R17
+     - The DAC's weights cannot be read by a linear analysis: in .ac an inverter at its rail has no gain, and in .op released top plates float.
+     - Costs rework
+     - Not built yet. Short transients of the extracted core, the comparator in reset, each bit toggled.
+     - Open: ``hearthlay:review:weights_by_transient``
    * - S1
      - With a 2.4 um latch tail the latch left reset 54 ps to 115 ps after ``clk`` rose, before stage one had any gain (0.57 at slow_hot and vdd/2), so the latch's noise and offset were hardly divided down at all.
      - Misses a row in use
      - The latch tail was narrowed to 0.6 um. Stage one's gain at the latch's release is then 3.8 to 6.2 over the three corners, the cold crossing and both common modes, at the cost of slower decisions, which stay far inside the budget (3.6 ns summed over eight decisions at slow_hot).
      - ``make studies`` (``benches/studies/latch_release.py``, schematic); ``stage_one_gain_first`` and ``stage_one_gain_last`` of the ``noise`` bench
    * - S2
-     - The tail search of the sizing method assumes that a wider tail decides faster. In this double-tail comparator a wider tail also discharges stage one sooner and hands the latch a smaller split, so a wider tail need not decide faster. The smallest drawable tail (0.6 um by 0.5 um) meets 60 ns with 3.6 ns, and the ``tail_quarter`` fault cannot be drawn or caught as planned.
+     - The tail search of the sizing method assumed that a wider tail decides faster. In this double-tail comparator a wider tail also discharges stage one sooner and hands the latch a smaller split, so at a length of 0.5 um the smallest drawable tail already met 60 ns with 3.6 ns, and the search never acted.
      - Costs rework
-     - The tail keeps the smallest width, which also gives stage one the longest integration. The conversion-time row needs another planted fault.
-     - ``make sizing`` (``doc/sizing.rst``); open: ``hearthlay:fault:tail_quarter``
+     - The length ladder of row R10: the width search starts from a miss at 10 um. There a wider tail does decide faster, but weakly: from 1.2 um to 3.2 um the summed time falls only from 61.652 ns to 48.246 ns at slow_hot.
+     - ``make sizing`` (``doc/sizing.rst``, section Tail width)
    * - S3
      - For a small input both comparator outputs rise together toward vdd/2 before the latch resolves, so a valid detection that fires on either output passing its threshold can see a decision before there is one.
      - Misses a row in use
      - None yet. The valid detection of ``sar8_logic`` must respond to the outputs' difference, not to a common rise.
      - Open: ``hearthlay:logic:valid_detect``
+   * - S4
+     - A ladder that doubles past 8 um. With the rungs 8 and 16 um the length search lands at 16 um, and the width search brings the time back under 60 ns only at 10.2 um: 163 um2 of gate, 2.5 pF by W L eps/tox, about 120 uA of clock current at 5 MS/s. The summed time grows faster than the length, so a doubling step overshoots.
+     - Costs rework
+     - The ladder takes 2 um steps past 8 um (8, 10, 12, 14, 16 um), so it lands at 10 um and the width search at 1.4 um.
+     - ``make sizing`` (``doc/sizing.rst``, section Tail length); ``tests/test_sizing.py`` (ladder tests)
+   * - S5
+     - The comparator draws 33.24 uA at typical, 28.44 uA at slow_hot and 39.69 uA at fast_cold at 5 MS/s, against its 10 uA share of the power budget. The tail's gate is 6.92 uA of it at typical. Most of the rest is supply charge while clk is high: stage two's reset switches hold outp and outn low until stage one has fallen, while the latch's tail and PMOS already pull them up, and the long tail makes that fall slow.
+     - Misses a row in use
+     - None yet. The supply-current rows are measured by ``convert``, which is not built; the comparator's share is open until its charge per decision is cut.
+     - ``make sizing`` (``doc/sizing.rst``, section Clock load); open: ``hearthlay:power:comparator``
+   * - S6
+     - At a short tail the extracted comparator decides the wrong way. With the smallest width at 0.5 um (slow_hot and ss_cold) and at 1 um (ss_cold), at the second decision's common mode (0.81 V) the decision does not change sides between -67.5 and +67.5 mV, so its offset there is larger than vdd/16.
+     - Misses a row in use
+     - The ladder does not take such a rung as a miss and goes on, and a rung that decides the wrong way at the ladder's end fails the step. The kept comparator changes sides within 10.5 mV at every decision's common mode.
+     - ``tests/test_sizing.py::test_ladder_passes_a_rung_that_decides_the_wrong_way``, ``tests/test_sizing.py::test_ladder_fails_when_its_last_rung_decides_the_wrong_way``; ``make sizing`` (``doc/sizing.rst``, sections Tail length and Balances)
+   * - S7
+     - The kept comparator's offset without mismatch moves with the decisions' common mode: from 2.192 mV at the first decision to 7.029 mV at the eighth at slow_hot, and from 1.178 mV to 10.456 mV at ss_cold, a change of 9.278 mV, 1.1 LSB at 1.08 V. A wider tail moves it further (up to 42 mV at ss_cold with 10.2 um by 16 um), so the tail's size and the offset spread pull against each other.
+     - Blocks sign-off
+     - None in this landing. Row R11: the switching scheme that holds the common mode, and a mirror-symmetric layout.
+     - ``make sizing`` (``doc/sizing.rst``, section Balances); open: ``hearthlay:review:offset_spread``

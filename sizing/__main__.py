@@ -9,6 +9,14 @@ from .adc import SizingError
 from .flow import size_comparator
 from .report import SIZED, document, rewrite_sizes, width_text
 from .spice import snap
+from .tail import LADDER
+
+
+def ladder(text):
+    try:
+        return tuple(float(item) for item in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"tail length ladder {text!r}: needs lengths in um, comma separated") from None
 
 
 def main(argv=None):
@@ -18,10 +26,12 @@ def main(argv=None):
     parser.add_argument("--doc", type=Path, default=Path("doc/sizing.rst"))
     parser.add_argument("--build", type=Path, default=Path("build/sizing"))
     parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--ladder", type=ladder, default=LADDER,
+                        help="tail lengths in um, comma separated, in rising order")
     options = parser.parse_args(argv)
 
     try:
-        outcome = size_comparator(options.alpha, options.sizes, options.build, options.workers)
+        outcome = size_comparator(options.alpha, options.sizes, options.build, options.workers, options.ladder)
         changes = {entry: {"w": snap(outcome.sizes[entry]["w"], outcome.sizes[entry]["fingers"],
                                      outcome.sizes[entry].get("units", 1))} for entry in SIZED}
         changes["tail"]["l"] = outcome.sizes["tail"]["l"]

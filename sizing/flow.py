@@ -17,7 +17,7 @@ from .inputs import input_grid, worst_input
 from .quarter import quarter_tail
 from .reset import size_reset
 from .spice import DecisionBench, NoDecision, ResetBench, Runner, snap, with_widths
-from .tail import LADDER, binding, choose_length, nm, size_tail
+from .tail import LADDER, binding, checked_ladder, choose_length, nm, size_tail
 
 # loop edges at slow_hot: a register's clock to output and two gates on each of Tr and Tf
 CLOCK_TO_OUTPUT = 0.45
@@ -76,6 +76,7 @@ class Outcome:
     reset_records: list = None
     clock: list = None
     log: list = field(default_factory=list)
+    ladder: tuple = LADDER
     quarter: object = None
     rounds: int = 0
     steps: dict = field(default_factory=dict)
@@ -128,15 +129,17 @@ def tail_fingers(sizes):
     return count
 
 
-def starting_sizes(sizes):
-    """The sizes with every width that the method sets at its smallest, so that a run never depends on its last result."""
+def starting_sizes(sizes, ladder=LADDER):
+    """The sizes with every width that the method sets at its smallest and the tail at the ladder's first length,
+    so that a run never depends on its last result."""
     tail_fingers(sizes)
-    return with_widths(sizes, {entry: snap(0, comparator.device_fingers(sizes, entry))
-                               for entry in ("tail", "reset1", "reset2")})
+    sizes = with_widths(sizes, {entry: snap(0, comparator.device_fingers(sizes, entry))
+                                for entry in ("tail", "reset1", "reset2")})
+    return with_tail(sizes, sizes["tail"]["w"], ladder[0])
 
 
-def run_id(alpha, sizes):
-    digest = hashlib.sha256(f"{alpha}\n{json.dumps(sizes, sort_keys=True)}".encode())
+def run_id(alpha, sizes, ladder=LADDER):
+    digest = hashlib.sha256(f"{alpha}\n{list(ladder)}\n{json.dumps(sizes, sort_keys=True)}".encode())
     root = Path(__file__).parent.parent
     for path in sorted(root.glob("sizing/*.py")) + [root / "sar8" / "comparator.py"] + sorted(root.glob("hearthlay/*.py")):
         digest.update(path.read_bytes())
@@ -154,11 +157,13 @@ def landing(searches):
     return Landing(found.corner, found.width, found.tried[nm(found.width)], narrower / 1000, found.tried[narrower])
 
 
-def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
+def size_comparator(alpha_cmp, sizes_path, folder, workers=None, ladder=LADDER):
     started = time.monotonic()
     plan = budget(alpha_cmp)
-    sizes = starting_sizes(comparator.load_sizes(sizes_path))
-    outcome = Outcome(run_id(alpha_cmp, sizes), plan, reset_time(plan), sizes)
+    ladder = checked_ladder(ladder)
+    sizes = starting_sizes(comparator.load_sizes(sizes_path), ladder)
+    outcome = Outcome(run_id(alpha_cmp, sizes, ladder), plan, reset_time(plan), sizes)
+    outcome.ladder = tuple(ladder)
     if outcome.reset_time <= 0:
         raise SizingError(f"the loop budget of {plan.loop_per_bit:.3g} ns a bit leaves no reset time after "
                          f"{EDGES:.3g} ns of loop edges")
@@ -184,7 +189,7 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
             previous = (sizes["reset1"]["w"], sizes["reset2"]["w"])
             sizes = with_widths(sizes, outcome.reset.widths)
             if outcome.searches is not None and previous == (sizes["reset1"]["w"], sizes["reset2"]["w"]):
-                outcome.log.append((rounds, dict(outcome.reset.widths), None, None))
+                outcome.log.append((rounds, dict(outcome.reset.widths), sizes["tail"]["l"], sizes["tail"]["w"], False))
                 break
 
             # tail length, then width
@@ -197,13 +202,13 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None):
             outcome.studies.clear()
             count = tail_fingers(sizes)
             smallest = outcome.smallest = snap(0, count)
-            length, outcome.rungs = choose_length(plan.comparator, summed_time, LADDER, CORNERS, smallest)
+            length, outcome.rungs = choose_length(plan.comparator, summed_time, outcome.ladder, CORNERS, smallest)
             width, outcome.searches = size_tail(plan.comparator, lambda width, corner: summed_time(width, length, corner),
                                                 CORNERS, smallest, TAIL_COARSE * count, TAIL_FINE * count,
                                                 TAIL_WIDEST * count)
             outcome.count("tail length and width, with curves", runner, before)
             sizes = with_tail(sizes, width, length)
-            outcome.log.append((rounds, dict(outcome.reset.widths), length, width))
+            outcome.log.append((rounds, dict(outcome.reset.widths), length, width, True))
         else:
             raise SizingError(f"reset and tail widths still moved after {ROUNDS} rounds")
 

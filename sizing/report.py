@@ -123,8 +123,11 @@ def document(outcome):
         f"that netlist; the run made {outcome.extractions} extractions. The schematic is not simulated.\n")
     add(table(["round", "reset1 (um)", "reset2 (um)", "tail length (um)", "tail width (um)"],
               [[number, width_text(widths["reset1"]), width_text(widths["reset2"]),
-                "" if length is None else width_text(length), "" if width is None else width_text(width)]
-               for number, widths, length, width in outcome.log]))
+                width_text(length) + ("" if searched else ", kept"), width_text(width) + ("" if searched else ", kept")]
+               for number, widths, length, width, searched in outcome.log]))
+    add("A round sizes the reset switches with the tail of the round before (the starting tail in the first), then searches the tail's length and "
+        "width. The rounds end when the reset widths do not move, and the tail of the last round is then kept "
+        "without a search.\n")
     add(f"The sizes kept: a tail of {fingers} fingers of {width_text(tail['w'] / fingers)} um, "
         f"{width_text(tail['w'])} um in all, {width_text(tail['l'])} um long; reset1 "
         f"{width_text(sizes['reset1']['w'])} um and reset2 {width_text(sizes['reset2']['w'])} um.\n")
@@ -190,14 +193,18 @@ def document(outcome):
         + " and ".join(f"{record[6]:.3f} ns after the fall at {record[2]}" for record in last) + ".\n")
 
     add("Tail length\n-----------\n")
-    add(f"The tail is drawn as {fingers} equal fingers, so that a quarter of it is whole fingers. Its length is the "
-        "shortest rung of the ladder at which the smallest width that the search tries, "
-        f"{width_text(outcome.smallest)} um, "
-        "misses the budget at one corner or more, so that the width search starts from a miss. The ladder is "
-        + ", ".join(width_text(length) for length in LADDER) + " um. It doubles up to 8 um and takes 2 um steps "
-        "beyond: the summed time grows faster than the length, and a doubling step past 8 um would leave the width "
-        "search to bring the time back with a tail several times the smallest width, whose gate the clock drives "
-        "at every decision.\n")
+    text = (f"The tail is drawn as {fingers} equal fingers, so that a quarter of it is whole fingers. Its length is "
+            "the shortest rung of the ladder at which the smallest width that the search tries, "
+            f"{width_text(outcome.smallest)} um, misses the budget at one corner or more, so that the width search "
+            "starts from a miss. The ladder is " + ", ".join(width_text(length) for length in outcome.ladder) + " um.")
+    if tuple(outcome.ladder) == LADDER:
+        text += (" It doubles up to 8 um and takes 2 um steps beyond: the summed time grows faster than the length, "
+                 "and a doubling step past 8 um would leave the width search to bring the time back with a tail "
+                 "several times the smallest width, whose gate the clock drives at every decision.")
+    else:
+        text += (" It is not the ladder that ``make sizing`` uses, which is "
+                 + ", ".join(width_text(length) for length in LADDER) + " um.")
+    add(text + "\n")
     rows = []
     for rung in outcome.rungs:
         rows.append([width_text(rung.length)]
@@ -225,14 +232,14 @@ def document(outcome):
             where = f"{entry.slowest.input * 1e3:.4f} mV" if entry.slowest else entry.failure
             rows.append([found.corner.name, width_text(width / 1000), f"{total:.3f}", where])
     add(table(["corner", "tail width (um)", "summed Tcmp (ns)", "slowest input"], rows))
+    others = [study_at(outcome, tail["w"], tail["l"], corner) for corner in CORNERS if corner.name != land.corner.name]
     add("The widths found are " + " and ".join(f"{width_text(found.width)} um at {found.corner.name}"
                                                  for found in outcome.searches)
         + f", so the tail is {width_text(tail['w'])} um wide and {width_text(tail['l'])} um long. "
         f"{land.corner.name} binds: there the summed decision time at the slowest input is {land.total:.3f} ns at "
         f"{width_text(land.width)} um and {land.narrower_total:.3f} ns one fine step narrower, at "
-        f"{width_text(land.narrower)} um, against {plan.comparator:g} ns.")
-    others = [study_at(outcome, tail["w"], tail["l"], corner) for corner in CORNERS if corner.name != land.corner.name]
-    add(" " + " ".join(f"At {entry.corner.name} the kept tail sums {entry.total:.3f} ns." for entry in others) + "\n")
+        f"{width_text(land.narrower)} um, against {plan.comparator:g} ns. "
+        + " ".join(f"At {entry.corner.name} the kept tail sums {entry.total:.3f} ns." for entry in others) + "\n")
 
     add("Balances\n--------\n")
     add("The input difference at which the kept comparator changes sides, at each decision's common mode. It is "
@@ -325,13 +332,19 @@ def document(outcome):
         ["summed Tcmp at the sized comparator's slowest input", f"{quarter.design_total:.3f}", ""],
         ["conversion", f"{quarter.total:.3f}", ""],
     ]))
-    verdict = "passes" if quarter.total > T_CONV else "does not pass"
-    add(f"With a quarter tail the conversion takes {quarter.total:.3f} ns, which {verdict} {T_CONV:g} ns, by "
-        f"{quarter.margin * 100:.1f}%. At the quarter tail's own slowest input the curves sum "
-        f"{quarter.own_total:.3f} ns.")
-    if quarter.thin:
-        add(f" The margin is under {THIN * 100:g}%, so the conversion-time row catches this fault only narrowly.")
-    add("\n")
+    text = (f"With a quarter tail the conversion takes {quarter.total:.3f} ns at the sized comparator's slowest "
+            f"input, where its decisions sum {quarter.design_total / final.total:.2f} times the sized "
+            f"comparator's {final.total:.3f} ns. At the quarter tail's own slowest input the curves sum "
+            f"{quarter.own_total:.3f} ns. ")
+    if quarter.total > T_CONV:
+        text += (f"The conversion exceeds the limit of {T_CONV:g} ns by {quarter.margin * 100:.1f}%, so the "
+                 "conversion-time row catches this fault")
+        text += (f", but the margin is under {THIN * 100:g}%." if quarter.thin else ".")
+    else:
+        text += (f"The conversion stays {T_CONV - quarter.total:.3f} ns ({-quarter.margin * 100:.1f}%) under the "
+                 f"limit of {T_CONV:g} ns, so the conversion-time row does not catch this fault: the margin is "
+                 f"{quarter.margin * 100:.1f}%, against the {THIN * 100:g}% wanted.")
+    add(text + "\n")
 
     studies = [study_at(outcome, tail["w"], tail["l"], corner) for corner in CORNERS]
     findings = [(entry, unclean(entry)) for entry in studies]

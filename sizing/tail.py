@@ -30,6 +30,12 @@ def checked_total(total, where):
     return total
 
 
+def checked_ladder(lengths):
+    if not lengths or any(nm(b) <= nm(a) for a, b in zip(lengths, lengths[1:])) or nm(lengths[0]) <= 0:
+        raise SizingError(f"tail length ladder {lengths!r}: needs positive lengths in rising order")
+    return tuple(lengths)
+
+
 def choose_length(budget, summed_time, lengths, corners, smallest):
     """The shortest length of the ladder at which the smallest width misses the budget at one corner or more.
 
@@ -38,8 +44,7 @@ def choose_length(budget, summed_time, lengths, corners, smallest):
     A rung at which the smallest width decides against its input's sign at some corner (WrongSide) is
     not a miss: a wider tail there is faster still, so the ladder goes on.
     """
-    if not lengths or any(nm(b) <= nm(a) for a, b in zip(lengths, lengths[1:])) or nm(lengths[0]) <= 0:
-        raise SizingError(f"tail length ladder {lengths!r}: needs positive lengths in rising order")
+    checked_ladder(lengths)
     rungs = []
     for length in lengths:
         rung = Rung(length)

@@ -1,4 +1,7 @@
 import copy
+import shutil
+import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -95,3 +98,20 @@ def test_quarter_without_curves_fails():
     failed = SimpleNamespace(curves=None, failure="no decision within 200 ns")
     with pytest.raises(SizingError, match="the quarter tail has no curves at slow_hot: no decision"):
         quarter_tail(None, sizes_with(4), design, None, lambda *args: failed, 10.0)
+
+
+# the planted fault
+
+FAULT = Path(__file__).parent / "faults" / "tail_quarter.patch"
+ROOT = Path(__file__).parent.parent
+
+
+def test_fault_patch_is_the_quarter_study(tmp_path):
+    assert FAULT.read_text().startswith("deliberate test bug:")
+    (tmp_path / "sar8").mkdir()
+    shutil.copy(ROOT / "sar8" / "sizes.toml", tmp_path / "sar8" / "sizes.toml")
+    subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, check=True)
+    planted = load_sizes(tmp_path / "sar8" / "sizes.toml")
+    expected = quarter_sizes(load_sizes())
+    assert planted == expected
+    assert planted["tail"]["fingers"] * 4 == load_sizes()["tail"]["fingers"]

@@ -16,7 +16,8 @@ from sizing.report import rewrite_sizes
 from sizing.reset import size_reset
 from sizing.spice import (DecisionBench, NoDecision, Runner, failures, parse_decision, parse_reset, snap,
                           with_widths)
-from sizing.tail import Search, binding, choose_length, search, size_tail
+from sizing.flow import starting_sizes
+from sizing.tail import LADDER, Search, binding, choose_length, search, size_tail
 
 CASES = Path(__file__).parent / "cases"
 
@@ -565,3 +566,29 @@ def test_command_refuses_a_bad_alpha_before_simulating(tmp_path, capsys):
 def test_command_fails_on_a_missing_sizes_file(tmp_path, capsys):
     assert main(["--sizes", str(tmp_path / "none.toml"), "--build", str(tmp_path / "build")]) == 1
     assert "no sizes file" in capsys.readouterr().err
+
+
+def test_starting_sizes_forget_the_last_result():
+    sizes = load_sizes()
+    other = load_sizes()
+    other["tail"].update(w=other["tail"]["w"] * 3, l=other["tail"]["l"] + 9.5)
+    other["reset1"]["w"] *= 2
+    assert starting_sizes(sizes) == starting_sizes(other)
+    assert starting_sizes(other)["tail"]["l"] == LADDER[0]
+
+
+@pytest.mark.parametrize("ladder", ["1,0.5", "0,1", "2,2"])
+def test_command_refuses_a_bad_ladder_before_simulating(tmp_path, capsys, ladder):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text((Path(__file__).parent.parent / "sar8" / "sizes.toml").read_text())
+    before = sizes.read_text()
+    assert main(["--ladder", ladder, "--sizes", str(sizes), "--doc", str(tmp_path / "sizing.rst"),
+                 "--build", str(tmp_path / "build")]) == 1
+    assert "tail length ladder" in capsys.readouterr().err
+    assert sizes.read_text() == before and not (tmp_path / "build").exists()
+
+
+def test_command_refuses_a_garbled_ladder(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        main(["--ladder", "0.5,one", "--build", str(tmp_path / "build")])
+    assert "tail length ladder '0.5,one'" in capsys.readouterr().err
