@@ -22,9 +22,9 @@ LAST_COMMON_MODE = 0.5 + 0.95 * 0.5 * (1 - 1 / 128)
 DIFFERENTIAL = 1e-3
 CLOCK_DELAY = 0.2e-9
 CLOCK_EDGE = 20e-12
-DECISION_WINDOW = 2e-9
+DECISION_WINDOW = 30e-9
 TIME_STEP = 2e-12
-RELEASE_LEVEL = 0.1
+RELEASE_LEVEL = 0.2
 
 # noise runs
 START_FREQUENCY = 1e3
@@ -171,15 +171,22 @@ def rising_crossing(time, values, level, after=-math.inf):
 
 def integration_window(time, clk, dip, din, outp, outn, vdd, threshold):
     # T_int runs from clk crossing vdd/2 on its rise to the earlier of two events: the first of outp and outn
-    # rising through vdd/10, when the latch has power and its outputs leave reset, and the first of dip and din
+    # rising through vdd/5, when the latch has power and its outputs leave reset, and the first of dip and din
     # falling a threshold voltage below vdd, past which a pair with its gates near vdd leaves saturation and
     # both drains fall together. The threshold is that of an input device of the cell's size at the corner,
-    # at vgs = vds = vdd/2.
+    # at vgs = vds = vdd/2. While clk is high and stage one integrates, stage two's reset switches hold the
+    # outputs against the latch's tail at up to 0.11 vdd, and the clock edge kicks them as high, so the
+    # release is taken at vdd/5; an output at or above that level at the clock edge is not held in reset.
     start = rising_crossing(time, clk, vdd / 2)
     if start is None:
         raise BenchError("clk never rises through vdd/2 in the decision transient")
     if not 0 < threshold < vdd:
         raise BenchError(f"threshold voltage {threshold:g} V is not between 0 and vdd = {vdd:g} V")
+    for name, output in (("outp", outp), ("outn", outn)):
+        held = float(np.interp(start, time, output))
+        if held >= RELEASE_LEVEL * vdd:
+            raise BenchError(f"{name} is at {held / vdd:.3f} vdd at the clock edge, not held in reset below"
+                             f" {RELEASE_LEVEL:g} vdd")
     released = [rising_crossing(time, output, RELEASE_LEVEL * vdd, start) for output in (outp, outn)]
     fallen = [rising_crossing(time, -drain, threshold - vdd, start) for drain in (dip, din)]
     ends = [t for t in released + fallen if t is not None]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from the review of the first landing, which measured its extracted comparator. Rows S1 onward are failures that the project's own runs found. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
+Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from its second round, which measured the extracted comparator of the first landing. Rows S1 onward are failures that the project's own runs found. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - C3
      - Comparator noise taken at one common mode. Monotonic switching raises the common mode from vdd/2 at the first decision to nearly vdd at the eighth, where the input pair leaves saturation sooner, and the latch's own noise is left out.
      - Misses a row in use
-     - The ``noise`` bench runs at the first decision's common mode (vdd/2) and at the last one's (0.971 vdd) and prints the larger as ``vn_rms_mv``. In the extracted comparator the first decision was the larger at every corner (0.431 mV against 0.374 mV at slow_hot). The latch's noise is not included. The bench prints stage one's gain at the end of integration (1.7 to 2.6), so the latch's noise is divided down by little and can be the larger part. That half of the case stays open.
+     - The ``noise`` bench runs at the first decision's common mode (vdd/2) and at the last one's (0.971 vdd) and prints the larger as ``vn_rms_mv``. In the extracted comparator with the tail of sizing run ``sizing-c54ef0461e``, ``signoff run`` gives the first decision as the larger at slow_hot (0.1723 mV against 0.1708 mV) and the last at typical (0.1514 mV against 0.1381 mV) and fast_cold (0.1418 mV against 0.1228 mV). The latch's noise is not included. The bench prints stage one's gain at the end of integration, 2.29 to 3.83 at the three corners and 1.20 to 3.27 over the 40 typical samples, so the latch's noise is divided down by little and can be the larger part. That half of the case stays open.
      - ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``; open: ``hearthlay:noise:latch``
    * - C4
      - The cost table's rows add up to 70 + 12 + 14 + 14 + 25 = 135 CPU-minutes, which is 67.5 minutes on 2 cores even with perfect sharing, over the 60 minutes of CI.
@@ -80,7 +80,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R10
      - The tail search never acted. At a length of 0.5 um the smallest tail (0.6 um) summed 3.6 ns at the slowest input against 60 ns at slow_hot, so the search ended at its lower bound, stage one's gain at the latch's release stayed 1.7 to 2.6, and ``tail_quarter`` could not fail 150 ns.
      - Blocks sign-off
-     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget: 10 um, where it sums 61.652 ns at slow_hot. The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.35 um, which sums 58.695 ns at slow_hot, one fine step under 60 ns (run ``SIZING_RUN``).
+     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget: 10 um, where it sums 61.652 ns at slow_hot. The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.35 um, which sums 58.695 ns at slow_hot, one fine step under 60 ns (run ``sizing-c54ef0461e``).
      - ``make sizing`` (``doc/sizing.rst``, sections Tail length and Tail width); ``tests/test_sizing.py`` (ladder and search tests)
    * - R11
      - The comparator's offset changes with the decisions' common mode. In the extracted comparator of the first landing, typical, from 0.6 V to 1.14 V the change was 46.3 mV rms over 40 samples (4.9 LSB), 29.7 mV of it nominal from unequal wiring of dip and din, and DNL at code 128 is the first decision's offset less the eighth's.
@@ -96,7 +96,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - A tail sized on the schematic. With 18 to 20 fF of wiring on dip and din against about 5 fF of the devices' own, a tail sized to 60 ns on the schematic sums about 265 ns once drawn.
      - Blocks sign-off
      - Every size that the searches try is drawn, extracted by ``signoff extract`` and simulated from its extracted netlist; the schematic is not simulated. The run made 17 extractions.
-     - ``make sizing`` (``doc/sizing.rst``, run ``SIZING_RUN``)
+     - ``make sizing`` (``doc/sizing.rst``, run ``sizing-c54ef0461e``)
    * - R14
      - A long tail is a clock load. A 2.4 um width floor at the needed W/L means a length of 8 to 16 um and 0.2 to 0.4 pF switched eight times a conversion, 10 to 20 uA at 5 MS/s.
      - Costs rework
@@ -120,7 +120,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S1
      - With a 2.4 um latch tail the latch left reset 54 ps to 115 ps after ``clk`` rose, before stage one had any gain (0.57 at slow_hot and vdd/2), so the latch's noise and offset were hardly divided down at all.
      - Misses a row in use
-     - The latch tail was narrowed to 0.6 um. Stage one's gain at the latch's release is then 3.8 to 6.2 over the three corners, the cold crossing and both common modes, at the cost of slower decisions, which stay far inside the budget (3.6 ns summed over eight decisions at slow_hot).
+     - The latch tail was narrowed to 0.6 um. With the tail of row R10 and the release taken at vdd/5 (row S8), stage one's gain at the latch's release is 2.84 to 7.20 on the schematic over the three corners, the cold crossing and both common modes (``make studies``), where the 2.4 um latch tail gives -8.60 to 2.21, and 2.29 to 3.83 in the extracted comparator at the three corners (``signoff run``, ``noise`` bench).
      - ``make studies`` (``benches/studies/latch_release.py``, schematic); ``stage_one_gain_first`` and ``stage_one_gain_last`` of the ``noise`` bench
    * - S2
      - The tail search of the sizing method assumed that a wider tail decides faster. In this double-tail comparator a wider tail also discharges stage one sooner and hands the latch a smaller split, so at a length of 0.5 um the smallest drawable tail already met 60 ns with 3.6 ns, and the search never acted.
@@ -152,3 +152,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Blocks sign-off
      - None in this landing. Row R11: the switching scheme that holds the common mode, and a mirror-symmetric layout.
      - ``make sizing`` (``doc/sizing.rst``, section Balances); open: ``hearthlay:review:offset_spread``
+   * - S8
+     - With the tail of row R10 the ``noise`` bench found no decision at typical and in 32 of 40 samples, and at slow_hot read an integration of 9 ps and a gain of 0.001. Integration now lasts 2.3 ns to 10.5 ns, past the bench's 2 ns window, and while stage two's reset switches hold the outputs against the latch's tail the outputs sit at up to 0.11 vdd and the clock edge kicks them to 0.10 vdd, so a release taken at vdd/10 fired on the kick.
+     - Misses a row in use
+     - The decision transient runs 30 ns, and the release is taken at vdd/5. An output at or above vdd/5 at the clock edge is not held in reset and fails the bench. The latch-release study takes the same level and window.
+     - ``tests/test_noise.py`` (window tests with held outputs and a clock kick, outputs just at and just under vdd/5); ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``

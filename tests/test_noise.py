@@ -100,23 +100,40 @@ def test_failing_deck_fails(tmp_path):
 
 # integration window
 
-def window_case(release_at, threshold):
+def window_case(release_at, threshold, held=0.0, kick=0.0):
     time = np.linspace(0, 1e-9, 1001)
     clk = np.clip((time - 0.1e-9) / 20e-12, 0, 1) * 1.2
     drain = 1.2 - np.clip(time - 0.11e-9, 0, None) * 1e9
-    output = np.clip(time - release_at, 0, None) * 1e9
+    output = held + kick * np.exp(-((time - 0.11e-9) / 10e-12)**2) + np.clip(time - release_at, 0, None) * 1e9
     return noise.integration_window(time, clk, drain, drain + 0.01, output, output * 0.9, 1.2, threshold)
 
 
 def test_window_ends_where_the_outputs_leave_reset():
     start, end = window_case(0.3e-9, 0.45)
     assert start == pytest.approx(0.11e-9)
-    assert end == pytest.approx(0.3e-9 + 0.12e-9, abs=1e-13)
+    assert end == pytest.approx(0.3e-9 + noise.RELEASE_LEVEL * 1.2e-9, abs=1e-13)
 
 
 def test_window_ends_where_a_drain_has_fallen_a_threshold():
     start, end = window_case(0.5e-9, 0.45)
     assert end == pytest.approx(0.11e-9 + 0.45e-9, abs=1e-13)
+
+
+def test_window_passes_held_outputs_and_the_clock_kick():
+    # outputs held at 0.11 vdd and kicked another 0.08 vdd at the edge, as in the extracted comparator
+    start, end = window_case(0.3e-9, 0.45, held=0.132, kick=0.096)
+    assert end == pytest.approx(0.3e-9 + (noise.RELEASE_LEVEL * 1.2 - 0.132) * 1e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize("held", [noise.RELEASE_LEVEL * 1.2, noise.RELEASE_LEVEL * 1.2 + 0.01])
+def test_outputs_not_held_in_reset_fail(held):
+    with pytest.raises(noise.BenchError, match=r"outp is at 0.2\d\d vdd at the clock edge, not held in reset"):
+        window_case(0.3e-9, 0.45, held=held)
+
+
+def test_outputs_just_under_the_release_level_pass():
+    start, end = window_case(0.3e-9, 0.45, held=noise.RELEASE_LEVEL * 1.2 - 0.01)
+    assert end == pytest.approx(0.3e-9 + 0.01e-9, abs=1e-13)
 
 
 def test_no_decision_fails():

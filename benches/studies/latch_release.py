@@ -3,21 +3,22 @@ import copy
 import sys
 from pathlib import Path
 
+from benches.noise import DECISION_WINDOW, RELEASE_LEVEL
 from sar8 import comparator
 from sizing import spice
 from sizing.adc import COLD, FAST_COLD, SLOW_HOT, TYPICAL, SizingError
+
 DIFFERENCE = 1e-3
-RELEASE = 0.1
 
 
 def deck(sizes, corner, common_mode, difference):
-    """Stage one's split at the moment the first output rises through a tenth of vdd, when the latch leaves reset."""
+    """Stage one's split at the moment the first output rises through the noise bench's release level."""
     half = corner.vdd / 2
     return spice.bench("sar8_comparator latch release", spice.schematic(sizes), corner, common_mode, difference, 1) + f"""\
 Bfirst first 0 V=max(v(outp),v(outn))
 .control
-tran 2p 4n
-meas tran released when v(first)={RELEASE * corner.vdd} rise=1
+tran 2p {DECISION_WINDOW * 1e9:g}n
+meas tran released when v(first)={RELEASE_LEVEL * corner.vdd} rise=1
 meas tran clocked when v(clk)={half} rise=1
 meas tran low find v(xdut.dip) at=released
 meas tran high find v(xdut.din) at=released
