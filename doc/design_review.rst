@@ -133,9 +133,9 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - None yet. The valid detection of ``sar8_logic`` must respond to the outputs' difference, not to a common rise.
      - Open: ``hearthlay:logic:valid_detect``
    * - S4
-     - A ladder that doubles past 8 um. With the rungs 8 and 16 um the length search lands at 16 um, and the width search brings the time back under 60 ns only at 10.2 um: 163 um2 of gate, 2.5 pF by W L eps/tox, about 120 uA of clock current at 5 MS/s. The summed time grows faster than the length, so a doubling step overshoots.
+     - A ladder that doubles past 8 um. With the rungs 0.5, 1, 2, 4, 8, 16 um (run ``sizing-9fb5794a78``, ``python3 -m sizing --ladder 0.5,1,2,4,8,16``) the length lands at 16 um and the width search at 10.2 um, 163 um2 of gate; the reset check then widens reset1 to 0.8 um and reset2 to 0.7 um, the tail moves again to 11.0 um, and the run stops with "reset and tail widths still moved after 3 rounds". The summed time grows faster than the length, so a doubling step overshoots.
      - Costs rework
-     - The ladder takes 2 um steps past 8 um (8, 10, 12, 14, 16 um), so it lands at 10 um and the width search at 1.4 um.
+     - The ladder takes 2 um steps past 8 um (8, 10, 12, 14, 16 um), so it lands at 10 um, the width search at 1.4 um, and the rounds settle at the smallest reset switches.
      - ``make sizing`` (``doc/sizing.rst``, section Tail length); ``tests/test_sizing.py`` (ladder tests)
    * - S5
      - The comparator draws 33.24 uA at typical, 28.44 uA at slow_hot and 39.69 uA at fast_cold at 5 MS/s, against its 10 uA share of the power budget. The tail's gate is 6.92 uA of it at typical. Most of the rest is supply charge while clk is high: stage two's reset switches hold outp and outn low until stage one has fallen, while the latch's tail and PMOS already pull them up, and the long tail makes that fall slow.
@@ -148,7 +148,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The ladder does not take such a rung as a miss and goes on, and a rung that decides the wrong way at the ladder's end fails the step. The kept comparator changes sides within 10.5 mV at every decision's common mode.
      - ``tests/test_sizing.py::test_ladder_passes_a_rung_that_decides_the_wrong_way``, ``tests/test_sizing.py::test_ladder_fails_when_its_last_rung_decides_the_wrong_way``; ``make sizing`` (``doc/sizing.rst``, sections Tail length and Balances)
    * - S7
-     - The kept comparator's offset without mismatch moves with the decisions' common mode: from 2.192 mV at the first decision to 7.029 mV at the eighth at slow_hot, and from 1.178 mV to 10.456 mV at ss_cold, a change of 9.278 mV, 1.1 LSB at 1.08 V. A wider tail moves it further (up to 42 mV at ss_cold with 10.2 um by 16 um), so the tail's size and the offset spread pull against each other.
+     - The kept comparator's offset without mismatch moves with the decisions' common mode: from 2.192 mV at the first decision to 7.029 mV at the eighth at slow_hot, and from 1.178 mV to 10.456 mV at ss_cold, a change of 9.278 mV, 1.1 LSB at 1.08 V.
      - Blocks sign-off
      - None in this landing. Row R11: the switching scheme that holds the common mode, and a mirror-symmetric layout.
      - ``make sizing`` (``doc/sizing.rst``, section Balances); open: ``hearthlay:review:offset_spread``
@@ -157,3 +157,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Misses a row in use
      - The decision transient runs 30 ns, and the release is taken at vdd/5. An output at or above vdd/5 at the clock edge is not held in reset and fails the bench. The latch-release study takes the same level and window.
      - ``tests/test_noise.py`` (window tests with held outputs and a clock kick, outputs just at and just under vdd/5); ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``
+   * - S9
+     - The tail that the budget sets does not raise stage one's gain at the latch's release. The ``noise`` bench of row S8, run on the extracted comparator of landing 8a2bfe7 (tail 0.6 um by 0.5 um) and on this one (tail of run ``sizing-c54ef0461e``), gives at the first and the last decision's common mode 3.313 and 2.501 against 3.437 and 2.669 at typical, 2.963 and 2.625 against 2.830 and 2.292 at slow_hot, and 3.125 and 2.202 against 3.830 and 2.754 at fast_cold. Over the 40 typical samples the least gain falls from 2.827 to 1.202 (sample 28), where stage two's mismatch holds one output at 0.14 vdd and lets it reach vdd/5 before the drains have fallen. The noise of stage one falls from 0.3302 mV to 0.1514 mV at typical, since integration lasts longer.
+     - Misses a row in use
+     - None in this landing. A slower integration gives stage one a longer time but no larger gain, which the pair's gm/I and the drains' swing set. The latch's noise and offset referred through that gain are the next issue's.
+     - ``signoff run`` (``noise`` bench, ``stage_one_gain_first`` and ``stage_one_gain_last``); open: ``hearthlay:noise:latch``, ``hearthlay:review:offset_spread``
