@@ -70,7 +70,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - C3
      - Comparator noise taken at one common mode. Monotonic switching raises the common mode from vdd/2 at the first decision to nearly vdd at the eighth, where the input pair leaves saturation sooner, and the latch's own noise is left out.
      - Misses a row in use
-     - The ``noise`` bench runs at the first decision's common mode (vdd/2) and at the last one's (0.971 vdd) and prints the larger as ``vn_rms_mv``. In the extracted comparator with the tail of sizing run ``sizing-c54ef0461e``, ``signoff run`` gives the first decision as the larger at slow_hot (0.1723 mV against 0.1708 mV) and the last at typical (0.1514 mV against 0.1381 mV) and fast_cold (0.1418 mV against 0.1228 mV). The latch's noise is not included. The bench prints stage one's gain at the end of integration, 2.29 to 3.83 at the three corners and 1.20 to 3.27 over the 40 typical samples, so the latch's noise is divided down by little and can be the larger part. That half of the case stays open.
+     - The ``noise`` bench runs at the first decision's common mode (vdd/2) and at the last one's (0.971 vdd) and prints the larger as ``vn_rms_mv``. In the extracted comparator with the tail of sizing run ``sizing-2c2fc89f01``, ``signoff run`` gives the first decision as the larger at slow_hot (0.1723 mV against 0.1708 mV) and the last at typical (0.1514 mV against 0.1381 mV) and fast_cold (0.1418 mV against 0.1228 mV). The latch's noise is not included. The bench prints stage one's gain at the end of integration, 2.29 to 3.83 at the three corners and 1.20 to 3.27 over the 40 typical samples, so the latch's noise is divided down by little and can be the larger part. That half of the case stays open.
      - ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``; open: ``hearthlay:noise:latch``
    * - C4
      - The cost table's rows add up to 70 + 12 + 14 + 14 + 25 = 135 CPU-minutes, which is 67.5 minutes on 2 cores even with perfect sharing, over the 60 minutes of CI.
@@ -80,7 +80,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R10
      - The tail search never acted. At a length of 0.5 um the smallest tail (0.6 um) summed 3.6 ns at the slowest input against 60 ns at slow_hot, so the search ended at its lower bound, stage one's gain at the latch's release stayed 1.7 to 2.6, and ``tail_quarter`` could not fail 150 ns.
      - Blocks sign-off
-     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget: 10 um, where it sums 61.652 ns at slow_hot. The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.35 um, which sums 58.695 ns at slow_hot, one fine step under 60 ns (run ``sizing-c54ef0461e``).
+     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget: 10 um, where it sums 61.652 ns at slow_hot. The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.35 um, which sums 58.695 ns at slow_hot, one fine step under 60 ns (run ``sizing-2c2fc89f01``).
      - ``make sizing`` (``doc/sizing.rst``, sections Tail length and Tail width); ``tests/test_sizing.py`` (ladder and search tests)
    * - R11
      - The comparator's offset changes with the decisions' common mode. In the extracted comparator of the first landing, typical, from 0.6 V to 1.14 V the change was 46.3 mV rms over 40 samples (4.9 LSB), 29.7 mV of it nominal from unequal wiring of dip and din, and DNL at code 128 is the first decision's offset less the eighth's.
@@ -96,7 +96,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - A tail sized on the schematic. With 18 to 20 fF of wiring on dip and din against about 5 fF of the devices' own, a tail sized to 60 ns on the schematic sums about 265 ns once drawn.
      - Blocks sign-off
      - Every size that the searches try is drawn, extracted by ``signoff extract`` and simulated from its extracted netlist; the schematic is not simulated. The run made 17 extractions.
-     - ``make sizing`` (``doc/sizing.rst``, run ``sizing-c54ef0461e``)
+     - ``make sizing`` (``doc/sizing.rst``, run ``sizing-2c2fc89f01``)
    * - R14
      - A long tail is a clock load. A 2.4 um width floor at the needed W/L means a length of 8 to 16 um and 0.2 to 0.4 pF switched eight times a conversion, 10 to 20 uA at 5 MS/s.
      - Costs rework
@@ -158,7 +158,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The decision transient runs 30 ns, and the release is taken at vdd/5. An output at or above vdd/5 at the clock edge is not held in reset and fails the bench. The latch-release study takes the same level and window.
      - ``tests/test_noise.py`` (window tests with held outputs and a clock kick, outputs just at and just under vdd/5); ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``
    * - S9
-     - The tail that the budget sets does not raise stage one's gain at the latch's release. The ``noise`` bench of row S8, run on the extracted comparator of landing 8a2bfe7 (tail 0.6 um by 0.5 um) and on this one (tail of run ``sizing-c54ef0461e``), gives at the first and the last decision's common mode 3.313 and 2.501 against 3.437 and 2.669 at typical, 2.963 and 2.625 against 2.830 and 2.292 at slow_hot, and 3.125 and 2.202 against 3.830 and 2.754 at fast_cold. Over the 40 typical samples the least gain falls from 2.827 to 1.202 (sample 28), where stage two's mismatch holds one output at 0.14 vdd and lets it reach vdd/5 before the drains have fallen. The noise of stage one falls from 0.3302 mV to 0.1514 mV at typical, since integration lasts longer.
+     - The tail that the budget sets does not raise stage one's gain at the latch's release. The ``noise`` bench of row S8, run on the extracted comparator of landing 8a2bfe7 (tail 0.6 um by 0.5 um) and on this one (tail of run ``sizing-2c2fc89f01``), gives at the first and the last decision's common mode 3.313 and 2.501 against 3.437 and 2.669 at typical, 2.963 and 2.625 against 2.830 and 2.292 at slow_hot, and 3.125 and 2.202 against 3.830 and 2.754 at fast_cold. Over the 40 typical samples the least gain falls from 2.827 to 1.202 (sample 28), where stage two's mismatch holds one output at 0.14 vdd and lets it reach vdd/5 before the drains have fallen. The noise of stage one falls from 0.3302 mV to 0.1514 mV at typical, since integration lasts longer.
      - Misses a row in use
      - None in this landing. A slower integration gives stage one a longer time but no larger gain, which the pair's gm/I and the drains' swing set. The latch's noise and offset referred through that gain are the next issue's.
      - ``signoff run`` (``noise`` bench, ``stage_one_gain_first`` and ``stage_one_gain_last``); open: ``hearthlay:noise:latch``, ``hearthlay:review:offset_spread``

@@ -1,7 +1,7 @@
 Comparator sizing
 =================
 
-This file and the tail's length and width and the reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-c54ef0461e`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
+This file and the tail's length and width and the reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-2c2fc89f01`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
 
 The comparator is sized by the comparator steps of the systematic sizing method (A Systematic Design Methodology of Asynchronous SAR ADCs, Section III-A2). The input pair and the latch keep their sizes. Every width that the method sets starts at the smallest that the layout generator draws. The reset switches are sized first, because stage two is reset through stage one and both load the decision. The first-stage tail's length is then taken from a ladder and its width from the search, so that the summed decision time at the slowest input approaches the comparator's share of the conversion time. The reset switches are checked again with the new tail, and the rounds go on until the reset widths no longer move.
 
@@ -505,7 +505,7 @@ The ``tail_quarter`` fault as a study, until the ``convert`` bench exists. The t
      - 98.985
      - 
 
-With a quarter tail the conversion takes 98.985 ns at the sized comparator's slowest input, where its decisions sum 1.45 times the sized comparator's 58.695 ns. At the quarter tail's own slowest input the curves sum 84.996 ns. The conversion stays 51.015 ns (34.0%) under the limit of 150 ns, so the conversion-time row does not catch this fault: the margin is -34.0%, against the 20% wanted.
+With a quarter tail the conversion takes 98.985 ns at the sized comparator's slowest input, where its decisions sum 1.45 times the sized comparator's 58.695 ns. At the quarter tail's own slowest input the curves sum 84.996 ns. The conversion stays 51.015 ns (34.0%) under the limit of 150 ns, so the conversion-time row does not catch this fault, which would need the conversion 20% over the limit.
 
 Simulations
 -----------
@@ -537,4 +537,4 @@ Results are cached by deck text, which holds the sizes and the conditions, so a 
      - 3981
      - 3642
 
-The run took 7.4 minutes on 4 workers.
+The run took 3.6 minutes on 8 workers.

@@ -162,11 +162,20 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None, ladder=LADDER):
     plan = budget(alpha_cmp)
     ladder = checked_ladder(ladder)
     sizes = starting_sizes(comparator.load_sizes(sizes_path), ladder)
-    outcome = Outcome(run_id(alpha_cmp, sizes, ladder), plan, reset_time(plan), sizes)
-    outcome.ladder = tuple(ladder)
+    outcome = Outcome(run_id(alpha_cmp, sizes, ladder), plan, reset_time(plan), sizes, ladder=ladder)
     if outcome.reset_time <= 0:
         raise SizingError(f"the loop budget of {plan.loop_per_bit:.3g} ns a bit leaves no reset time after "
                          f"{EDGES:.3g} ns of loop edges")
+    try:
+        steps(outcome, folder, workers)
+    except SizingError as error:
+        raise type(error)(f"run {outcome.run}: {error}") from None
+    outcome.seconds = time.monotonic() - started
+    return outcome
+
+
+def steps(outcome, folder, workers):
+    plan, sizes = outcome.plan, outcome.sizes
     extract = Extractor(folder)
 
     with Runner(folder, workers) as runner:
@@ -239,5 +248,3 @@ def size_comparator(alpha_cmp, sizes_path, folder, workers=None, ladder=LADDER):
         outcome.count("quarter tail", runner, before)
         outcome.requested, outcome.distinct, outcome.ran = runner.requested, len(runner.seen), runner.ran
     outcome.extractions = extract.extractions
-    outcome.seconds = time.monotonic() - started
-    return outcome

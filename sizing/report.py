@@ -342,8 +342,8 @@ def document(outcome):
         text += (f", but the margin is under {THIN * 100:g}%." if quarter.thin else ".")
     else:
         text += (f"The conversion stays {T_CONV - quarter.total:.3f} ns ({-quarter.margin * 100:.1f}%) under the "
-                 f"limit of {T_CONV:g} ns, so the conversion-time row does not catch this fault: the margin is "
-                 f"{quarter.margin * 100:.1f}%, against the {THIN * 100:g}% wanted.")
+                 f"limit of {T_CONV:g} ns, so the conversion-time row does not catch this fault, which would need "
+                 f"the conversion {THIN * 100:g}% over the limit.")
     add(text + "\n")
 
     studies = [study_at(outcome, tail["w"], tail["l"], corner) for corner in CORNERS]

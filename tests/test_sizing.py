@@ -16,6 +16,7 @@ from sizing.report import rewrite_sizes
 from sizing.reset import size_reset
 from sizing.spice import (DecisionBench, NoDecision, Runner, failures, parse_decision, parse_reset, snap,
                           with_widths)
+from sizing import flow
 from sizing.flow import starting_sizes
 from sizing.tail import LADDER, Search, binding, choose_length, search, size_tail
 
@@ -592,3 +593,14 @@ def test_command_refuses_a_garbled_ladder(tmp_path, capsys):
     with pytest.raises(SystemExit):
         main(["--ladder", "0.5,one", "--build", str(tmp_path / "build")])
     assert "tail length ladder '0.5,one'" in capsys.readouterr().err
+
+
+def test_a_failed_run_names_its_id(tmp_path, monkeypatch):
+    def refuse(outcome, folder, workers):
+        raise SizingError("reset and tail widths still moved after 3 rounds")
+
+    monkeypatch.setattr(flow, "steps", refuse)
+    sizes = Path(__file__).parent.parent / "sar8" / "sizes.toml"
+    expected = flow.run_id(0.4, starting_sizes(load_sizes(sizes)))
+    with pytest.raises(SizingError, match=rf"^run {expected}: reset and tail widths still moved after 3 rounds$"):
+        flow.size_comparator(0.4, sizes, tmp_path / "build")
