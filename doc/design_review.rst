@@ -101,7 +101,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - A long tail is a clock load. A 2.4 um width floor at the needed W/L means a length of 8 to 16 um and 0.2 to 0.4 pF switched eight times a conversion, 10 to 20 uA at 5 MS/s.
      - Costs rework
      - The tail is four fingers of the smallest finger that the search needs (0.35 um by 10 um). Its gate is 181.4 fF at typical (215.8 fF by W L eps/tox) and costs 6.92 uA at 5 MS/s. The comparator as a whole draws 33.24 uA at typical against its 10 uA share, most of it not through the tail's gate (row S5).
-     - ``make sizing`` (``doc/sizing.rst``, section Clock load); open: ``hearthlay:power:comparator``
+     - ``make sizing`` (``doc/sizing.rst``, section Clock load, run ``sizing-2c2fc89f01``); open: ``hearthlay:power:comparator``
    * - R15
      - Top-plate or bit-line difference is DNL: at code 128, 1 fF of difference between 64 units and 63 moves the transition by about 0.23 LSB, and the first comparator's like nets differed by 1 to 2 fF.
      - Misses DNL rows
@@ -111,7 +111,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The cold crossing sets the tail, so the fault's catch is thin: with ss at -40 C 1.13 times slower, a quarter tail would give about 140 ns, plus a shortest loop of 19 ns, a 6% catch.
      - Costs rework
      - slow_hot binds in the extracted comparator (ss_cold sums 36.982 ns with the kept tail). The ``tail_quarter`` study adds the shortest loop of measured cell delays at slow_hot to the quarter tail's decisions: 84.996 ns and 13.989 ns, 98.985 ns in all, 34.0% under 150 ns. The quarter tail is only 1.45 times slower, so the conversion-time row does not catch the fault. The design is not weakened to catch it; the fault stays open with that figure, and the three-budget study shows how alpha_cmp moves it.
-     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail); ``tests/test_quarter.py``; open: ``hearthlay:fault:tail_quarter``, ``hearthlay:study:sizing_budgets``
+     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail, run ``sizing-2c2fc89f01``); ``tests/test_quarter.py``; open: ``hearthlay:fault:tail_quarter``, ``hearthlay:study:sizing_budgets``
    * - R17
      - The DAC's weights cannot be read by a linear analysis: in .ac an inverter at its rail has no gain, and in .op released top plates float.
      - Costs rework
@@ -126,14 +126,14 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The tail search of the sizing method assumed that a wider tail decides faster. In this double-tail comparator a wider tail also discharges stage one sooner and hands the latch a smaller split, so at a length of 0.5 um the smallest drawable tail already met 60 ns with 3.6 ns, and the search never acted.
      - Costs rework
      - The length ladder of row R10: the width search starts from a miss at 10 um. There a wider tail does decide faster, but weakly: from 1.2 um to 3.2 um the summed time falls only from 61.652 ns to 48.246 ns at slow_hot.
-     - ``make sizing`` (``doc/sizing.rst``, section Tail width)
+     - ``make sizing`` (``doc/sizing.rst``, section Tail width, run ``sizing-2c2fc89f01``)
    * - S3
      - For a small input both comparator outputs rise together toward vdd/2 before the latch resolves, so a valid detection that fires on either output passing its threshold can see a decision before there is one.
      - Misses a row in use
      - None yet. The valid detection of ``sar8_logic`` must respond to the outputs' difference, not to a common rise.
      - Open: ``hearthlay:logic:valid_detect``
    * - S4
-     - A ladder that doubles past 8 um. With the rungs 0.5, 1, 2, 4, 8, 16 um (run ``sizing-9fb5794a78``, ``python3 -m sizing --ladder 0.5,1,2,4,8,16``) the length lands at 16 um and the width search at 10.2 um, 163 um2 of gate; the reset check then widens reset1 to 0.8 um and reset2 to 0.7 um, the tail moves again to 11.0 um, and the run stops with "reset and tail widths still moved after 3 rounds". The summed time grows faster than the length, so a doubling step overshoots.
+     - A ladder that doubles past 8 um. With the rungs 0.5, 1, 2, 4, 8, 16 um (run ``sizing-145ad0bf34``, ``python3 -m sizing --ladder 0.5,1,2,4,8,16``) the length lands at 16 um and the width search at 10.2 um, 163 um2 of gate; the reset check then widens reset1 to 0.8 um and reset2 to 0.7 um, the tail moves again to 11.0 um, and the run stops with "reset and tail widths still moved after 3 rounds". The summed time grows faster than the length, so a doubling step overshoots.
      - Costs rework
      - The ladder takes 2 um steps past 8 um (8, 10, 12, 14, 16 um), so it lands at 10 um, the width search at 1.4 um, and the rounds settle at the smallest reset switches.
      - ``make sizing`` (``doc/sizing.rst``, section Tail length); ``tests/test_sizing.py`` (ladder tests)
@@ -141,17 +141,17 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The comparator draws 33.24 uA at typical, 28.44 uA at slow_hot and 39.69 uA at fast_cold at 5 MS/s, against its 10 uA share of the power budget. The tail's gate is 6.92 uA of it at typical. Most of the rest is supply charge while clk is high: stage two's reset switches hold outp and outn low until stage one has fallen, while the latch's tail and PMOS already pull them up, and the long tail makes that fall slow.
      - Misses a row in use
      - None yet. The supply-current rows are measured by ``convert``, which is not built; the comparator's share is open until its charge per decision is cut.
-     - ``make sizing`` (``doc/sizing.rst``, section Clock load); open: ``hearthlay:power:comparator``
+     - ``make sizing`` (``doc/sizing.rst``, section Clock load, run ``sizing-2c2fc89f01``); open: ``hearthlay:power:comparator``
    * - S6
      - At a short tail the extracted comparator decides the wrong way. With the smallest width at 0.5 um (slow_hot and ss_cold) and at 1 um (ss_cold), at the second decision's common mode (0.81 V) the decision does not change sides between -67.5 and +67.5 mV, so its offset there is larger than vdd/16.
      - Misses a row in use
      - The ladder does not take such a rung as a miss and goes on, and a rung that decides the wrong way at the ladder's end fails the step. The kept comparator changes sides within 10.5 mV at every decision's common mode.
-     - ``tests/test_sizing.py::test_ladder_passes_a_rung_that_decides_the_wrong_way``, ``tests/test_sizing.py::test_ladder_fails_when_its_last_rung_decides_the_wrong_way``; ``make sizing`` (``doc/sizing.rst``, sections Tail length and Balances)
+     - ``tests/test_sizing.py::test_ladder_passes_a_rung_that_decides_the_wrong_way``, ``tests/test_sizing.py::test_ladder_fails_when_its_last_rung_decides_the_wrong_way``; ``make sizing`` (``doc/sizing.rst``, sections Tail length and Balances, run ``sizing-2c2fc89f01``)
    * - S7
      - The kept comparator's offset without mismatch moves with the decisions' common mode: from 2.192 mV at the first decision to 7.029 mV at the eighth at slow_hot, and from 1.178 mV to 10.456 mV at ss_cold, a change of 9.278 mV, 1.1 LSB at 1.08 V.
      - Blocks sign-off
      - None in this landing. Row R11: the switching scheme that holds the common mode, and a mirror-symmetric layout.
-     - ``make sizing`` (``doc/sizing.rst``, section Balances); open: ``hearthlay:review:offset_spread``
+     - ``make sizing`` (``doc/sizing.rst``, section Balances, run ``sizing-2c2fc89f01``); open: ``hearthlay:review:offset_spread``
    * - S8
      - With the tail of row R10 the ``noise`` bench found no decision at typical and in 32 of 40 samples, and at slow_hot read an integration of 9 ps and a gain of 0.001. Integration now lasts 2.3 ns to 10.5 ns, past the bench's 2 ns window, and while stage two's reset switches hold the outputs against the latch's tail the outputs sit at up to 0.11 vdd and the clock edge kicks them to 0.10 vdd, so a release taken at vdd/10 fired on the kick.
      - Misses a row in use
