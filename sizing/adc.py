@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from sar8 import switching
+
 BITS = 8
 UNITS = 128
 WEIGHTS = (64, 32, 16, 8, 4, 2, 1)
@@ -36,11 +38,11 @@ FAST_COLD = Corner("fast_cold", "ff", 1.32, -40, "bcs", "bcs")
 
 
 def common_modes(vdd):
-    """Top-plate common mode at each of the eight decisions under monotonic switching."""
-    levels = [vdd / 2]
-    for weight in WEIGHTS:
-        levels.append(levels[-1] + vdd * weight / (2 * UNITS))
-    return levels
+    """Top-plate common mode at each of the eight decisions under the chosen switching scheme."""
+    try:
+        return switching.load().common_modes(vdd)
+    except switching.SchemeError as error:
+        raise SizingError(str(error)) from None
 
 
 def residue_ranges(vdd):

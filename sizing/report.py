@@ -2,6 +2,8 @@ import os
 import re
 import tomllib
 
+from sar8 import switching
+
 from .adc import BITS, CORNERS, SLOW_HOT, T_CONV, SizingError, common_modes
 from .clock import PERIOD, RAMP, RATE, TOP, oxide_capacitance
 from .flow import BALANCE_SPAN, CLOCK_TO_OUTPUT, EDGES, GATE, TAIL_COARSE, TAIL_FINE
@@ -149,7 +151,9 @@ def document(outcome):
     add("Benches\n-------\n")
     add("The benches simulate the extracted comparator "
         f"with {LOAD * 1e15:g} fF on each of outp and outn for the logic's valid detection and buffer inputs and their "
-        "wiring. The inputs are ideal sources at the common mode plus and minus half the difference. The clock "
+        "wiring. The inputs are ideal sources at the common mode plus and minus half the difference. Each decision's "
+        f"common mode is that of the {switching.load().name} scheme of ``sar8/switching.toml`` (Comparator, "
+        "Switching scheme). The clock "
         f"edges take {EDGE * 1e12:g} ps, and the clock rises {1:g} ns after an operating point taken in reset. "
         "The models are the kit's corner libraries as ``signoff`` writes them, with one ngspice thread, seed 1, "
         f"and a {STEP * 1e12:g} ps step.\n")
@@ -249,8 +253,8 @@ def document(outcome):
     for number in range(len(common_modes(vdd))):
         row = [number + 1]
         for entry in finals:
-            common_mode, balance = list(entry.balances.items())[number]
-            row += [f"{common_mode:.4f}", f"{balance * 1e3:.3f}"]
+            common_mode = common_modes(entry.corner.vdd)[number]
+            row += [f"{common_mode:.4f}", f"{entry.balances[common_mode] * 1e3:.3f}"]
         rows.append(row)
     add(table(["decision"] + [item for corner in CORNERS for item in
                               (f"common mode at {corner.name} (V)", f"balance at {corner.name} (mV)")], rows))

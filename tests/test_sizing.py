@@ -61,11 +61,11 @@ def test_budget_rejects_a_bad_conversion_time():
 
 # converter facts
 
-def test_common_modes_rise_from_half_toward_vdd():
+def test_common_modes_follow_the_split_scheme():
     levels = common_modes(1.08)
     assert len(levels) == BITS
-    assert levels[0] == pytest.approx(0.54) and levels[1] == pytest.approx(0.81)
-    assert levels[-1] == pytest.approx(1.08 * (0.5 + 127 / 256))
+    assert levels[:7] == [0.54] * 7
+    assert levels[-1] == pytest.approx(0.54 + 0.95 * 1.08 / 256)
 
 
 def test_grid_residues_never_fall_below_lsb_over_16():

@@ -1,0 +1,2 @@
+* offset bench test: no models, the cell is behavioural
+.temp 27
