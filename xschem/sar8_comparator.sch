@@ -56,8 +56,8 @@ C {lab_pin.sym} 840 60 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 840 0 950 0 {lab=vss}
 C {lab_pin.sym} 950 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 0 0 0 {name=MTAIL
-w=1.4u
-l=10u
+w=1.6u
+l=8u
 ng=4
 m=1
 model=sg13_lv_nmos
