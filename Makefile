@@ -34,7 +34,15 @@ sizing:
 signoff: all
 	signoff run signoff/sar8.toml
 
-studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt
+studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt
+
+# needs the offset runs of a signoff run
+OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16
+
+$(BUILD)/studies/offset_check.txt: benches/offset.py benches/studies/offset_check.py $(OFFSET_SAMPLE)/cells.spice
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.offset_check --run $(OFFSET_SAMPLE) --vdd 1.2 --out $(BUILD)/studies/offset_check > $@ || { rm -f $@; exit 1; }
+	cat $@
 
 $(BUILD)/studies/latch_release.txt: benches/studies/latch_release.py $(SOURCES)
 	mkdir -p $(BUILD)/studies

@@ -21,12 +21,17 @@ SPAN = 1 / 2
 STEPS = 15
 DECIDED = 0.5
 
+# stated resolution, in LSB: the grid is finer, but the variable step moves a point by a few grid steps
+# against separate runs at a fixed 2 ps step (benches.studies.offset_check)
+RESOLUTION = 1 / 32
+
 
 def lsb(vdd):
     return 2 * vdd / 256
 
 
 def resolution(vdd):
+    """The bisection's grid step (V)."""
     return 2 * SPAN * vdd / 2**STEPS
 
 
@@ -169,7 +174,8 @@ def main(argv=None):
         for number, (level, offset) in enumerate(zip(levels, offsets), start=1):
             print(f"common_mode_{number}_v = {level:.5f}")
             print(f"offset_{number}_mv = {offset * 1e3:.4f}")
-        print(f"offset_resolution_mv = {resolution(corner.vdd) * 1e3:.4f}")
+        print(f"offset_grid_mv = {resolution(corner.vdd) * 1e3:.4f}")
+        print(f"offset_resolution_mv = {RESOLUTION * lsb(corner.vdd) * 1e3:.4f}")
         print(f"offset_spread_decision = {decision}")
         print(f"offset_spread_lsb = {value:.4f}")
     except (BenchError, switching.SchemeError) as error:

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from benches import common, offset
+from benches.studies import offset_check
 from sar8 import switching
 
 CASES = Path(__file__).parent / "cases"
@@ -111,3 +112,33 @@ def test_bench_exits_non_zero_without_signoff(monkeypatch, capsys):
         monkeypatch.delenv(key, raising=False)
     assert offset.main([]) == 1
     assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
+
+
+# the reference bisection of the offset check
+
+def test_reference_bisection_finds_the_cell_point(tmp_path):
+    point = offset_check.bisect(corner(tmp_path, "offset_comparator.sp"), 0.6, tmp_path / "reference")
+    assert point == pytest.approx(3e-3, abs=offset.resolution(1.2))
+
+
+def test_reference_bisection_refuses_a_cell_past_the_span(tmp_path):
+    with pytest.raises(common.BenchError, match=r"not a crossing"):
+        offset_check.bisect(corner(tmp_path, "offset_comparator_far.sp"), 0.6, tmp_path / "reference")
+
+
+def test_offset_check_needs_a_run_folder(tmp_path, capsys):
+    assert offset_check.main(["--run", str(tmp_path), "--vdd", "1.2", "--out", str(tmp_path / "out")]) == 1
+    assert "holds no header.spice" in capsys.readouterr().err
+
+
+def test_bench_prints_eight_points_and_the_spread(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "offset_header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "offset_comparator.sp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert offset.main(["--scheme", "plain"]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["offset_1_mv"]) == pytest.approx(3.0, abs=0.04)
+    assert float(values["offset_8_mv"]) == pytest.approx(3.0 + 10 * 0.565546875, abs=0.04)
+    assert values["offset_spread_decision"] == "8"
+    assert float(values["offset_resolution_mv"]) == pytest.approx(1.2 * 2 / 256 / 32 * 1e3, abs=1e-4)

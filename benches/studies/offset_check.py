@@ -95,8 +95,9 @@ def main(argv=None):
     except (BenchError, switching.SchemeError) as error:
         print(f"offset check: {error}", file=sys.stderr)
         return 1
-    unit = offset.resolution(corner.vdd)
-    print(f"run {run}, vdd {corner.vdd:g} V, resolution {unit * 1e3:.4f} mV")
+    unit = offset.RESOLUTION * offset.lsb(corner.vdd)
+    print(f"run {run}, vdd {corner.vdd:g} V, grid {offset.resolution(corner.vdd) * 1e3:.4f} mV, stated resolution "
+          f"{unit * 1e3:.4f} mV")
     print("common_mode_v bench_mv reference_mv difference_mv")
     worst = 0.0
     for level, one, other in zip(levels, fast, slow):

@@ -15,7 +15,7 @@ Then two commands do the work:
     make        # every layout, netlist and view, into build/
     make test   # the tests (pytest)
 
-`make check-rings` runs the project's guard-ring closure check on every built layout. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`.
+`make check-rings` runs the project's guard-ring closure check on every built layout. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
 
 ## Sign-off
 
@@ -23,7 +23,7 @@ Sign-off needs the `signoff` command, which is not part of this repository. It i
 
     signoff run signoff/sar8.toml
 
-and judges DRC, LVS, extraction, the specification's rows over corners and mismatch, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has items that are still open, and every one of them is listed with its reason in `signoff/pending`.
+and judges DRC, LVS, extraction, the specification's rows over corners and mismatch, the project's own row `comparator_offset_spread`, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has items that are still open, and every one of them is listed with its reason in `signoff/pending`.
 
 ## Layout
 
@@ -31,10 +31,10 @@ and judges DRC, LVS, extraction, the specification's rows over corners and misma
 |---|---|
 | `hearthlay/` | the library: kit layers and rules (`tech.py`), shapes, devices, structures, the row router, netlists, xschem views |
 | `hearthlay/checks/` | the project's own layout checks |
-| `sar8/` | the block generators and their sizes (`sizes.toml`) |
+| `sar8/` | the block generators, their sizes (`sizes.toml`) and the DAC's switching scheme (`switching.toml`) |
 | `xschem/` | generated symbols and schematics, and the project's `xschemrc` |
 | `sizing/` | the sizing method |
-| `benches/` | the specification's benches, and the design review's studies |
+| `benches/` | the benches (`noise`, `offset`), and the design review's studies |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and reports |
+| `doc/` | the design review, the comparator and its sizing |
 | `tests/` | pytest, with `cases/`, `fixtures/` and the fault patches in `faults/` |
