@@ -164,11 +164,12 @@ def measure(corner, scheme):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches.offset")
-    parser.add_argument("--scheme", help="a scheme of the switching list; the chosen one by default")
+    parser.add_argument("--scheme", default="chosen", help="a scheme of the switching list, or chosen (the default) for "
+                                                           "the list's choice")
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        scheme = switching.load(args.scheme)
+        scheme = switching.load(None if args.scheme == "chosen" else args.scheme)
         levels, offsets = measure(corner, scheme)
         value, decision = spread(offsets, lsb(corner.vdd))
         for number, (level, offset) in enumerate(zip(levels, offsets), start=1):

@@ -142,3 +142,13 @@ def test_bench_prints_eight_points_and_the_spread(tmp_path, monkeypatch, capsys)
     assert float(values["offset_8_mv"]) == pytest.approx(3.0 + 10 * 0.565546875, abs=0.04)
     assert values["offset_spread_decision"] == "8"
     assert float(values["offset_resolution_mv"]) == pytest.approx(1.2 * 2 / 256 / 32 * 1e3, abs=1e-4)
+
+
+def test_bench_takes_the_chosen_scheme_by_name(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "offset_header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "offset_comparator.sp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert offset.main(["--scheme", "chosen"]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert values["common_mode_2_v"] == "0.60000"
