@@ -44,7 +44,7 @@ def distinct(levels):
 
 
 def deck(corner, levels):
-    """One ngspice session that bisects the switching point at each common mode of levels."""
+    """One ngspice run that bisects the switching point at each common mode of levels."""
     span = SPAN * corner.vdd
     decided = DECIDED * corner.vdd
     grid = half_grid()
@@ -152,13 +152,17 @@ def spread(offsets, step):
     return largest / step, changes.index(largest) + 1
 
 
+def bisect(corner, levels, folder):
+    """Switching points (V) at distinct common modes, from one ngspice run in folder."""
+    (path,) = run_ngspice(folder, deck(corner, levels), ["offsets.txt"])
+    names = [f"{key}_{index}" for index in range(len(levels)) for key in ("below", "above", "low", "high")]
+    return switching_points(read_values(path, names), levels, corner.vdd)
+
+
 def measure(corner, scheme):
     levels = scheme.common_modes(corner.vdd)
     unique = distinct(levels)
-    (path,) = run_ngspice(corner.folder / "offset", deck(corner, unique), ["offsets.txt"])
-    names = [f"{key}_{index}" for index in range(len(unique)) for key in ("below", "above", "low", "high")]
-    points = switching_points(read_values(path, names), unique, corner.vdd)
-    by_level = dict(zip(unique, points))
+    by_level = dict(zip(unique, bisect(corner, unique, corner.folder / "offset")))
     return levels, [by_level[level] for level in levels]
 
 

@@ -118,7 +118,7 @@ The comparator's switching point at decision k, o_k, is the input difference at 
 Method
 ~~~~~~
 
-The bench runs on the extracted ``sar8_comparator`` with 8 fF on each output, in one ngspice session a corner or sample. At each distinct common mode it bisects the input difference from -vdd/2 to +vdd/2 in 15 steps. Each step is one transient from the operating point with ``clk`` low: ``clk`` rises after 0.2 ns in 20 ps, and the decision is read 30 ns later as the sign of outp - outn. Neither output has decided if the difference is within vdd/2, and such a step is taken as the switching point itself. The steps are counted in whole grid intervals of vdd/32768, 0.0366 mV at 1.2 V, so that ngspice prints them exactly. The transients take a variable step of at most 100 ps. The bench fails if either end of the span fails to decide, if both ends decide the same way, or if a result is missing or garbled.
+The bench runs on the extracted ``sar8_comparator`` with 8 fF on each output, in one ngspice run for each corner and sample. At each distinct common mode it bisects the input difference from -vdd/2 to +vdd/2 in 15 steps. Each step is one transient from the operating point with ``clk`` low: ``clk`` rises after 0.2 ns in 20 ps, and the decision is read 30 ns later as the sign of outp - outn. Neither output has decided if the difference is within vdd/2, and such a step is taken as the switching point itself. The steps are counted in whole grid intervals of vdd/32768, 0.0366 mV at 1.2 V, so that ngspice prints them exactly. The transients take a variable step of at most 100 ps. The bench fails if either end of the span fails to decide, if both ends decide the same way, or if a result is missing or garbled.
 
 The variable step moves a switching point by a few grid intervals, so the stated resolution is LSB/32 (0.293 mV at 1.2 V). The study ``benches/studies/offset_check.py`` (``make studies``) checks this once against a bisection over the same span and grid in which each step is a separate ngspice run at a fixed 2 ps step. It ran on typical sample 16 of ``signoff run``, which has the largest switching point of the 40 samples and shares the largest spread with three others, at the split and the plain common modes:
 
@@ -166,12 +166,12 @@ The variable step moves a switching point by a few grid intervals, so the stated
      - 80.3650
      - +0.1465
 
-The largest difference is 0.1831 mV, within LSB/32. At the split scheme's common modes the two agree exactly. A run of the bench takes 3.5 to 4.0 CPU-s at the three corners under the split scheme (two distinct common modes) and 14.5 to 15.7 CPU-s under the plain one (eight), measured with six runs side by side on 8 cores.
+The largest difference is 0.1831 mV, within LSB/32. At the split scheme's common modes the two agree exactly. A run of the bench takes 3.5 to 4.0 CPU-s at the three corners under the split scheme (two distinct common modes) and 14.5 to 15.7 CPU-s under the plain one (eight), measured by ``/usr/bin/time`` on ``python3 -m benches.offset`` in the three corners' folders of that ``signoff run``, six runs side by side on 8 cores.
 
 Results
 ~~~~~~~
 
-Both schemes were measured on the comparator of sizing run ``sizing-e30e446673``, the split one by ``signoff run signoff/sar8.toml`` and the plain one by ``signoff sim signoff/sar8.toml offset -D scheme=plain``, with the same seeds.
+Both schemes were measured on the comparator of sizing run ``sizing-40375872f9``, the split one by ``signoff run signoff/sar8.toml`` and the plain one by ``signoff sim signoff/sar8.toml offset -D scheme=plain``, with the same seeds.
 
 .. list-table::
    :header-rows: 1

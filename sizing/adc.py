@@ -2,14 +2,24 @@ from dataclasses import dataclass
 
 from sar8 import switching
 
-BITS = 8
-UNITS = 128
-WEIGHTS = (64, 32, 16, 8, 4, 2, 1)
 T_CONV = 150.0
 
 
 class SizingError(ValueError):
     pass
+
+
+def chosen_scheme():
+    try:
+        return switching.load()
+    except switching.SchemeError as error:
+        raise SizingError(str(error)) from None
+
+
+SCHEME = chosen_scheme()
+BITS = SCHEME.decisions
+UNITS = SCHEME.units
+WEIGHTS = tuple(bit.weight for bit in SCHEME.bits)
 
 
 class WrongSide(SizingError):
@@ -38,11 +48,8 @@ FAST_COLD = Corner("fast_cold", "ff", 1.32, -40, "bcs", "bcs")
 
 
 def common_modes(vdd):
-    """Top-plate common mode at each of the eight decisions under the chosen switching scheme."""
-    try:
-        return switching.load().common_modes(vdd)
-    except switching.SchemeError as error:
-        raise SizingError(str(error)) from None
+    """Top-plate common mode at each decision under the chosen switching scheme."""
+    return SCHEME.common_modes(vdd)
 
 
 def residue_ranges(vdd):

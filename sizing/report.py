@@ -2,9 +2,7 @@ import os
 import re
 import tomllib
 
-from sar8 import switching
-
-from .adc import BITS, CORNERS, SLOW_HOT, T_CONV, SizingError, common_modes
+from .adc import BITS, CORNERS, SCHEME, SLOW_HOT, T_CONV, SizingError, common_modes
 from .clock import PERIOD, RAMP, RATE, TOP, oxide_capacitance
 from .flow import BALANCE_SPAN, CLOCK_TO_OUTPUT, EDGES, GATE, TAIL_COARSE, TAIL_FINE
 from .quarter import NOR2_LOAD, REGISTER_LOAD, THIN
@@ -152,7 +150,7 @@ def document(outcome):
     add("The benches simulate the extracted comparator "
         f"with {LOAD * 1e15:g} fF on each of outp and outn for the logic's valid detection and buffer inputs and their "
         "wiring. The inputs are ideal sources at the common mode plus and minus half the difference. Each decision's "
-        f"common mode is that of the {switching.load().name} scheme of ``sar8/switching.toml`` (Comparator, "
+        f"common mode is that of the {SCHEME.name} scheme of ``sar8/switching.toml`` (Comparator, "
         "Switching scheme). The clock "
         f"edges take {EDGE * 1e12:g} ps, and the clock rises {1:g} ns after an operating point taken in reset. "
         "The models are the kit's corner libraries as ``signoff`` writes them, with one ngspice thread, seed 1, "

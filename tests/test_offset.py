@@ -131,13 +131,17 @@ def test_offset_check_needs_a_run_folder(tmp_path, capsys):
     assert "holds no header.spice" in capsys.readouterr().err
 
 
-def test_bench_prints_eight_points_and_the_spread(tmp_path, monkeypatch, capsys):
+def run_bench(tmp_path, monkeypatch, capsys, scheme):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "offset_header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "offset_comparator.sp"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert offset.main(["--scheme", "plain"]) == 0
-    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert offset.main(["--scheme", scheme]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_bench_prints_eight_points_and_the_spread(tmp_path, monkeypatch, capsys):
+    values = run_bench(tmp_path, monkeypatch, capsys, "plain")
     assert float(values["offset_1_mv"]) == pytest.approx(3.0, abs=0.04)
     assert float(values["offset_8_mv"]) == pytest.approx(3.0 + 10 * 0.565546875, abs=0.04)
     assert values["offset_spread_decision"] == "8"
@@ -145,10 +149,5 @@ def test_bench_prints_eight_points_and_the_spread(tmp_path, monkeypatch, capsys)
 
 
 def test_bench_takes_the_chosen_scheme_by_name(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "offset_header.sp"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "offset_comparator.sp"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert offset.main(["--scheme", "chosen"]) == 0
-    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    values = run_bench(tmp_path, monkeypatch, capsys, "chosen")
     assert values["common_mode_2_v"] == "0.60000"

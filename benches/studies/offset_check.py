@@ -4,7 +4,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from benches import offset
-from benches.common import BenchError, Corner, read_table, read_values, run_ngspice
+from benches.common import BenchError, Corner, read_table, run_ngspice
 from sar8 import switching
 
 TIME_STEP = 2e-12
@@ -68,9 +68,7 @@ def check(corner, out):
     for name in ("split", "plain"):
         levels += switching.load(name).common_modes(corner.vdd)
     levels = offset.distinct(levels)
-    (path,) = run_ngspice(out / "bench", offset.deck(corner, levels), ["offsets.txt"])
-    names = [f"{key}_{index}" for index in range(len(levels)) for key in ("below", "above", "low", "high")]
-    fast = offset.switching_points(read_values(path, names), levels, corner.vdd)
+    fast = offset.bisect(corner, levels, out / "bench")
     with ProcessPoolExecutor() as pool:
         slow = list(pool.map(bisect, [corner] * len(levels), levels,
                              [out / f"reference_{index}" for index in range(len(levels))]))
