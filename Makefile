@@ -3,7 +3,7 @@ BUILD := build
 CELLS := sar8_comparator
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml
 
-.PHONY: all layouts netlists check-rings test signoff studies clean sizing
+.PHONY: all layouts netlists check-rings check-wiring test signoff studies clean sizing
 
 all: layouts netlists
 
@@ -23,6 +23,14 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 check-rings: layouts
 	$(PYTHON) -m hearthlay.checks.rings $(CELLS:%=$(BUILD)/gds/%.gds)
 
+WIRING := $(BUILD)/wiring/extracted/sar8_comparator.spice
+
+$(WIRING): $(BUILD)/gds/sar8_comparator.gds sizing/extract.py
+	$(PYTHON) -m benches.studies.wiring extract $< $(BUILD)/subckt/sar8_comparator.spice --out $(BUILD)/wiring
+
+check-wiring: layouts $(WIRING)
+	$(PYTHON) -m hearthlay.checks.wiring $(WIRING) --pair dip din --pair outp outn --match 1 --total 60
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -34,7 +42,8 @@ sizing:
 signoff: all
 	signoff run signoff/sar8.toml
 
-studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt
+studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt \
+	$(BUILD)/studies/wiring.txt $(BUILD)/studies/clock_edge.txt
 
 # needs the offset runs of a signoff run
 OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16
@@ -47,6 +56,17 @@ $(BUILD)/studies/offset_check.txt: benches/offset.py benches/studies/offset_chec
 $(BUILD)/studies/latch_release.txt: benches/studies/latch_release.py $(SOURCES)
 	mkdir -p $(BUILD)/studies
 	$(PYTHON) -m benches.studies.latch_release --out $(BUILD)/studies/latch_release > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/clock_edge.txt: benches/studies/clock_edge.py benches/common.py sizing/extract.py sizing/spice.py \
+	$(SOURCES)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.clock_edge --out $(BUILD)/studies/clock_edge > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/wiring.txt: benches/studies/wiring.py hearthlay/checks/wiring.py $(WIRING)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.wiring table $(WIRING) --out $(BUILD)/studies/wiring > $@ || { rm -f $@; exit 1; }
 	cat $@
 
 $(BUILD)/studies/%.log: benches/studies/%.sp

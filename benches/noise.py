@@ -7,6 +7,7 @@ import numpy as np
 from hearthlay import tech
 from sar8 import comparator, switching
 
+from . import offset
 from .common import BenchError, Corner, read_table, read_values, run_ngspice
 
 CELL = "sar8_comparator"
@@ -18,6 +19,8 @@ CLOCK_EDGE = 20e-12
 DECISION_WINDOW = 30e-9
 TIME_STEP = 2e-12
 RELEASE_LEVEL = 0.2
+DECISION_LEVEL = 0.5
+WAVE = ["time", "v(clk)", "v(xcomp.dip)", "v(xcomp.din)", "v(outp)", "v(outn)"]
 
 # noise runs
 START_FREQUENCY = 1e3
@@ -35,18 +38,33 @@ SETTLE_TIMES = 20
 class Decision:
     name: str
     common_mode: float
+    balance: float = 0.0
     t_int: float = math.nan
     hold_p: float = math.nan
     hold_n: float = math.nan
     current_p: float = math.nan
     current_n: float = math.nan
     density: float = math.nan
-    vn: float = math.nan
+    stage_one: float = math.nan
     gain: float = math.nan
+    t_2: float = math.nan
+    drain_p: float = math.nan
+    drain_n: float = math.nan
+    out_p: float = math.nan
+    out_n: float = math.nan
+    latch: float = math.nan
 
     @property
     def bandwidth(self):
         return 1 / (2 * self.t_int)
+
+    @property
+    def latch_bandwidth(self):
+        return 1 / (2 * self.t_2)
+
+    @property
+    def vn(self):
+        return math.hypot(self.stage_one, self.latch)
 
 
 # measurements
@@ -88,6 +106,16 @@ def integration_window(time, clk, dip, din, outp, outn, vdd, threshold):
     return start, min(ends)
 
 
+def latch_window(time, outp, outn, release, vdd):
+    """End of stage two's window: the first of outp and outn rising through vdd/2 after the latch's release."""
+    ends = [rising_crossing(time, output, DECISION_LEVEL * vdd, release) for output in (outp, outn)]
+    ends = [t for t in ends if t is not None]
+    if not ends:
+        raise BenchError(f"within {time[-1] - release:.3g} s of the latch's release neither output rises through"
+                         f" {DECISION_LEVEL:g} vdd")
+    return min(ends)
+
+
 def stage_one_gain(wave, reversed_wave, at):
     # two transients of opposite input difference, so that the cell's own offset cancels
     def split(table):
@@ -127,8 +155,20 @@ def band_power(frequency, density, bandwidth):
     return float(frequency[0] * density[0]**2 + np.trapezoid(weights, points))
 
 
+def latch_share(path, decision):
+    """Stage two's noise over its window, referred to the comparator's input through stage one's gain."""
+    if not (math.isfinite(decision.gain) and decision.gain > 0):
+        raise BenchError(f"stage one's gain at the latch's release is {decision.gain:g}, not positive, so the"
+                         " latch's noise cannot be referred to the input")
+    if not (math.isfinite(decision.t_2) and decision.t_2 > 0):
+        raise BenchError(f"stage two's window T_2 = {decision.t_2:g} s is not positive")
+    spectrum = read_table(path, ["frequency", "inoise_spectrum"])
+    power = band_power(spectrum["frequency"], spectrum["inoise_spectrum"], decision.latch_bandwidth)
+    return math.sqrt(power) / decision.gain
+
+
 def larger(first, last):
-    """The decision with the larger noise; the first wins a tie."""
+    """The decision with the larger total noise; the first wins a tie."""
     return last if last.vn > first.vn else first
 
 
@@ -186,8 +226,8 @@ def deck_top(title, corner, decision, clk, noise_source="", difference=DIFFERENT
         f"vdd vdd 0 {corner.vdd}",
         "vss vss 0 0",
         clk,
-        f"vinp inp 0 dc {decision.common_mode + difference / 2} ac 1 {noise_source}".rstrip(),
-        f"vinn inn 0 dc {decision.common_mode - difference / 2}",
+        f"vinp inp 0 dc {decision.common_mode + (decision.balance + difference) / 2} ac 1 {noise_source}".rstrip(),
+        f"vinn inn 0 dc {decision.common_mode - (decision.balance + difference) / 2}",
         f"xcomp vdd vss clk inp inn outp outn {CELL}",
     ])
 
@@ -239,6 +279,27 @@ def noise_deck(corner, decision):
     ])
 
 
+def latch_deck(corner, decision):
+    # Plain sources hold dip and din, so that stage one's noise is shorted out and dip is the noise input.
+    # The inductors hold the outputs at DC only; the latch's negative conductance there does not matter,
+    # because the input-referred density is the noise current over the signal current, whatever the impedance.
+    return "\n".join([
+        deck_top(f"stage two held at {decision.common_mode:.4f} V", corner, decision, f"vclk clk 0 {corner.vdd}"),
+        f"vdip xcomp.dip 0 dc {decision.drain_p} ac 1",
+        f"vdin xcomp.din 0 dc {decision.drain_n}",
+        f"lholdp outp holdp {HOLD_INDUCTANCE}",
+        f"vholdp holdp 0 {decision.out_p}",
+        f"lholdn outn holdn {HOLD_INDUCTANCE}",
+        f"vholdn holdn 0 {decision.out_n}",
+        control(
+            "op",
+            f"noise v(outp,outn) vdip dec {POINTS_PER_DECADE} {START_FREQUENCY} {2 * decision.latch_bandwidth}",
+            "setplot noise1",
+            "wrdata latch.txt inoise_spectrum",
+        ),
+    ])
+
+
 def static_deck(corner, decision, rms, step, capacitance, duration):
     # trnoise draws from a pool that ngspice fills at start-up from its process id, and no seed reaches it,
     # so the transient is long enough for the spread that static_agreement reports.
@@ -275,33 +336,58 @@ def input_device():
     return entry["w"], entry["l"], comparator.device_fingers(sizes, "input")
 
 
-def decide(corner, name, common_mode):
-    decision = Decision(name, common_mode)
-    threshold_path, path = run_ngspice(corner.folder / f"{name}_decision",
+def stage_one(corner, decision):
+    threshold_path, path = run_ngspice(corner.folder / f"{decision.name}_decision",
                                        transient_deck(corner, decision, input_device()),
                                        ["threshold.txt", "decision.txt"])
     threshold = read_values(threshold_path, ["threshold"])["threshold"]
-    wave = read_table(path, ["time", "v(clk)", "v(xcomp.dip)", "v(xcomp.din)", "v(outp)", "v(outn)"])
+    wave = read_table(path, WAVE)
     start, end = integration_window(wave["time"], wave["v(clk)"], wave["v(xcomp.dip)"], wave["v(xcomp.din)"],
                                     wave["v(outp)"], wave["v(outn)"], corner.vdd, threshold)
     middle = (start + end) / 2
     decision.t_int = end - start
 
-    _, path = run_ngspice(corner.folder / f"{name}_reversed", transient_deck(corner, decision, input_device(), -DIFFERENTIAL),
+    _, path = run_ngspice(corner.folder / f"{decision.name}_reversed",
+                          transient_deck(corner, decision, input_device(), -DIFFERENTIAL),
                           ["threshold.txt", "decision.txt"])
-    reversed_wave = read_table(path, ["time", "v(clk)", "v(xcomp.dip)", "v(xcomp.din)", "v(outp)", "v(outn)"])
-    decision.gain = stage_one_gain(wave, reversed_wave, end)
+    decision.gain = stage_one_gain(wave, read_table(path, WAVE), end)
     decision.hold_p = float(np.interp(middle, wave["time"], wave["v(xcomp.dip)"]))
     decision.hold_n = float(np.interp(middle, wave["time"], wave["v(xcomp.din)"]))
 
-    hold_path, path = run_ngspice(corner.folder / f"{name}_noise", noise_deck(corner, decision),
+    hold_path, path = run_ngspice(corner.folder / f"{decision.name}_noise", noise_deck(corner, decision),
                                   ["hold.txt", "density.txt"])
     currents = read_values(hold_path, ["current_p", "current_n"])
     decision.current_p, decision.current_n = currents["current_p"], currents["current_n"]
     spectrum = read_table(path, ["frequency", "inoise_spectrum"])
     power = band_power(spectrum["frequency"], spectrum["inoise_spectrum"], decision.bandwidth)
-    decision.vn = math.sqrt(power)
+    decision.stage_one = math.sqrt(power)
     decision.density = power / decision.bandwidth
+    return wave, end
+
+
+def stage_two(corner, decision, wave, release):
+    time = wave["time"]
+    decided = latch_window(time, wave["v(outp)"], wave["v(outn)"], release, corner.vdd)
+    decision.t_2 = decided - release
+
+    middle = (release + decided) / 2
+    decision.drain_p, decision.drain_n, decision.out_p, decision.out_n = (
+        float(np.interp(middle, time, wave[node])) for node in ("v(xcomp.dip)", "v(xcomp.din)", "v(outp)", "v(outn)"))
+    path, = run_ngspice(corner.folder / f"{decision.name}_latch", latch_deck(corner, decision), ["latch.txt"])
+    decision.latch = latch_share(path, decision)
+
+
+def balances(corner, levels):
+    """The switching point (V) at each common mode, by the offset bench's bisection."""
+    unique = offset.distinct(levels)
+    points = dict(zip(unique, offset.bisect(corner, unique, corner.folder / "balance")))
+    return [points[level] for level in levels]
+
+
+def decide(corner, name, common_mode, balance=0.0):
+    decision = Decision(name, common_mode, balance)
+    wave, release = stage_one(corner, decision)
+    stage_two(corner, decision, wave, release)
     return decision
 
 
@@ -322,12 +408,17 @@ def main():
     try:
         corner = Corner.from_environment()
         levels = switching.load().common_modes(corner.vdd)
+        ends = [levels[0], levels[-1]]
         decisions = []
-        for name, common_mode in (("first", levels[0]), ("last", levels[-1])):
-            decision = decide(corner, name, common_mode)
+        for name, common_mode, balance in zip(("first", "last"), ends, balances(corner, ends)):
+            decision = decide(corner, name, common_mode, balance)
             decisions.append(decision)
+            print(f"balance_{name}_mv = {balance * 1e3:.4f}")
             print(f"vn_{name}_mv = {decision.vn * 1e3:.4f}")
+            print(f"vn_stage_one_{name}_mv = {decision.stage_one * 1e3:.4f}")
+            print(f"vn_latch_{name}_mv = {decision.latch * 1e3:.4f}")
             print(f"t_int_{name}_ps = {decision.t_int * 1e12:.2f}")
+            print(f"t_2_{name}_ps = {decision.t_2 * 1e12:.2f}")
             print(f"stage_one_gain_{name} = {decision.gain:.3f}")
         worst = larger(*decisions)
         print(f"vn_rms_mv = {worst.vn * 1e3:.4f}")

@@ -1,7 +1,7 @@
 Comparator sizing
 =================
 
-This file and the tail's length and width and the reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-40375872f9`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
+This file and the tail's length and width and the reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-c9f2b7f302`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
 
 The comparator is sized by the comparator steps of the systematic sizing method (A Systematic Design Methodology of Asynchronous SAR ADCs, Section III-A2). The input pair and the latch keep their sizes. Every width that the method sets starts at the smallest that the layout generator draws. The reset switches are sized first, because stage two is reset through stage one and both load the decision. The first-stage tail's length is then taken from a ladder and its width from the search, so that the summed decision time at the slowest input approaches the comparator's share of the conversion time. The reset switches are checked again with the new tail, and the rounds go on until the reset widths no longer move.
 
@@ -18,17 +18,17 @@ Every decision and reset figure is of the extracted comparator. For each set of 
    * - 1
      - 0.3
      - 0.3
-     - 8.0
-     - 1.6
+     - 10.0
+     - 1.8
    * - 2
      - 0.3
      - 0.3
-     - 8.0, kept
-     - 1.6, kept
+     - 10.0, kept
+     - 1.8, kept
 
 A round sizes the reset switches with the tail of the round before (the starting tail in the first), then searches the tail's length and width. The rounds end when the reset widths do not move, and the tail of the last round is then kept without a search.
 
-The sizes kept: a tail of 4 fingers of 0.4 um, 1.6 um in all, 8.0 um long; reset1 0.3 um and reset2 0.3 um.
+The sizes kept: a tail of 4 fingers of 0.45 um, 1.8 um in all, 10.0 um long; reset1 0.3 um and reset2 0.3 um.
 
 Time budget
 -----------
@@ -97,10 +97,10 @@ The stage-one PMOS switches (reset1) and the stage-two NMOS switches (reset2) st
    * - 1
      - 0.3
      - 0.3
-     - 2.853
-     - 3.093
+     - 1.753
+     - 1.928
 
-The widths kept are 0.3 um for reset1 and 0.3 um for reset2, against a reset time of 3.925 ns. The last step's runs are ``build/sizing/runs/reset-071152af614a1427`` (slow_hot) and ``build/sizing/runs/reset-7f8ba0a5d106d9d6`` (ss_cold). Both outputs lie below vdd/2 2.108 ns after the fall at slow_hot and 1.963 ns after the fall at ss_cold.
+The widths kept are 0.3 um for reset1 and 0.3 um for reset2, against a reset time of 3.925 ns. The last step's runs are ``build/sizing/runs/reset-e969df6896ed7fc4`` (slow_hot) and ``build/sizing/runs/reset-3a0893657c051c9a`` (ss_cold). Both outputs lie below vdd/2 1.503 ns after the fall at slow_hot and 1.518 ns after the fall at ss_cold.
 
 Tail length
 -----------
@@ -115,30 +115,34 @@ The tail is drawn as 4 equal fingers, so that a quarter of it is whole fingers. 
      - summed Tcmp at ss_cold (ns)
      - against the budget
    * - 0.5
-     - 10.318
-     - 10.849
+     - 5.297
+     - 5.402
      - meets
    * - 1.0
-     - 11.165
-     - 11.399
+     - 6.504
+     - 6.314
      - meets
    * - 2.0
-     - 15.692
-     - 14.346
+     - 9.860
+     - 8.651
      - meets
    * - 4.0
-     - 28.325
-     - 23.031
+     - 18.896
+     - 14.736
      - meets
    * - 8.0
-     - 64.378
-     - 47.265
+     - 46.745
+     - 33.051
+     - meets
+   * - 10.0
+     - 65.077
+     - 45.104
      - misses
 
 Tail width
 ----------
 
-At 8.0 um the width is found by the bidirectional search at each corner. It takes coarse steps up from the smallest width until the summed decision time at the slowest input meets the comparator budget, then fine steps down until it misses, and then one fine step up. The steps are 0.5 um and 0.05 um a finger. Each width tried has its own layout, extraction, balances, curves and slowest input. The wider of the two results is kept.
+At 10.0 um the width is found by the bidirectional search at each corner. It takes coarse steps up from the smallest width until the summed decision time at the slowest input meets the comparator budget, then fine steps down until it misses, and then one fine step up. The steps are 0.5 um and 0.05 um a finger. Each width tried has its own layout, extraction, balances, curves and slowest input. The wider of the two results is kept.
 
 .. list-table::
    :header-rows: 1
@@ -149,54 +153,50 @@ At 8.0 um the width is found by the bidirectional search at each corner. It take
      - slowest input
    * - slow_hot
      - 1.2
-     - 64.378
+     - 65.077
      - 177.7148 mV
    * - slow_hot
      - 3.2
-     - 50.744
-     - 177.7148 mV
+     - 52.495
+     - 362.2852 mV
    * - slow_hot
      - 3.0
-     - 51.326
-     - 177.7148 mV
+     - 53.478
+     - 362.2852 mV
    * - slow_hot
      - 2.8
-     - 51.999
-     - 177.7148 mV
+     - 54.475
+     - 362.2852 mV
    * - slow_hot
      - 2.6
-     - 52.759
-     - 177.7148 mV
+     - 55.478
+     - 362.2852 mV
    * - slow_hot
      - 2.4
-     - 53.659
-     - 177.7148 mV
+     - 56.369
+     - 362.2852 mV
    * - slow_hot
      - 2.2
-     - 54.684
-     - 177.7148 mV
+     - 57.443
+     - 362.2852 mV
    * - slow_hot
      - 2.0
-     - 55.887
-     - 177.7148 mV
+     - 58.584
+     - 362.2852 mV
    * - slow_hot
      - 1.8
-     - 57.353
+     - 59.817
      - 177.7148 mV
    * - slow_hot
      - 1.6
-     - 59.149
-     - 177.7148 mV
-   * - slow_hot
-     - 1.4
-     - 61.408
+     - 61.242
      - 177.7148 mV
    * - ss_cold
      - 1.2
-     - 47.265
+     - 45.104
      - 177.7148 mV
 
-The widths found are 1.6 um at slow_hot and 1.2 um at ss_cold, so the tail is 1.6 um wide and 8.0 um long. slow_hot binds: there the summed decision time at the slowest input is 59.149 ns at 1.6 um and 61.408 ns one fine step narrower, at 1.4 um, against 60 ns. At ss_cold the kept tail sums 42.858 ns.
+The widths found are 1.8 um at slow_hot and 1.2 um at ss_cold, so the tail is 1.8 um wide and 10.0 um long. slow_hot binds: there the summed decision time at the slowest input is 59.817 ns at 1.8 um and 61.242 ns one fine step narrower, at 1.6 um, against 60 ns. At ss_cold the kept tail sums 40.525 ns.
 
 Balances
 --------
@@ -213,44 +213,44 @@ The input difference at which the kept comparator changes sides, at each decisio
      - balance at ss_cold (mV)
    * - 1
      - 0.5400
-     - 1.631
+     - 0.049
      - 0.5400
-     - 0.676
+     - 0.016
    * - 2
      - 0.5400
-     - 1.631
+     - 0.049
      - 0.5400
-     - 0.676
+     - 0.016
    * - 3
      - 0.5400
-     - 1.631
+     - 0.049
      - 0.5400
-     - 0.676
+     - 0.016
    * - 4
      - 0.5400
-     - 1.631
+     - 0.049
      - 0.5400
-     - 0.676
+     - 0.016
    * - 5
      - 0.5400
-     - 1.631
+     - 0.049
      - 0.5400
-     - 0.676
+     - 0.016
    * - 6
      - 0.5400
-     - 1.631
+     - 0.049
      - 0.5400
-     - 0.676
+     - 0.016
    * - 7
      - 0.5400
-     - 1.631
+     - 0.049
      - 0.5400
-     - 0.676
+     - 0.016
    * - 8
      - 0.5440
-     - 1.664
+     - 0.049
      - 0.5440
-     - 0.750
+     - 0.016
 
 Clock load
 ----------
@@ -270,32 +270,32 @@ The tail's gate is driven by clk at every decision: 8 decisions a conversion at 
      - comparator current (uA)
      - runs
    * - typical
-     - 156.7
-     - 165.3
-     - 197.3
-     - 6.27
-     - 252.2
-     - 573.5
-     - 33.03
-     - ``build/sizing/runs/clock-9d13fa0f8a0a86fb``, ``build/sizing/runs/clock-e7c845506a3a53da``
+     - 220.1
+     - 231.7
+     - 277.4
+     - 8.80
+     - 258.9
+     - 529.9
+     - 31.55
+     - ``build/sizing/runs/clock-9d07931a4960ae72``, ``build/sizing/runs/clock-d2304b331999e639``
    * - slow_hot
-     - 132.9
-     - 155.6
-     - 197.3
-     - 5.32
-     - 208.7
-     - 514.5
-     - 28.93
-     - ``build/sizing/runs/clock-0b46b59f0fe200aa``, ``build/sizing/runs/clock-ea44adcf9cdffa54``
+     - 187.2
+     - 218.2
+     - 277.4
+     - 7.49
+     - 213.0
+     - 490.9
+     - 28.15
+     - ``build/sizing/runs/clock-eeef4183eb4b50a0``, ``build/sizing/runs/clock-c6bfb44a5b7e61fb``
    * - fast_cold
-     - 187.0
-     - 174.3
-     - 197.3
-     - 7.48
-     - 293.3
-     - 636.4
-     - 37.19
-     - ``build/sizing/runs/clock-f6ceb0b6166fd007``, ``build/sizing/runs/clock-1df7198912a9364e``
+     - 261.9
+     - 244.4
+     - 277.4
+     - 10.48
+     - 306.1
+     - 581.5
+     - 35.50
+     - ``build/sizing/runs/clock-642df0a09d6867d8``, ``build/sizing/runs/clock-4ca937a475322852``
 
 The comparator draws more than its 10 uA share at typical, slow_hot, fast_cold. The tail's gate is the smaller part: most of the supply charge flows while clk is high and stage two is held reset, through the latch's tail and PMOS into the outputs that the reset switches hold low, until stage one has fallen.
 
@@ -316,9 +316,9 @@ The curves at the final sizes and slow_hot are listed below. The lookup that the
    * - 1
      - 0.5400
      - 0.5273 to 1080
-     - 11
+     - 13
      - 1024
-     - 1013
+     - 1011
    * - 2
      - 0.5400
      - 0.5273 to 540
@@ -340,9 +340,9 @@ The curves at the final sizes and slow_hot are listed below. The lookup that the
    * - 5
      - 0.5400
      - 0.5273 to 67.5
-     - 5
+     - 7
      - 64
-     - 59
+     - 57
    * - 6
      - 0.5400
      - 0.5273 to 33.75
@@ -364,9 +364,9 @@ The curves at the final sizes and slow_hot are listed below. The lookup that the
    * - all
      - 
      - 
-     - 56
+     - 60
      - 2040
-     - 1984
+     - 1980
 
 Slowest input
 -------------
@@ -383,51 +383,51 @@ The slowest input at slow_hot is 177.7148 mV (21.0625 LSB) from the balance, the
      - run
    * - 1
      - 177.7148
-     - 6.4803
-     - 6.4929
-     - ``build/sizing/runs/decision-b92345229e492912``
+     - 6.7850
+     - 6.7909
+     - ``build/sizing/runs/decision-1168bc57f018c17a``
    * - 2
      - -362.2852
-     - 5.7712
-     - 5.7810
-     - ``build/sizing/runs/decision-5107fdad6711b51f``
+     - 6.0563
+     - 6.0625
+     - ``build/sizing/runs/decision-b56478ccca10e088``
    * - 3
      - -92.2852
-     - 6.9490
-     - 6.9617
-     - ``build/sizing/runs/decision-6889e49ad015d27e``
+     - 7.2289
+     - 7.2315
+     - ``build/sizing/runs/decision-d580d2a89bf632ee``
    * - 4
      - 42.7148
-     - 7.3545
-     - 7.3805
-     - ``build/sizing/runs/decision-ae21cdcad3d18d68``
+     - 7.5686
+     - 7.5793
+     - ``build/sizing/runs/decision-5c82de373475c03c``
    * - 5
      - -24.7852
-     - 7.5896
-     - 7.6286
-     - ``build/sizing/runs/decision-43aa98ac49d4d389``
+     - 7.7496
+     - 7.7558
+     - ``build/sizing/runs/decision-a3b9bc9e7a6c891b``
    * - 6
      - 8.9648
-     - 7.9924
-     - 8.0676
-     - ``build/sizing/runs/decision-8144f512f0f1b2c5``
+     - 7.9905
+     - 7.9963
+     - ``build/sizing/runs/decision-bc2a64c94108a0ab``
    * - 7
      - -7.9102
-     - 8.0389
-     - 8.1248
-     - ``build/sizing/runs/decision-ff14147a709875ba``
+     - 8.0176
+     - 8.0210
+     - ``build/sizing/runs/decision-055bfa590454be92``
    * - 8
      - 0.5273
-     - 8.9735
-     - 8.6892
-     - ``build/sizing/runs/decision-46b24fdcb055f258``
+     - 8.4209
+     - 8.4363
+     - ``build/sizing/runs/decision-50c03c1a02474a64``
    * - sum
      - 
-     - 59.1494
-     - 59.1262
+     - 59.8173
+     - 59.8736
      - 
 
-The summed decision time at the slowest input at slow_hot is 59.149 ns from the curves and 59.126 ns simulated, against the comparator budget of 60 ns.
+The summed decision time at the slowest input at slow_hot is 59.817 ns from the curves and 59.874 ns simulated, against the comparator budget of 60 ns.
 
 Quarter tail
 ------------
@@ -442,31 +442,31 @@ The ``tail_quarter`` fault as a study, until the ``convert`` bench exists. The t
      - Tcmp, quarter tail (ns)
    * - 1
      - 177.7148
-     - 9.137
+     - 8.814
    * - 2
      - -362.2852
-     - 8.190
+     - 7.900
    * - 3
      - -92.2852
-     - 9.831
+     - 9.456
    * - 4
      - 42.7148
-     - 10.491
+     - 10.057
    * - 5
      - -24.7852
-     - 10.887
+     - 10.408
    * - 6
      - 8.9648
-     - 11.468
+     - 10.877
    * - 7
      - -7.9102
-     - 11.536
+     - 10.930
    * - 8
      - 0.5273
-     - 12.619
+     - 11.568
    * - sum
      - 
-     - 84.158
+     - 80.011
 
 .. list-table::
    :header-rows: 1
@@ -484,22 +484,22 @@ The ``tail_quarter`` fault as a study, until the ``convert`` bench exists. The t
      - 0.316
      - ``build/sizing/runs/cells-71ed77efcd8e79d2``
    * - outputs below vdd/2 after clk falls
-     - 1.218
-     - ``build/sizing/runs/reset-8059c87144445e93``
+     - 0.903
+     - ``build/sizing/runs/reset-27a866c17787f53f``
    * - one bit of the loop
-     - 1.579
+     - 1.264
      - 
    * - loop, 8 bits
-     - 12.629
+     - 10.109
      - 
    * - summed Tcmp at the sized comparator's slowest input
-     - 84.158
+     - 80.011
      - 
    * - conversion
-     - 96.787
+     - 90.120
      - 
 
-With a quarter tail the conversion takes 96.787 ns at the sized comparator's slowest input, where its decisions sum 1.42 times the sized comparator's 59.149 ns. At the quarter tail's own slowest input the curves sum 84.158 ns. The conversion stays 53.213 ns (35.5%) under the limit of 150 ns, so the conversion-time row does not catch this fault, which would need the conversion 20% over the limit.
+With a quarter tail the conversion takes 90.120 ns at the sized comparator's slowest input, where its decisions sum 1.34 times the sized comparator's 59.817 ns. At the quarter tail's own slowest input the curves sum 80.011 ns. The conversion stays 59.880 ns (39.9%) under the limit of 150 ns, so the conversion-time row does not catch this fault, which would need the conversion 20% over the limit.
 
 Simulations
 -----------
@@ -516,19 +516,19 @@ Results are cached by deck text, which holds the sizes and the conditions, so a 
      - 4
      - 4
    * - tail length and width, with curves
-     - 3802
-     - 1417
+     - 4004
+     - 1510
    * - slowest input, direct
      - 8
-     - 8
+     - 7
    * - clock load
      - 6
      - 6
    * - quarter tail
-     - 173
-     - 72
+     - 175
+     - 74
    * - all
-     - 4170
-     - 1582
+     - 4377
+     - 1679
 
 The run took 2.6 minutes on 8 workers.

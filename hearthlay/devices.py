@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .shapes import Canvas
+from .shapes import Canvas, min_area
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 STRAP = 290  # nm, a strap takes a Via1 with its end enclosure
@@ -60,14 +60,18 @@ def check_mos(kind, w, l, fingers, units=None):
     return round(finger), length
 
 
-def mos(layout, kind, w, l, fingers=1, name=None):
+def mos(layout, kind, w, l, fingers=1, name=None, short=False):
     """A thin-oxide MOS: vertical gates, source strips joined below, drain strips above, gates joined at the bottom.
 
-    Terminals are horizontal Metal1 straps: 's' and 'g' below the channel, 'd' above it.
+    Terminals are horizontal Metal1 straps: 's' and 'g' below the channel, 'd' above it. A short device has one
+    finger, straps only over its source strip, its drain strip and its gate contact, and a gate that narrows
+    below the channel to that contact, which keeps a long gate's poly and metal off the field.
     """
     finger, length = check_mos(kind, w, l, fingers)
+    if short and fingers != 1:
+        raise tech.RuleError(f"a short device has one finger, not {fingers}")
     r = tech.mos_rules()
-    name = name or f"{kind}_w{round(w * 1000)}_l{length}_f{fingers}"
+    name = name or f"{kind}_w{round(w * 1000)}_l{length}_f{fingers}" + ("_short" if short else "")
     canvas = Canvas(layout, name)
 
     end = r["active_cont"] + r["cont"] + r["cont_gate"]
@@ -107,24 +111,40 @@ def mos(layout, kind, w, l, fingers=1, name=None):
     bar_bottom = cut_bottom - r["poly_cont"]
     bar_top = cut_bottom + r["cont"] + r["poly_cont"]
     first, last = end, end + (fingers - 1) * pitch + length
-    for index in range(fingers):
-        x = end + index * pitch
-        canvas.rect("GatPoly", x, bar_bottom, x + length, finger + r["endcap"])
     middle = (first + last) // 2
-    bar_left = min(first, middle - r["cont"] // 2 - r["poly_cont"])
-    bar_right = max(last, middle + r["cont"] // 2 + r["poly_cont"])
-    bar_left -= bar_left % tech.GRID
-    bar_right = tech.snap_up(bar_right)
+    pad = r["cont"] // 2 + r["poly_cont"]
+    if short:
+        middle -= middle % tech.GRID
+        bar_left, bar_right = middle - pad, middle + pad
+        canvas.rect("GatPoly", first, -r["endcap"], last, finger + r["endcap"])
+        canvas.rect("GatPoly", bar_left, bar_bottom, bar_right, 0)
+    else:
+        for index in range(fingers):
+            x = end + index * pitch
+            canvas.rect("GatPoly", x, bar_bottom, x + length, finger + r["endcap"])
+        bar_left = min(first, middle - pad)
+        bar_right = max(last, middle + pad)
+        bar_left -= bar_left % tech.GRID
+        bar_right = tech.snap_up(bar_right)
     canvas.rect("GatPoly", bar_left, bar_bottom, bar_right, bar_top)
     canvas.cuts("Cont", bar_left + r["poly_cont"], cut_bottom, bar_right - r["poly_cont"], cut_bottom + r["cont"],
                 r["cont"], r["cont_space"])
 
-    left, right = min(0, bar_left), max(width, bar_right)
-    terminals = {
-        "d": canvas.rect("Metal1", left, drain_bottom, right, drain_top),
-        "s": canvas.rect("Metal1", left, source_bottom, right, source_top),
-        "g": canvas.rect("Metal1", left, gate_bottom, right, gate_top),
-    }
+    if short:
+        # each strap just covers its strip or contact, wide enough for M1.d
+        reach = tech.snap_up(-(-min_area(1) // (2 * STRAP)))
+        def strap(x, bottom, top):
+            return canvas.rect("Metal1", x - reach, bottom, x + reach, top)
+        source, drain = strips[0] + r["cont"] // 2, strips[1] + r["cont"] // 2
+        terminals = {"d": strap(drain, drain_bottom, drain_top), "s": strap(source, source_bottom, source_top),
+                     "g": strap(middle, gate_bottom, gate_top)}
+    else:
+        left, right = min(0, bar_left), max(width, bar_right)
+        terminals = {
+            "d": canvas.rect("Metal1", left, drain_bottom, right, drain_top),
+            "s": canvas.rect("Metal1", left, source_bottom, right, source_top),
+            "g": canvas.rect("Metal1", left, gate_bottom, right, gate_top),
+        }
 
     if kind == "pmos":
         canvas.rect("pSD", -r["psd_active"], -r["psd_gate"], width + r["psd_active"], finger + r["psd_gate"])

@@ -83,6 +83,7 @@ class Unit:
     fingers: int
     nets: dict
     device: object = None
+    short: bool = False
 
 
 def pair_units(kind, w, l, fingers, units, nets_a, nets_b, style="ABBA", prefix=""):
@@ -114,9 +115,9 @@ def pair_units(kind, w, l, fingers, units, nets_a, nets_b, style="ABBA", prefix=
 def draw_units(layout, units):
     cache = {}
     for unit in units:
-        key = (unit.kind, unit.w, unit.l, unit.fingers)
+        key = (unit.kind, unit.w, unit.l, unit.fingers, unit.short)
         if key not in cache:
-            cache[key] = mos(layout, unit.kind, unit.w, unit.l, unit.fingers)
+            cache[key] = mos(layout, unit.kind, unit.w, unit.l, unit.fingers, short=unit.short)
         unit.device = cache[key]
     return units
 

@@ -28,8 +28,14 @@ TRANSISTORS = [
 ]
 
 
-# tracks bottom up and trunks outward; each differential pair between two vss shields
-ORDER = ["vss*", "dip", "din", "vss*", "outp", "outn", "vss*", "inp", "inn", "vss*", "tail", "lt", "clkb", "clk", "vdd"]
+PARTNERS = {"dip": "din", "din": "dip", "inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
+
+# tracks bottom up in each channel
+ORDER = ["tail", "inp", "dip", "clk", "-", "outp", "outn", "-", "lt", "clkb"]
+
+# widest tail line, and the least gate length drawn one short finger a line, in um
+TAIL_LINE = 10.0
+SHORT_TAIL = 2.0
 
 
 def load_sizes(path=SIZES):
@@ -73,34 +79,83 @@ def subckt(sizes):
     return cell
 
 
+def halves(name, kind, size, nets):
+    """A device drawn as two mirrored halves, one each side of the axis."""
+    from hearthlay.structures import Unit
+
+    fingers = size["fingers"]
+    if fingers % 2 == 0:
+        return Unit(name, kind, round(size["w"] / 2, 6), size["l"], fingers // 2, nets)
+    return Unit(name, kind, round(size["w"] / 2, 6), size["l"], fingers, nets)
+
+
+def tail_lines(sizes):
+    """The tail's fingers in lines stacked on the axis: one short finger a line where the gate is long enough
+    to leave a column between its contact and each strip, else full lines no wider than TAIL_LINE."""
+    from hearthlay.devices import check_mos
+    from hearthlay.structures import Unit
+
+    size = sizes["tail"]
+    fingers = device_fingers(sizes, "tail")
+    finger, length = check_mos("nmos", size["w"], size["l"], fingers)
+    nets = {"d": "tail", "g": "clk", "s": "vss"}
+    if length >= SHORT_TAIL * 1000:
+        return [Unit(f"MTAIL{k + 1}", "nmos", finger / 1000, size["l"], 1, dict(nets), short=True)
+                for k in range(fingers)]
+    per_line = max(1, min(fingers, int(TAIL_LINE * 1000 // (length + 700))))
+    lines = []
+    while fingers:
+        count = min(per_line, fingers)
+        lines.append(Unit(f"MTAIL{len(lines) + 1}", "nmos", round(finger * count / 1000, 6), size["l"], count,
+                          dict(nets)))
+        fingers -= count
+    return lines
+
+
 def rows(sizes):
-    """The comparator's rows, bottom up: the input pair, the other NMOS devices, the PMOS devices."""
-    from hearthlay.structures import Unit, pair_units
+    """The comparator's rows, bottom up, each mirror-symmetric: tail, input pair, latch NMOS, latch PMOS."""
+    from hearthlay.mirror import MirrorRow
+    from hearthlay.structures import Unit
 
     entry = sizes["input"]
-    pair = pair_units("nmos", entry["w"], entry["l"], entry["fingers"], entry.get("units", 2),
-                      {"d": "dip", "g": "inp", "s": "tail"}, {"d": "din", "g": "inn", "s": "tail"}, "ABBA", "MIN")
-    others = {"nmos": [], "pmos": []}
-    for name, kind, entry, drain, gate, source in TRANSISTORS:
-        if entry == "input":
-            continue
+    units = entry.get("units", 2)
+    pair = [Unit(f"MINP{k + 1}", "nmos", round(entry["w"] / units, 6), entry["l"], entry["fingers"],
+                 {"d": "dip", "g": "inp", "s": "tail"}) for k in range(units)]
+    nets = {name: {"d": drain, "g": gate, "s": source} for name, _, _, drain, gate, source in TRANSISTORS}
+    kinds = {name: (kind, entry) for name, kind, entry, *_ in TRANSISTORS}
+
+    def unit(name):
+        kind, entry = kinds[name]
         size = sizes[entry]
-        others[kind].append(Unit(name, kind, size["w"], size["l"], size["fingers"], {"d": drain, "g": gate, "s": source}))
-    return [("pair", pair, "p", "vss"), ("nmos", others["nmos"], "p", "vss"), ("pmos", others["pmos"], "n", "vdd")]
+        return Unit(name, kind, size["w"], size["l"], size["fingers"], nets[name])
+
+    def half(name):
+        kind, entry = kinds[name]
+        return halves(name, kind, sizes[entry], nets[name])
+
+    return [
+        MirrorRow("tail", "p", "vss", centre=tail_lines(sizes), alternate=True, routes={"MTAIL1": {"g": "up"}}),
+        MirrorRow("pair", "p", "vss", units=pair),
+        MirrorRow("latch", "p", "vss", units=[unit("MLNP"), unit("MSP"), half("MCN")],
+                  routes={"MLNP": {"g": "up"}, "MSP": {"g": "both"}, "MCN": {"g": "up"}}),
+        MirrorRow("latch", "n", "vdd", units=[unit("MLPP"), half("MLT"), half("MCP"), unit("MRP")], flipped=True,
+                  routes={"MLPP": {"g": "down", "s": "down"}, "MLT": {"g": "down"}, "MCP": {"g": "down"},
+                          "MRP": {"g": "down"}}),
+    ]
 
 
 def layout(sizes, layout=None):
     import klayout.db as db
 
-    from hearthlay.route import Block
+    from hearthlay.mirror import MirrorBlock
     from hearthlay.shapes import Canvas
 
     if layout is None:
         layout = db.Layout()
         layout.dbu = tech.DBU
     canvas = Canvas(layout, NAME)
-    block = Block(canvas, order=ORDER)
-    for name, units, ring_kind, ring_net in rows(sizes):
-        block.add_row(name, units, ring_kind, ring_net)
+    block = MirrorBlock(canvas, PARTNERS, order=ORDER)
+    for row in rows(sizes):
+        block.add_row(row)
     block.build(PORTS)
     return canvas, block

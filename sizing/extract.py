@@ -49,6 +49,29 @@ def check_netlist(text, where):
     return text
 
 
+def extract(gds, schematic, folder):
+    """The comparator's layout extracted by the sign-off tool in folder: the netlist's text, checked."""
+    folder = Path(folder)
+    config = folder / "extract.toml"
+    config.write_text(CONFIG.format(kit=tech.KIT, cell=comparator.NAME, layout=gds, schematic=schematic,
+                                    ports=" ".join(comparator.PORTS)))
+
+    netlist = folder / "extracted" / f"{comparator.NAME}.spice"
+    netlist.unlink(missing_ok=True)
+    command = ["signoff", "extract", str(config), comparator.NAME, "--out", str(folder / "signoff"),
+               "--to", str(folder / "extracted")]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=MINUTES * 60)
+    except FileNotFoundError:
+        raise SizingError("signoff is not on the path, so the comparator cannot be extracted") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"signoff extract ran over {MINUTES} minutes in {folder}") from None
+    (folder / "extract.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not netlist.is_file():
+        raise SizingError(f"signoff extract failed in {folder} (exit {done.returncode}); see extract.log there")
+    return check_netlist(netlist.read_text(), netlist)
+
+
 class Extractor:
     """The comparator drawn at the given sizes and extracted by the sign-off tool, one folder a set of sizes."""
 
@@ -75,25 +98,9 @@ class Extractor:
         gds, schematic = folder / f"{comparator.NAME}.gds", folder / f"{comparator.NAME}.spice"
         layout.write(str(gds))
         schematic.write_text(comparator.subckt(sizes).text())
-        config = folder / "extract.toml"
-        config.write_text(CONFIG.format(kit=tech.KIT, cell=comparator.NAME, layout=gds, schematic=schematic,
-                                        ports=" ".join(comparator.PORTS)))
 
         # extraction
-        netlist = folder / "extracted" / f"{comparator.NAME}.spice"
-        netlist.unlink(missing_ok=True)
-        command = ["signoff", "extract", str(config), comparator.NAME, "--out", str(folder / "signoff"),
-                   "--to", str(folder / "extracted")]
-        try:
-            done = subprocess.run(command, capture_output=True, text=True, timeout=MINUTES * 60)
-        except FileNotFoundError:
-            raise SizingError("signoff is not on the path, so the comparator cannot be extracted") from None
-        except subprocess.TimeoutExpired:
-            raise SizingError(f"signoff extract ran over {MINUTES} minutes in {folder}") from None
-        (folder / "extract.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or not netlist.is_file():
-            raise SizingError(f"signoff extract failed in {folder} (exit {done.returncode}); see extract.log there")
-        text = check_netlist(netlist.read_text(), netlist)
+        text = extract(gds, schematic, folder)
         self.netlists[key] = text
         self.extractions += 1
         return text

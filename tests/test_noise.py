@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -145,9 +146,25 @@ def test_no_decision_fails():
 
 @pytest.mark.parametrize("first_vn, last_vn, chosen", [(0.41e-3, 0.39e-3, "first"), (0.39e-3, 0.41e-3, "last")])
 def test_larger_common_mode_result_is_chosen(first_vn, last_vn, chosen):
-    first = noise.Decision("first", 0.6, vn=first_vn)
-    last = noise.Decision("last", 1.1655, vn=last_vn)
+    first = noise.Decision("first", 0.6, stage_one=first_vn, latch=0)
+    last = noise.Decision("last", 1.1655, stage_one=last_vn, latch=0)
     assert noise.larger(first, last).name == chosen
+
+
+def test_larger_is_taken_on_the_totals():
+    # the first has the larger stage one, the last the larger total
+    first = noise.Decision("first", 0.6, stage_one=0.20e-3, latch=0.25e-3)
+    last = noise.Decision("last", 0.6045, stage_one=0.15e-3, latch=0.30e-3)
+    assert first.vn == pytest.approx(0.32016e-3, rel=1e-4)
+    assert last.vn == pytest.approx(0.3354e-3, rel=1e-4)
+    assert noise.larger(first, last) is last
+    assert noise.larger(last, first) is last
+
+
+def test_a_tie_goes_to_the_first():
+    first = noise.Decision("first", 0.6, stage_one=0.3e-3, latch=0.4e-3)
+    last = noise.Decision("last", 0.6045, stage_one=0.4e-3, latch=0.3e-3)
+    assert noise.larger(first, last) is first
 
 
 # static case
@@ -192,3 +209,191 @@ def test_stage_one_gain_cancels_the_offset():
 def test_stage_one_gain_outside_the_transient_fails():
     with pytest.raises(noise.BenchError, match=r"outside the decision transients"):
         noise.stage_one_gain(gain_table(0), gain_table(0), 2e-9)
+
+
+# stage two
+
+def latch_case(gain=4.0, t_2=1e-9):
+    return noise.Decision("first", 0.6, gain=gain, t_2=t_2, drain_p=0.9, drain_n=0.9, out_p=0.3, out_n=0.3)
+
+
+def test_latch_share_of_a_white_density_by_hand():
+    # 20 nV/rtHz at dip over 1/(2 T_2) = 0.5 GHz is 0.4472 mV there, over a gain of 4
+    share = noise.latch_share(CASES / "noise_latch_white.txt", latch_case())
+    assert share == pytest.approx(0.1118e-3, rel=2e-3)
+
+
+def test_latch_share_of_a_linear_stage_two_by_hand(tmp_path):
+    # Two 20 kohm loads against 100 uS of signal transconductance give sqrt(8 kT / 20 kohm) / 100 uS =
+    # 12.88 nV/rtHz at dip, 0.2879 mV over 0.5 GHz and 0.0720 mV over a gain of 4. The cell's cross-coupled
+    # 100 uS outweighs the loads, so the held outputs have a negative conductance, as the latch has.
+    corner = noise.Corner(1.2, CASES / "noise_header.sp", CASES / "noise_latch_cell.sp", tmp_path)
+    decision = latch_case()
+    path, = noise.run_ngspice(tmp_path / "latch", noise.latch_deck(corner, decision), ["latch.txt"])
+    kt = 1.380649e-23 * 300.15
+    hand = math.sqrt(8 * kt / 20e3 / (2 * decision.t_2)) / 100e-6 / decision.gain
+    assert hand == pytest.approx(0.0720e-3, rel=1e-3)
+    assert noise.latch_share(path, decision) == pytest.approx(hand, rel=2e-3)
+
+
+@pytest.mark.parametrize("gain", [0.0, -3.5, math.nan])
+def test_latch_share_without_a_positive_gain_fails(gain):
+    with pytest.raises(noise.BenchError, match=r"stage one's gain at the latch's release is \S+, not positive"):
+        noise.latch_share(CASES / "noise_latch_white.txt", latch_case(gain=gain))
+
+
+def test_latch_share_just_above_no_gain_passes():
+    assert noise.latch_share(CASES / "noise_latch_white.txt", latch_case(gain=1e-3)) == pytest.approx(0.4472, rel=2e-3)
+
+
+@pytest.mark.parametrize("t_2", [0.0, -1e-9, math.nan])
+def test_latch_share_without_a_window_fails(t_2):
+    with pytest.raises(noise.BenchError, match=r"stage two's window T_2 = \S+ s is not positive"):
+        noise.latch_share(CASES / "noise_latch_white.txt", latch_case(t_2=t_2))
+
+
+def test_missing_latch_result_fails(tmp_path):
+    with pytest.raises(noise.BenchError, match=r"latch.txt is missing"):
+        noise.latch_share(tmp_path / "latch.txt", latch_case())
+
+
+def test_garbled_latch_result_fails():
+    with pytest.raises(noise.BenchError, match=r"noise_latch_garbled.txt line 3: .* is not a row of numbers"):
+        noise.latch_share(CASES / "noise_latch_garbled.txt", latch_case())
+
+
+def test_latch_result_of_the_output_fails():
+    with pytest.raises(noise.BenchError, match=r"columns are frequency onoise_spectrum, not frequency inoise"):
+        noise.latch_share(CASES / "noise_latch_columns.txt", latch_case())
+
+
+def test_latch_window_past_its_sweep_fails():
+    # T_2 = 0.1 ns puts the bandwidth at 5 GHz, past the case's 1 GHz
+    with pytest.raises(noise.BenchError, match=r"bandwidth 5e\+09 Hz lies outside the sweep"):
+        noise.latch_share(CASES / "noise_latch_white.txt", latch_case(t_2=0.1e-9))
+
+
+def regeneration_case(peak):
+    time = np.linspace(0, 2e-9, 2001)
+    rise = np.clip((time - 0.5e-9) / 1e-9, 0, 1)
+    return time, 0.24 + (peak - 0.24) * rise, 0.24 + 0.02 * rise
+
+
+def test_latch_window_ends_where_an_output_reaches_half_vdd():
+    time, outp, outn = regeneration_case(0.84)
+    assert noise.latch_window(time, outn, outp, 0.4e-9, 1.2) == pytest.approx(1.1e-9, abs=1e-13)
+
+
+def test_latch_window_just_past_half_vdd_passes():
+    time, outp, outn = regeneration_case(0.601)
+    assert noise.latch_window(time, outp, outn, 0.4e-9, 1.2) == pytest.approx(1.4967e-9, abs=1e-12)
+
+
+def test_outputs_just_short_of_half_vdd_fail():
+    time, outp, outn = regeneration_case(0.599)
+    with pytest.raises(noise.BenchError, match=r"neither output rises through 0.5 vdd"):
+        noise.latch_window(time, outp, outn, 0.4e-9, 1.2)
+
+
+# the bench as signoff runs it
+
+def signoff_environment(tmp_path, monkeypatch, balanced=True):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "noise_header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_latch_cell.sp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if balanced:
+        monkeypatch.setattr(noise, "balances", lambda corner, levels: [0.0] * len(levels))
+
+
+def held_stage_one(corner, decision):
+    decision.t_int, decision.gain, decision.stage_one, decision.density = 4e-9, 3.5, 0.15e-3, 1e-16
+    time, outp, outn = regeneration_case(0.84)
+    wave = {"time": time, "v(clk)": np.full(len(time), 1.2), "v(xcomp.dip)": np.full(len(time), 0.9),
+            "v(xcomp.din)": np.full(len(time), 0.9), "v(outp)": outp, "v(outn)": outn}
+    return wave, 0.4e-9
+
+
+@pytest.mark.parametrize("case", ["noise_latch_garbled.txt", "noise_latch_absent.txt"])
+def test_bench_fails_on_a_bad_latch_result(tmp_path, monkeypatch, capsys, case):
+    signoff_environment(tmp_path, monkeypatch)
+    monkeypatch.setattr(noise, "stage_one", held_stage_one)
+    monkeypatch.setattr(noise, "run_ngspice", lambda folder, deck, outputs: [CASES / case])
+    assert noise.main() == 1
+    assert case in capsys.readouterr().err
+
+
+def test_bench_fails_on_a_bad_gain(tmp_path, monkeypatch, capsys):
+    def no_gain(corner, decision):
+        wave, release = held_stage_one(corner, decision)
+        decision.gain = -3.5
+        return wave, release
+
+    signoff_environment(tmp_path, monkeypatch)
+    monkeypatch.setattr(noise, "stage_one", no_gain)
+    monkeypatch.setattr(noise, "run_ngspice", lambda folder, deck, outputs: [CASES / "noise_latch_white.txt"])
+    assert noise.main() == 1
+    assert "stage one's gain at the latch's release is -3.5, not positive" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, last, printed", [
+    ((0.20e-3, 0.25e-3), (0.15e-3, 0.30e-3), "0.3354"),
+    ((0.15e-3, 0.30e-3), (0.20e-3, 0.25e-3), "0.3354"),
+    ((0.18e-3, 0.24e-3), (0.18e-3, 0.2401e-3), "0.3001"),
+])
+def test_bench_prints_the_larger_total(tmp_path, monkeypatch, capsys, first, last, printed):
+    shares = {"first": first, "last": last}
+
+    def decide(corner, name, common_mode, balance):
+        stage_one, latch = shares[name]
+        return noise.Decision(name, common_mode, balance, t_int=4e-9, gain=3.5, stage_one=stage_one, latch=latch,
+                              t_2=0.7e-9)
+
+    signoff_environment(tmp_path, monkeypatch)
+    monkeypatch.setattr(noise, "decide", decide)
+    monkeypatch.setattr(noise, "static_case", lambda corner, decision: (0.98, 0.027))
+    assert noise.main() == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert values["vn_rms_mv"] == printed
+    assert values["vn_stage_one_first_mv"] == f"{first[0] * 1e3:.4f}"
+    assert values["vn_latch_last_mv"] == f"{last[1] * 1e3:.4f}"
+    assert float(values["vn_first_mv"]) == pytest.approx(math.hypot(*first) * 1e3, abs=1e-4)
+
+
+# the transients at the switching point
+
+def test_decision_decks_straddle_the_switching_point():
+    corner = noise.Corner(1.2, Path("header.sp"), Path("cell.sp"), Path("."))
+    decision = noise.Decision("first", 0.6, balance=30e-3)
+    def inputs(deck):
+        return [float(re.search(rf"^{name} {node} 0 dc (\S+)", deck, re.M)[1]) for name, node in
+                (("vinp", "inp"), ("vinn", "inn"))]
+
+    above = inputs(noise.transient_deck(corner, decision, (4.0, 0.15, 4)))
+    below = inputs(noise.transient_deck(corner, decision, (4.0, 0.15, 4), -noise.DIFFERENTIAL))
+    assert above == pytest.approx([0.6155, 0.5845], abs=1e-12)
+    assert below == pytest.approx([0.6145, 0.5855], abs=1e-12)
+
+
+def test_balances_come_from_one_bisection_per_distinct_common_mode(tmp_path, monkeypatch):
+    asked = []
+
+    def bisect(corner, levels, folder):
+        asked.append(list(levels))
+        return [10e-3 * (k + 1) for k in range(len(levels))]
+
+    monkeypatch.setattr(noise.offset, "bisect", bisect)
+    corner = noise.Corner(1.2, Path("header.sp"), Path("cell.sp"), tmp_path)
+    assert noise.balances(corner, [0.6, 0.6]) == [10e-3, 10e-3]
+    assert noise.balances(corner, [0.6, 0.605]) == [10e-3, 20e-3]
+    assert asked == [[0.6], [0.6, 0.605]]
+
+
+def test_bench_fails_when_the_switching_point_is_not_found(tmp_path, monkeypatch, capsys):
+    def undecided(folder, deck, outputs):
+        raise noise.BenchError(f"{folder}/deck.sp failed: no decision")
+
+    signoff_environment(tmp_path, monkeypatch, balanced=False)
+    monkeypatch.setattr(noise.offset, "run_ngspice", undecided)
+    assert noise.main() == 1
+    assert "balance/deck.sp failed" in capsys.readouterr().err

@@ -56,8 +56,8 @@ C {lab_pin.sym} 840 60 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 840 0 950 0 {lab=vss}
 C {lab_pin.sym} 950 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 0 0 0 {name=MTAIL
-w=1.6u
-l=8u
+w=1.8u
+l=10u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -216,9 +216,9 @@ C {lab_pin.sym} 120 720 0 1 {name=l51 sig_type=std_logic lab=vss}
 N 120 660 230 660 {lab=vss}
 C {lab_pin.sym} 230 660 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 660 0 0 {name=MCN
-w=0.6u
+w=1.8u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -232,9 +232,9 @@ C {lab_pin.sym} 480 600 0 1 {name=l55 sig_type=std_logic lab=vdd}
 N 480 660 590 660 {lab=vdd}
 C {lab_pin.sym} 590 660 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 660 0 0 {name=MCP
-w=1.2u
+w=3.6u
 l=0.13u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -1,0 +1,2 @@
+* no models for the ideal inverter
+.temp 27

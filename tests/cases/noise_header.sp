@@ -1,0 +1,2 @@
+* noise bench test: no models, the cell is linear
+.temp 27

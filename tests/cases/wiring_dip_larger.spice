@@ -1,0 +1,4 @@
+.subckt cell vss dip din
+Cw0 dip vss 10f
+Cw1 din vss 8f
+.ends

@@ -1,0 +1,3 @@
+.subckt cell vss dip din
+Cw0 dip vss 10f
+Cw1 din vss 10f
