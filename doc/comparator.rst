@@ -55,7 +55,7 @@ The tail's gate is 10 um long. A finger drawn with straps across the device, as 
 Wiring
 ~~~~~~
 
-``make check-wiring`` extracts the built layout with ``signoff extract`` and fails unless ``dip`` and ``din``, and ``outp`` and ``outn``, lie within 1% of each other and the total wiring is at most 60 fF. The wiring of a net is the sum of every extracted capacitance that touches it, so a coupling between two signal nets counts on both. The devices' own capacitance is the sum, over every terminal on the net, of the kit model's capacitance at the reset operating point at typical (``clk`` low, ``inp`` and ``inn`` at 0.6 V), the overlaps counted on both their nets (``make studies``, study ``benches/studies/wiring.py``). ``clk``'s figure is therefore for the tail switched off. Both columns are for the sizes of sizing run ``sizing-c9f2b7f302``. The last column is the layout of the previous release, which routed every net through one field of Metal3 trunks, at the sizes of run ``sizing-40375872f9``.
+``make check-wiring`` extracts the built layout with ``signoff extract`` and fails unless ``dip`` and ``din``, and ``outp`` and ``outn``, lie within 1% of each other and the total wiring is at most 60 fF. The wiring of a net is the sum of every extracted capacitance that touches it, so a coupling between two signal nets counts on both. The devices' own capacitance is the sum, over every terminal on the net, of the kit model's capacitance at the reset operating point at typical (``clk`` low, ``inp`` and ``inn`` at 0.6 V), the overlaps counted on both their nets (``make studies``, study ``benches/studies/wiring.py``). ``clk``'s figure is therefore for the tail switched off. Both columns are for the sizes of sizing run ``sizing-dcf09c9c4d``. The last column is the layout of the previous release, which routed every net through one field of Metal3 trunks, at the sizes of run ``sizing-40375872f9``.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Wiring
 Clock inverter
 ~~~~~~~~~~~~~~
 
-``clkb`` drives the latch tail's gate, 0.6 um by 0.13 um in two halves, and its own wiring, which is larger. The inverter is three times its first size, 1.8 um and 3.6 um in two fingers. The study ``benches/studies/clock_edge.py`` (``make studies``) draws and extracts the comparator with the inverter at one to four times its first size and measures the delay from ``clk`` through vdd/2 to ``clkb`` through vdd/2 on the extracted and the schematic comparator. On the first layout ``clkb`` fell 289 ps after ``clk`` at slow_hot, against 23 ps on the schematic.
+``clkb`` drives the latch tail's gate, 0.6 um by 0.13 um in two halves, and its own wiring, which is larger. The inverter is three times its first size, 1.8 um and 3.6 um in two fingers. The study ``benches/studies/clock_edge.py`` (``make studies``) draws and extracts the comparator with the inverter at one to four times its first size, the other sizes those of run ``sizing-dcf09c9c4d``, and measures the delay from ``clk`` through vdd/2 to ``clkb`` through vdd/2 on the extracted and the schematic comparator. The same deck on the extracted comparator of the previous layout (the ``signoff run`` at the sizes of run ``sizing-40375872f9``, first inverter) gave 289 ps at slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ Method
 
 The bench runs on the extracted ``sar8_comparator`` with 8 fF on each output, in one ngspice run for each corner and sample. At each distinct common mode it bisects the input difference from -vdd/2 to +vdd/2 in 15 steps. Each step is one transient from the operating point with ``clk`` low: ``clk`` rises after 0.2 ns in 20 ps, and the decision is read 30 ns later as the sign of outp - outn. Neither output has decided if the difference is within vdd/2, and such a step is taken as the switching point itself. The steps are counted in whole grid intervals of vdd/32768, 0.0366 mV at 1.2 V, so that ngspice prints them exactly. The transients take a variable step of at most 100 ps. The bench fails if either end of the span fails to decide, if both ends decide the same way, or if a result is missing or garbled.
 
-The variable step moves a switching point by a few grid intervals, so the stated resolution is LSB/32 (0.293 mV at 1.2 V). The study ``benches/studies/offset_check.py`` (``make studies``) checks this once against a bisection over the same span and grid in which each step is a separate ngspice run at a fixed 2 ps step. It runs on typical sample 16 of ``signoff run``, at the split and the plain common modes. On the comparator of sizing run ``sizing-c9f2b7f302`` that sample's switching point is 10.24 mV, and its spread under the split scheme, 0.0039 LSB, is the largest of the 40 samples, which it shares with seven others.
+The variable step moves a switching point by a few grid intervals, so the stated resolution is LSB/32 (0.293 mV at 1.2 V). The study ``benches/studies/offset_check.py`` (``make studies``) checks this once against a bisection over the same span and grid in which each step is a separate ngspice run at a fixed 2 ps step. It runs on typical sample 16 of ``signoff run``, at the split and the plain common modes. On the comparator of sizing run ``sizing-dcf09c9c4d`` that sample's switching point is 10.24 mV, and its spread under the split scheme, 0.0039 LSB, is the largest of the 40 samples, which it shares with seven others.
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ The largest difference is 0.1465 mV, within LSB/32. At the split scheme's common
 Results
 ~~~~~~~
 
-Both schemes were measured on the mirror-symmetric comparator of sizing run ``sizing-c9f2b7f302``, the split one by ``signoff run signoff/sar8.toml`` and the plain one by ``signoff sim signoff/sar8.toml offset -D scheme=plain --samples 40``, with the same seeds.
+Both schemes were measured on the mirror-symmetric comparator of sizing run ``sizing-dcf09c9c4d``, the split one by ``signoff run signoff/sar8.toml`` and the plain one by ``signoff sim signoff/sar8.toml offset -D scheme=plain --samples 40``, with the same seeds.
 
 .. list-table::
    :header-rows: 1
@@ -342,7 +342,7 @@ The comparator's input-referred noise is the rms input difference that moves its
 Method
 ~~~~~~
 
-The bench runs on the extracted ``sar8_comparator`` without an output load, at the common modes of the first and the last decision of the switching scheme. Noise moves a decision only where the input lies near the switching point, so at each common mode the bench first finds the switching point by the ``offset`` bench's bisection (with that bench's 8 fF loads), and its transients straddle it. The first is a decision transient 1 mV above the switching point: from the operating point with ``clk`` low, ``clk`` rises after 0.2 ns in 20 ps, and the transient lasts 30 ns in steps of at most 2 ps. A second transient 1 mV below gives stage one's gain at the release, A_1, as the change of din - dip between the two over 2 mV. A mismatch sample whose switching point lies 30 mV away would otherwise be measured far from balance, with one output already pulled down at the held point of stage two, where the latch's share came out ten times too large (3.47 mV in typical sample 6 of a ``signoff run`` with the transients at +1 mV and -1 mV, against 0.27 mV with the bisection, sizes of run ``sizing-c9f2b7f302``).
+The bench runs on the extracted ``sar8_comparator`` without an output load, at the common modes of the first and the last decision of the switching scheme. Noise moves a decision only where the input lies near the switching point, so at each common mode the bench first finds the switching point by the ``offset`` bench's bisection (with that bench's 8 fF loads), and its transients straddle it. The first is a decision transient 1 mV above the switching point: from the operating point with ``clk`` low, ``clk`` rises after 0.2 ns in 20 ps, and the transient lasts 30 ns in steps of at most 2 ps. A second transient 1 mV below gives stage one's gain at the release, A_1, as the change of din - dip between the two over 2 mV. A mismatch sample whose switching point lies 30 mV away would otherwise be measured far from balance, with one output already pulled down at the held point of stage two, where the latch's share came out ten times too large (3.47 mV in typical sample 6 of a ``signoff run`` with the transients at +1 mV and -1 mV, against 0.27 mV with the bisection, sizes of run ``sizing-dcf09c9c4d``).
 
 Stage one integrates over T_int, from ``clk`` rising through vdd/2 to the earlier of two events: the first of ``outp`` and ``outn`` rising through vdd/5, which is the latch's release, and the first of ``dip`` and ``din`` falling a threshold voltage below vdd, past which the pair leaves saturation. The threshold is that of an input device of the cell's size at the corner, at vgs = vds = vdd/2. The outputs are held in reset at up to 0.11 vdd and the clock edge kicks them about as high again, so an output at or above vdd/5 at the clock edge fails the bench. For the noise run ``clk`` is held high and ``dip`` and ``din`` are held at their voltages at the middle of T_int through 1 MH inductors, which fix the operating point and leave the drains open in the noise band, so that they integrate as in the decision. The density of v(dip, din) referred to ``inp`` is swept from 1 kHz to 1/T_int at 20 points a decade and its square is integrated from 0 to 1/(2 T_int), the noise bandwidth of an integration of length T_int. The density is taken as flat below 1 kHz, and the integration runs in trapezoids over ln f.
 
@@ -376,14 +376,14 @@ A static case checks the band integration and the held circuit once at each corn
 
 The bench fails if a result is missing or garbled, if the bisection finds no switching point, if A_1 is not positive, if T_2 is not positive, if neither output rises through vdd/2 within the transient, or if a bandwidth lies outside its sweep.
 
-The held point of stage two is taken at one moment, the middle of T_2, as stage one's is at the middle of T_int. Holding the drains at the release instead gives a latch share of 0.2260 mV at typical at the first decision, and holding both outputs at their mean gives 0.2852 mV, against 0.2471 mV. Both were run by hand with the bench's stage-two deck changed accordingly, on the typical comparator of the ``signoff run`` of the section Results. At the middle of T_2 the outputs are below the NMOS threshold (0.35 V and 0.19 V at typical), so the latch's NMOS pair is nearly off (1.6 uS and less than 0.1 uS, against 142 uS in MSP) and MSP, MSN and the PMOS pair carry the noise.
+The held point of stage two is taken at one moment, the middle of T_2, as stage one's is at the middle of T_int. Holding the drains at the release instead gives a latch share of 0.2260 mV at typical at the first decision, and holding both outputs at their mean gives 0.2852 mV, against 0.2471 mV. Both come from the bench's stage-two deck with the held point changed, run once outside the bench on the typical comparator of the ``signoff run`` of the section Results; the changed decks are not part of the project. At the middle of T_2 the outputs are below the NMOS threshold (0.35 V and 0.19 V at typical), so the latch's NMOS pair is nearly off (1.6 uS and less than 0.1 uS, against 142 uS in MSP) and MSP, MSN and the PMOS pair carry the noise.
 
 An even weighting over T_2 understates the latch's share. The latch amplifies early noise more than late noise, by exp(-t/tau), and the signal current alike. Over a window T_2 this weighting has the noise bandwidth of an even one of length 2 tau tanh(T_2 / (2 tau)). With tau read from the slope of ln|outp - outn| over the second half of T_2 in the last decision's transient of that ``signoff run`` (104 ps at typical, 178 ps at slow_hot and 64 ps at fast_cold), the latch's share would be 1.15, 1.13 and 1.22 times larger, and the largest total 0.47 mV at slow_hot. Over the 40 typical samples the factor is 1.12 to 1.25 wherever tau can be read, and the largest total would be 0.42 mV (sample 7). On the previous layout the factor was 1.19, 1.34 and 1.29 at the three corners. The bench keeps the even weighting because tau cannot be read reliably in every sample: in samples 2, 6 and 23 the output split lies 33 mV to 80 mV the other way at the release and passes through zero during T_2, so no single tau describes the window. For the same reason T_2 ends at the first output through vdd/2 and not at a split of vdd/2, which comes 247 ps, 382 ps and 187 ps after the release and would understate the share further. The tau and the split were read from the transients that the ``signoff run`` left, with the bench's own window functions.
 
 Results
 ~~~~~~~
 
-The figures are those that ``signoff run signoff/sar8.toml`` printed on the comparator of sizing run ``sizing-c9f2b7f302``.
+The figures are those that ``signoff run signoff/sar8.toml`` printed on the comparator of sizing run ``sizing-dcf09c9c4d``.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +452,7 @@ The figures are those that ``signoff run signoff/sar8.toml`` printed on the comp
      - 163.36
      - 6.080
 
-``vn_rms_mv`` is 0.2868 mV at typical and 0.2589 mV at fast_cold, from the last decision, and 0.4235 mV at slow_hot, from the first. Without the latch the larger decision gives 0.1452, 0.1776 and 0.1359 mV. The latch's share is 1.6 to 2.2 times stage one's. A stage-one gain of 4.1 to 6.1 divides it more than the 2.8 to 3.7 of the previous layout, but it still makes up most of the total. The row ``comparator_noise`` is met with a margin of 2.4 times at slow_hot. On the previous layout (sizes of run ``sizing-40375872f9``) the bench, run by hand, gave 0.3334, 0.4098 and 0.3018 mV.
+``vn_rms_mv`` is 0.2868 mV at typical and 0.2589 mV at fast_cold, from the last decision, and 0.4235 mV at slow_hot, from the first. Without the latch the larger decision gives 0.1452, 0.1776 and 0.1359 mV. The latch's share is 1.6 to 2.2 times stage one's. A stage-one gain of 4.1 to 6.1 divides it more than the 2.8 to 3.7 of the previous layout, but it still makes up most of the total. The row ``comparator_noise`` is met with a margin of 2.4 times at slow_hot. On the previous layout (sizes of run ``sizing-40375872f9``) the bench, run outside ``signoff`` on that layout's extracted comparator and model headers, gave 0.3334, 0.4098 and 0.3018 mV.
 
 Over the 40 typical samples (``comparator_noise_mc``) the largest total is 0.3578 mV, in sample 12, whose A_1 is the least of the samples (4.791) and whose latch's share is 0.3263 mV. Stage one alone gives at most 0.1520 mV (sample 25), and A_1 lies between 4.791 and 6.376.
 

@@ -70,7 +70,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - C3
      - Comparator noise taken at one common mode. Monotonic switching raises the common mode from vdd/2 at the first decision to nearly vdd at the eighth, where the input pair leaves saturation sooner, and the latch's own noise is left out.
      - Misses a row in use
-     - The ``noise`` bench runs at the first and the last decision's common mode of the switching scheme's list and prints the larger total as ``vn_rms_mv``. Under the split scheme of row R11 these are vdd/2 and vdd/2 + 0.95 vdd/256. The total now includes the latch's share, referred to the input through stage one's gain at the latch's release (Comparator, Noise). In the extracted comparator of sizing run ``sizing-c9f2b7f302``, ``signoff run`` gives 0.2868 mV at typical, 0.4235 mV at slow_hot and 0.2589 mV at fast_cold, and at most 0.3578 mV over the 40 typical samples (sample 12). Without the latch's share the same runs give 0.1452, 0.1776 and 0.1359 mV, and at most 0.1520 mV over the samples (sample 25). The two decisions' totals differ by at most 0.0008 mV. Stage one's gain at the release is 4.1 to 6.1 at the three corners and 4.8 to 6.4 over the samples, so the latch's share, 0.22 to 0.38 mV at the corners, is still the larger part.
+     - The ``noise`` bench runs at the first and the last decision's common mode of the switching scheme's list and prints the larger total as ``vn_rms_mv``. Under the split scheme of row R11 these are vdd/2 and vdd/2 + 0.95 vdd/256. The total now includes the latch's share, referred to the input through stage one's gain at the latch's release (Comparator, Noise). In the extracted comparator of sizing run ``sizing-dcf09c9c4d``, ``signoff run`` gives 0.2868 mV at typical, 0.4235 mV at slow_hot and 0.2589 mV at fast_cold, and at most 0.3578 mV over the 40 typical samples (sample 12). Without the latch's share the same runs give 0.1452, 0.1776 and 0.1359 mV, and at most 0.1520 mV over the samples (sample 25). The two decisions' totals differ by at most 0.0008 mV. Stage one's gain at the release is 4.1 to 6.1 at the three corners and 4.8 to 6.4 over the samples, so the latch's share, 0.22 to 0.38 mV at the corners, is still the larger part.
      - ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``; ``tests/test_noise.py::test_latch_share_of_a_linear_stage_two_by_hand``
    * - C4
      - The cost table's rows add up to 70 + 12 + 14 + 14 + 25 = 135 CPU-minutes, which is 67.5 minutes on 2 cores even with perfect sharing, over the 60 minutes of CI.
@@ -80,12 +80,12 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R10
      - The tail search never acted. At a length of 0.5 um the smallest tail (0.6 um) summed 3.6 ns at the slowest input against 60 ns at slow_hot, so the search ended at its lower bound, stage one's gain at the latch's release stayed 1.7 to 2.6, and ``tail_quarter`` could not fail 150 ns.
      - Blocks sign-off
-     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget. On the mirror-symmetric layout at the split scheme's common modes that is 10 um, where it sums 65.077 ns at slow_hot against 46.745 ns at 8 um (on the previous layout it was 8 um, run ``sizing-40375872f9``). The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.45 um, which sums 59.817 ns at slow_hot against 61.242 ns one fine step narrower (run ``sizing-c9f2b7f302``).
+     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget. On the mirror-symmetric layout at the split scheme's common modes that is 10 um, where it sums 65.077 ns at slow_hot against 46.745 ns at 8 um (on the previous layout it was 8 um, run ``sizing-40375872f9``). The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.45 um, which sums 59.817 ns at slow_hot against 61.242 ns one fine step narrower (run ``sizing-dcf09c9c4d``).
      - ``make sizing`` (``doc/sizing.rst``, sections Tail length and Tail width); ``tests/test_sizing.py`` (ladder and search tests)
    * - R11
      - The comparator's offset changes with the decisions' common mode. In the extracted comparator of the first landing, typical, from 0.6 V to 1.14 V the change was 46.3 mV rms over 40 samples (4.9 LSB), 29.7 mV of it nominal from unequal wiring of dip and din, and DNL at code 128 is the first decision's offset less the eighth's.
      - Blocks sign-off
-     - Split monotonic switching, one list in ``sar8/switching.toml``, holds the common mode at vdd/2 until the single unit of bit 7 lifts it by 0.95 vdd/256 before the eighth decision. The ``offset`` bench bisects the switching point at each decision's common mode on the extracted comparator. The mirror-symmetric layout is drawn (Comparator, Layout). It puts 5.14 fF of wiring on each of ``dip`` and ``din`` and 7.69 fF and 7.72 fF on ``outp`` and ``outn`` (0.50% apart), where the previous layout had 30.63 fF and 26.88 fF on the drains and 28.11 fF and 27.86 fF on the outputs. Without mismatch the switching point is 0.05 mV at the three corners, against 3.5 mV at typical on the previous layout. Under the split scheme the spread is 0 LSB at the three corners and at most 0.0039 LSB over the 40 typical samples, against 0.0078 to 0.0117 LSB and 1.0977 LSB under plain switching (23 of the 40 samples over 0.25 LSB), on the comparator of run ``sizing-c9f2b7f302`` (Comparator, Offset across the common mode).
+     - Split monotonic switching, one list in ``sar8/switching.toml``, holds the common mode at vdd/2 until the single unit of bit 7 lifts it by 0.95 vdd/256 before the eighth decision. The ``offset`` bench bisects the switching point at each decision's common mode on the extracted comparator. The mirror-symmetric layout is drawn (Comparator, Layout). It puts 5.14 fF of wiring on each of ``dip`` and ``din`` and 7.69 fF and 7.72 fF on ``outp`` and ``outn`` (0.50% apart), where the previous layout had 30.63 fF and 26.88 fF on the drains and 28.11 fF and 27.86 fF on the outputs. Without mismatch the switching point is 0.05 mV at the three corners, against 3.5 mV at typical on the previous layout. Under the split scheme the spread is 0 LSB at the three corners and at most 0.0039 LSB over the 40 typical samples, against 0.0078 to 0.0117 LSB and 1.0977 LSB under plain switching (23 of the 40 samples over 0.25 LSB), on the comparator of run ``sizing-dcf09c9c4d`` (Comparator, Offset across the common mode).
      - ``signoff run`` rows ``comparator_offset_spread`` and ``comparator_offset_spread_mc``; ``signoff sim signoff/sar8.toml offset -D scheme=plain``; ``make check-wiring``; ``make studies`` (``benches/studies/offset_check.py``); ``tests/test_offset.py``, ``tests/test_switching.py``
    * - R12
      - A ptap or ntap of 1.66 um or more on both sides gets a contact array over 4 by 4 at the Cnt.b spacing (0.18 um), which Cnt.b1 (0.20 um) refuses.
@@ -95,13 +95,13 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R13
      - A tail sized on the schematic. With 18 to 20 fF of wiring on dip and din against about 5 fF of the devices' own, a tail sized to 60 ns on the schematic sums about 265 ns once drawn.
      - Blocks sign-off
-     - Every size that the searches try is drawn, extracted by ``signoff extract`` and simulated from its extracted netlist; the schematic is not simulated. Run ``sizing-c9f2b7f302`` made 16 extractions and ends on the extracted mirror-symmetric comparator with 56.69 fF of wiring in all (174.63 fF on the previous layout), a tail of four fingers of 0.45 um by 10 um that sums 59.817 ns at slow_hot.
-     - ``make sizing`` (``doc/sizing.rst``, run ``sizing-c9f2b7f302``)
+     - Every size that the searches try is drawn, extracted by ``signoff extract`` and simulated from its extracted netlist; the schematic is not simulated. Run ``sizing-dcf09c9c4d`` made 16 extractions and ends on the extracted mirror-symmetric comparator with 56.69 fF of wiring in all (174.63 fF on the previous layout), a tail of four fingers of 0.45 um by 10 um that sums 59.817 ns at slow_hot.
+     - ``make sizing`` (``doc/sizing.rst``, run ``sizing-dcf09c9c4d``)
    * - R14
      - A long tail is a clock load. A 2.4 um width floor at the needed W/L means a length of 8 to 16 um and 0.2 to 0.4 pF switched eight times a conversion, 10 to 20 uA at 5 MS/s.
      - Costs rework
      - The tail is four fingers of the smallest finger that the search needs (0.45 um by 10 um). Its gate is 231.7 fF at typical (277.4 fF by W L eps/tox) and costs 8.80 uA at 5 MS/s. The comparator as a whole draws 31.55 uA at typical against its 10 uA share, most of it not through the tail's gate (row S5).
-     - ``make sizing`` (``doc/sizing.rst``, section Clock load, run ``sizing-c9f2b7f302``); open: ``hearthlay:power:comparator``
+     - ``make sizing`` (``doc/sizing.rst``, section Clock load, run ``sizing-dcf09c9c4d``); open: ``hearthlay:power:comparator``
    * - R15
      - Top-plate or bit-line difference is DNL: at code 128, 1 fF of difference between 64 units and 63 moves the transition by about 0.23 LSB, and the first comparator's like nets differed by 1 to 2 fF.
      - Misses DNL rows
@@ -111,7 +111,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The cold crossing sets the tail, so the fault's catch is thin: with ss at -40 C 1.13 times slower, a quarter tail would give about 140 ns, plus a shortest loop of 19 ns, a 6% catch.
      - Costs rework
      - slow_hot binds in the extracted comparator (ss_cold sums 40.525 ns with the kept tail). The ``tail_quarter`` study adds the shortest loop of measured cell delays at slow_hot to the quarter tail's decisions: 80.011 ns and 10.109 ns, 90.120 ns in all, 39.9% under 150 ns. The quarter tail is only 1.34 times slower, so the conversion-time row does not catch the fault. The design is not weakened to catch it; the fault stays open with that figure, and the three-budget study shows how alpha_cmp moves it.
-     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail, run ``sizing-c9f2b7f302``); ``tests/test_quarter.py``; open: ``hearthlay:fault:tail_quarter``, ``hearthlay:study:sizing_budgets``
+     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail, run ``sizing-dcf09c9c4d``); ``tests/test_quarter.py``; open: ``hearthlay:fault:tail_quarter``, ``hearthlay:study:sizing_budgets``
    * - R17
      - The DAC's weights cannot be read by a linear analysis: in .ac an inverter at its rail has no gain, and in .op released top plates float.
      - Costs rework
@@ -120,13 +120,13 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S1
      - With a 2.4 um latch tail the latch left reset 54 ps to 115 ps after ``clk`` rose, before stage one had any gain (0.57 at slow_hot and vdd/2), so the latch's noise and offset were hardly divided down at all.
      - Misses a row in use
-     - The latch tail was narrowed to 0.6 um. With the tail of row R10 and the release taken at vdd/5 (row S8), stage one's gain at the latch's release is 3.19 to 7.37 on the schematic over the three corners, the cold crossing and both common modes (study ``benches/studies/latch_release.py`` at the sizes of run ``sizing-c9f2b7f302``), where the 2.4 um latch tail gives -8.59 to 3.64, and 4.115 to 6.080 in the extracted comparator at the three corners (``signoff run``, ``noise`` bench).
+     - The latch tail was narrowed to 0.6 um. With the tail of row R10 and the release taken at vdd/5 (row S8), stage one's gain at the latch's release is 3.19 to 7.37 on the schematic over the three corners, the cold crossing and both common modes (study ``benches/studies/latch_release.py`` at the sizes of run ``sizing-dcf09c9c4d``), where the 2.4 um latch tail gives -8.59 to 3.64, and 4.115 to 6.080 in the extracted comparator at the three corners (``signoff run``, ``noise`` bench).
      - ``make studies`` (``benches/studies/latch_release.py``, schematic); ``stage_one_gain_first`` and ``stage_one_gain_last`` of the ``noise`` bench
    * - S2
      - The tail search of the sizing method assumed that a wider tail decides faster. In this double-tail comparator a wider tail also discharges stage one sooner and hands the latch a smaller split, so at a length of 0.5 um the smallest drawable tail already met 60 ns with 3.6 ns, and the search never acted.
      - Costs rework
      - The length ladder of row R10: the width search starts from a miss at 10 um. There a wider tail does decide faster, but weakly: from 1.2 um to 3.2 um the summed time falls only from 65.077 ns to 52.495 ns at slow_hot.
-     - ``make sizing`` (``doc/sizing.rst``, section Tail width, run ``sizing-c9f2b7f302``)
+     - ``make sizing`` (``doc/sizing.rst``, section Tail width, run ``sizing-dcf09c9c4d``)
    * - S3
      - For a small input both comparator outputs rise together toward vdd/2 before the latch resolves, so a valid detection that fires on either output passing its threshold can see a decision before there is one.
      - Misses a row in use
@@ -135,23 +135,23 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S4
      - A ladder that doubles past 8 um. With the rungs 0.5, 1, 2, 4, 8, 16 um (run ``sizing-145ad0bf34``, ``python3 -m sizing --ladder 0.5,1,2,4,8,16``) the length lands at 16 um and the width search at 10.2 um, 163 um2 of gate; the reset check then widens reset1 to 0.8 um and reset2 to 0.7 um, the tail moves again to 11.0 um, and the run stops with "reset and tail widths still moved after 3 rounds". The summed time grows faster than the length, so a doubling step overshoots.
      - Costs rework
-     - The ladder takes 2 um steps past 8 um (8, 10, 12, 14, 16 um), so on the mirror-symmetric layout it lands at 10 um, the width search at 1.8 um, and the rounds settle at the smallest reset switches, 0.3 um for both (run ``sizing-c9f2b7f302``). On the previous layout it landed at 8 um.
+     - The ladder takes 2 um steps past 8 um (8, 10, 12, 14, 16 um), so on the mirror-symmetric layout it lands at 10 um, the width search at 1.8 um, and the rounds settle at the smallest reset switches, 0.3 um for both (run ``sizing-dcf09c9c4d``). On the previous layout it landed at 8 um.
      - ``make sizing`` (``doc/sizing.rst``, section Tail length); ``tests/test_sizing.py`` (ladder tests)
    * - S5
-     - The comparator draws 31.55 uA at typical, 28.15 uA at slow_hot and 35.50 uA at fast_cold at 5 MS/s (run ``sizing-c9f2b7f302``), against its 10 uA share of the power budget. The tail's gate is 8.80 uA of it at typical. Most of the rest is supply charge while clk is high: stage two's reset switches hold outp and outn low until stage one has fallen, while the latch's tail and PMOS already pull them up, and the long tail makes that fall slow.
+     - The comparator draws 31.55 uA at typical, 28.15 uA at slow_hot and 35.50 uA at fast_cold at 5 MS/s (run ``sizing-dcf09c9c4d``), against its 10 uA share of the power budget. The tail's gate is 8.80 uA of it at typical. Most of the rest is supply charge while clk is high: stage two's reset switches hold outp and outn low until stage one has fallen, while the latch's tail and PMOS already pull them up, and the long tail makes that fall slow.
      - Misses a row in use
      - None yet. The supply-current rows are measured by ``convert``, which is not built; the comparator's share is open until its charge per decision is cut.
-     - ``make sizing`` (``doc/sizing.rst``, section Clock load, run ``sizing-c9f2b7f302``); open: ``hearthlay:power:comparator``
+     - ``make sizing`` (``doc/sizing.rst``, section Clock load, run ``sizing-dcf09c9c4d``); open: ``hearthlay:power:comparator``
    * - S6
      - At a short tail the extracted comparator decides the wrong way. With the smallest width at 0.5 um (slow_hot and ss_cold) and at 1 um (ss_cold), at the second decision's common mode (0.81 V) the decision does not change sides between -67.5 and +67.5 mV, so its offset there is larger than vdd/16.
      - Misses a row in use
-     - The ladder does not take such a rung as a miss and goes on, and a rung that decides the wrong way at the ladder's end fails the step. The kept comparator of run ``sizing-c9f2b7f302`` changes sides within 0.05 mV at every decision's common mode.
-     - ``tests/test_sizing.py::test_ladder_passes_a_rung_that_decides_the_wrong_way``, ``tests/test_sizing.py::test_ladder_fails_when_its_last_rung_decides_the_wrong_way``; ``make sizing`` (``doc/sizing.rst``, sections Tail length and Balances, run ``sizing-c9f2b7f302``)
+     - The ladder does not take such a rung as a miss and goes on, and a rung that decides the wrong way at the ladder's end fails the step. The kept comparator of run ``sizing-dcf09c9c4d`` changes sides within 0.05 mV at every decision's common mode.
+     - ``tests/test_sizing.py::test_ladder_passes_a_rung_that_decides_the_wrong_way``, ``tests/test_sizing.py::test_ladder_fails_when_its_last_rung_decides_the_wrong_way``; ``make sizing`` (``doc/sizing.rst``, sections Tail length and Balances, run ``sizing-dcf09c9c4d``)
    * - S7
      - The comparator kept by run ``sizing-2c2fc89f01`` had an offset without mismatch that moved with the decisions' common mode under plain switching: from 2.192 mV at the first decision to 7.029 mV at the eighth at slow_hot, and from 1.178 mV to 10.456 mV at ss_cold, a change of 9.278 mV, 1.1 LSB at 1.08 V.
      - Blocks sign-off
-     - The split scheme of row R11, and the mirror-symmetric layout. At the split scheme's common modes the kept comparator's switching point without mismatch is 0.049 mV at every decision at slow_hot and 0.016 mV at ss_cold, so it does not move within the sizing's bisection step of LSB/256 (run ``sizing-c9f2b7f302``). On the previous layout it moved from 1.631 mV to 1.664 mV at slow_hot.
-     - ``make sizing`` (``doc/sizing.rst``, section Balances, run ``sizing-c9f2b7f302``); ``signoff run`` rows ``comparator_offset_spread`` and ``comparator_offset_spread_mc``
+     - The split scheme of row R11, and the mirror-symmetric layout. At the split scheme's common modes the kept comparator's switching point without mismatch is 0.049 mV at every decision at slow_hot and 0.016 mV at ss_cold, so it does not move within the sizing's bisection step of LSB/256 (run ``sizing-dcf09c9c4d``). On the previous layout it moved from 1.631 mV to 1.664 mV at slow_hot.
+     - ``make sizing`` (``doc/sizing.rst``, section Balances, run ``sizing-dcf09c9c4d``); ``signoff run`` rows ``comparator_offset_spread`` and ``comparator_offset_spread_mc``
    * - S8
      - With the tail of row R10 the ``noise`` bench found no decision at typical and in 32 of 40 samples, and at slow_hot read an integration of 9 ps and a gain of 0.001. Integration now lasts 2.3 ns to 10.5 ns, past the bench's 2 ns window, and while stage two's reset switches hold the outputs against the latch's tail the outputs sit at up to 0.11 vdd and the clock edge kicks them to 0.10 vdd, so a release taken at vdd/10 fired on the kick.
      - Misses a row in use
@@ -160,10 +160,10 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S9
      - The tail that the budget sets does not raise stage one's gain at the latch's release. The ``noise`` bench of row S8, run on the extracted comparator of landing 8a2bfe7 (tail 0.6 um by 0.5 um) and on this one (tail of run ``sizing-2c2fc89f01``), gives at the first and the last decision's common mode 3.313 and 2.501 against 3.437 and 2.669 at typical, 2.963 and 2.625 against 2.830 and 2.292 at slow_hot, and 3.125 and 2.202 against 3.830 and 2.754 at fast_cold. Over the 40 typical samples the least gain falls from 2.827 to 1.202 (sample 28), where stage two's mismatch holds one output at 0.14 vdd and lets it reach vdd/5 before the drains have fallen. The noise of stage one falls from 0.3302 mV to 0.1514 mV at typical, since integration lasts longer.
      - Misses a row in use
-     - None in that landing. A slower integration gives stage one a longer time but no larger gain, which the pair's gm/I and the drains' swing set. On the mirror-symmetric layout the gain at the release is 4.115 to 6.080 at the three corners and 4.791 to 6.376 over the 40 typical samples (``signoff run``, sizes of run ``sizing-c9f2b7f302``), and the latch's share, referred through it, is part of the ``noise`` bench's total (row C3).
+     - None in that landing. A slower integration gives stage one a longer time but no larger gain, which the pair's gm/I and the drains' swing set. On the mirror-symmetric layout the gain at the release is 4.115 to 6.080 at the three corners and 4.791 to 6.376 over the 40 typical samples (``signoff run``, sizes of run ``sizing-dcf09c9c4d``), and the latch's share, referred through it, is part of the ``noise`` bench's total (row C3).
      - ``signoff run`` (``noise`` bench, ``stage_one_gain_first``, ``stage_one_gain_last``, ``vn_latch_first_mv`` and ``vn_latch_last_mv``); rows ``comparator_noise`` and ``comparator_noise_mc``
    * - S10
-     - The comparator's switching point is large. Over the 40 typical samples the first decision's is 0.31 mV on average with a standard deviation of 11.1 mV, and reaches 30.45 mV (3.2 LSB) in sample 6 (``signoff run``, sizes of run ``sizing-c9f2b7f302``; 6.81 mV, 24.5 mV and 57.4 mV on the previous layout). It is the same at every decision under the split scheme, so it costs no DNL, but it shifts the transfer curve. A -1 dBFS sine leaves 130 mV at each end of the input range without offset, and 100 mV at one end in sample 6.
+     - The comparator's switching point is large. Over the 40 typical samples the first decision's is 0.31 mV on average with a standard deviation of 11.1 mV, and reaches 30.45 mV (3.2 LSB) in sample 6 (``signoff run``, sizes of run ``sizing-dcf09c9c4d``; 6.81 mV, 24.5 mV and 57.4 mV on the previous layout). It is the same at every decision under the split scheme, so it costs no DNL, but it shifts the transfer curve. A -1 dBFS sine leaves 130 mV at each end of the input range without offset, and 100 mV at one end in sample 6.
      - Costs margin
      - None in this landing. The ``loop`` bench will carry each sample's switching points into SNDR, DNL and INL. The shares of the input pair and the latch were not separated.
      - ``signoff run`` (``offset`` bench, ``offset_1_mv``; Comparator, Offset across the common mode); open: ``hearthlay:review:comparator_offset``
@@ -173,7 +173,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - At each common mode the bench first finds the switching point by the ``offset`` bench's bisection, and its two transients straddle it by 1 mV either side. The bench fails if the switching point is not found. Sample 6 now gives 0.3052 mV, and the worst sample 0.3578 mV (sample 12).
      - ``tests/test_noise.py::test_decision_decks_straddle_the_switching_point``, ``test_balances_come_from_one_bisection_per_distinct_common_mode``, ``test_bench_fails_when_the_switching_point_is_not_found``; ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``
    * - S12
-     - The latch's share weights stage two's window T_2 evenly, but the latch amplifies early noise more than late noise. With the latch's time constant read from the last decision's transient, the share would be 1.15, 1.13 and 1.22 times larger at typical, slow_hot and fast_cold, and the largest total 0.47 mV at slow_hot instead of 0.4235 mV (``signoff run``, sizes of run ``sizing-c9f2b7f302``; 1.19 to 1.34 on the previous layout).
+     - The latch's share weights stage two's window T_2 evenly, but the latch amplifies early noise more than late noise. With the latch's time constant read from the last decision's transient, the share would be 1.15, 1.13 and 1.22 times larger at typical, slow_hot and fast_cold, and the largest total 0.47 mV at slow_hot instead of 0.4235 mV (``signoff run``, sizes of run ``sizing-dcf09c9c4d``; 1.19 to 1.34 on the previous layout).
      - Costs margin
      - None. The time constant cannot be read reliably in every sample: in samples 2, 6 and 23 the output split passes through zero during T_2, so no single time constant describes the window. The understatement is taken from the margin.
      - Comparator, Noise (Method); the margin of ``comparator_noise``, 2.4 times at slow_hot

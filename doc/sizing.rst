@@ -1,7 +1,7 @@
 Comparator sizing
 =================
 
-This file and the tail's length and width and the reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-c9f2b7f302`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
+This file and the tail's length and width and the reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-dcf09c9c4d`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
 
 The comparator is sized by the comparator steps of the systematic sizing method (A Systematic Design Methodology of Asynchronous SAR ADCs, Section III-A2). The input pair and the latch keep their sizes. Every width that the method sets starts at the smallest that the layout generator draws. The reset switches are sized first, because stage two is reset through stage one and both load the decision. The first-stage tail's length is then taken from a ladder and its width from the search, so that the summed decision time at the slowest input approaches the comparator's share of the conversion time. The reset switches are checked again with the new tail, and the rounds go on until the reset widths no longer move.
 
@@ -531,4 +531,4 @@ Results are cached by deck text, which holds the sizes and the conditions, so a 
      - 4377
      - 1679
 
-The run took 2.6 minutes on 8 workers.
+The run took 2.8 minutes on 8 workers.

@@ -155,10 +155,11 @@ class MirrorBlock:
             self.pins.append(Pin(net, x, index, direction, terminals))
         return {"placed": placed, "lines": lines}
 
-    def orientation(self, row, sign):
-        if row.flipped:
-            return db.Trans.M0 if sign > 0 else db.Trans.R180
-        return db.Trans.R0 if sign > 0 else db.Trans.M90
+    @staticmethod
+    def orientation(flipped, mirrored):
+        """R0, or mirrored about the axis, upside down, or both."""
+        return {(False, False): db.Trans.R0, (False, True): db.Trans.M90, (True, False): db.Trans.M0,
+                (True, True): db.Trans.R180}[(flipped, mirrored)]
 
     def strap_box(self, row, unit, terminal, base):
         strap = unit.device.terminals[terminal]
@@ -190,7 +191,7 @@ class MirrorBlock:
             high = max(unit.device.box.top for unit in row.units)
             base = floor + (high if row.flipped else -low)
             for unit, sign, shift, (left, right) in shape["placed"]:
-                trans = db.Trans(self.orientation(row, sign), sign * shift, base)
+                trans = db.Trans(self.orientation(row.flipped, sign < 0), sign * shift, base)
                 canvas.cell.insert(db.CellInstArray(unit.device.cell.cell_index(), trans))
                 for terminal in unit.device.terminals:
                     strap = self.strap_box(row, unit, terminal, base)
@@ -217,9 +218,7 @@ class MirrorBlock:
             for unit, shift, offset, mirrored in shape["lines"]:
                 box = unit.device.box
                 base = floor + offset + (box.top if row.flipped else -box.bottom)
-                codes = {(False, False): db.Trans.R0, (False, True): db.Trans.M90, (True, False): db.Trans.M0,
-                         (True, True): db.Trans.R180}
-                trans = db.Trans(codes[(row.flipped, mirrored)], shift, base)
+                trans = db.Trans(self.orientation(row.flipped, mirrored), shift, base)
                 canvas.cell.insert(db.CellInstArray(unit.device.cell.cell_index(), trans))
                 for terminal in unit.device.terminals:
                     strap = self.strap_box(row, unit, terminal, base)

@@ -13,8 +13,22 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 FAILED_MEASURE = re.compile(r"^\s*(Error: measure\s+\w+|\.?meas(ure)?\s.*failed!)", re.I)
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix, or None; inf and nan are not numbers."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        return None
+    value = float(match[1]) * (SCALE[match[2].lower()] if match[2] else 1)
+    return value if abs(value) != float("inf") and value == value else None
 
 
 def kit_ngspice(kit=tech.KIT):

@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import netlist, tech
+from . import netlist, spice, tech
 
 NOTE = "written by hearthlay/xschem.py, do not edit"
 VERSION = "v {xschem version=3.4.7 file_version=1.2\n* " + NOTE + "\n}"
@@ -267,16 +267,11 @@ def cells():
 
 # netlist reading and comparison
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-
-
 def spice_number(text, where):
-    match = NUMBER.match(text)
-    if not match:
+    value = spice.number(text)
+    if value is None:
         raise NetlistError(f"{where}: {text!r} is not a number")
-    value = float(match.group(1))
-    return value * SCALE[match.group(2).lower()] if match.group(2) else value
+    return value
 
 
 def read_netlist(text, source):

@@ -10,19 +10,22 @@ from sar8 import comparator
 CELLS = {"sar8_comparator": comparator}
 
 
+def write(module, sizes, gds, subckt):
+    """A cell's layout and subcircuit at the given sizes."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    module.layout(sizes, layout)
+    for path in (gds, subckt):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    Path(subckt).write_text(module.subckt(sizes).text())
+    return gds, subckt
+
+
 def build(name, folder, sizes_path=comparator.SIZES):
     module = CELLS[name]
     sizes = module.load_sizes(sizes_path)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    canvas, _ = module.layout(sizes, layout)
-    gds = Path(folder) / "gds" / f"{name}.gds"
-    subckt = Path(folder) / "subckt" / f"{name}.spice"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    subckt.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    subckt.write_text(module.subckt(sizes).text())
-    return gds, subckt
+    return write(module, sizes, Path(folder) / "gds" / f"{name}.gds", Path(folder) / "subckt" / f"{name}.spice")
 
 
 def main(argv=None):

@@ -4,10 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
-import klayout.db as db
-
 from hearthlay import tech
-from sar8 import comparator
+from sar8 import build, comparator
 
 from .adc import SizingError
 
@@ -89,15 +87,11 @@ class Extractor:
         (folder / "sizes.json").write_text(json.dumps(sizes, indent=1, sort_keys=True))
 
         # layout and schematic
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+        gds, schematic = folder / f"{comparator.NAME}.gds", folder / f"{comparator.NAME}.spice"
         try:
-            comparator.layout(sizes, layout)
+            build.write(comparator, sizes, gds, schematic)
         except tech.RuleError as error:
             raise SizingError(f"comparator at sizes {key}: {error}") from None
-        gds, schematic = folder / f"{comparator.NAME}.gds", folder / f"{comparator.NAME}.spice"
-        layout.write(str(gds))
-        schematic.write_text(comparator.subckt(sizes).text())
 
         # extraction
         text = extract(gds, schematic, folder)

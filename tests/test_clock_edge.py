@@ -11,49 +11,40 @@ PICO = 1e-12
 
 
 def read(name):
-    return clock_edge.read_edges((CASES / name).read_text(), f"run {name}")
+    return clock_edge.read_edges(CASES / name)
 
 
 # reading ngspice output
 
-def test_edges_are_read_from_the_log():
-    edges = read("clock_edge_log.txt")
+def test_edges_are_read_from_the_printed_values():
+    edges = read("clock_edge_values.txt")
     assert edges["fall"] / PICO == pytest.approx(62.78444)
     assert edges["rise"] / PICO == pytest.approx(57.55947)
 
 
-@pytest.mark.parametrize("name", ["clock_edge_failed.txt", "clock_edge_failed_value.txt"])
-def test_failed_measure_fails_naming_the_run(name):
-    with pytest.raises(BenchError, match=rf"run {name}: measure fall failed"):
-        read(name)
-
-
 def test_missing_measure_fails():
-    with pytest.raises(BenchError, match=r"run clock_edge_no_rise.txt: no result for measure rise"):
+    with pytest.raises(BenchError, match=r"clock_edge_no_rise.txt lacks rise"):
         read("clock_edge_no_rise.txt")
 
 
 def test_garbled_measure_fails():
-    with pytest.raises(BenchError, match=r"run clock_edge_garbled.txt: measure rise = '5.75594x7e-11' is not a number"):
+    with pytest.raises(BenchError, match=r"clock_edge_garbled.txt line 2: 'rise = 5.75594x7e-11' is not 'name = number'"):
         read("clock_edge_garbled.txt")
 
 
 def test_negative_delay_fails():
-    with pytest.raises(BenchError, match=r"measure rise = -5.755947e-11 is not a positive delay"):
+    with pytest.raises(BenchError, match=r"measure rise = -5.75595e-11 is not a positive delay"):
         read("clock_edge_negative.txt")
 
 
-def test_measure_printed_twice_fails():
-    text = (CASES / "clock_edge_log.txt").read_text()
-    with pytest.raises(BenchError, match=r"measure fall appears 2 times"):
-        clock_edge.read_edges(text + "fall = 1e-11\n", "run twice")
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match=r"edges.txt is missing"):
+        clock_edge.read_edges(tmp_path / "edges.txt")
 
 
-def test_empty_value_does_not_take_the_next_line():
-    text = (CASES / "clock_edge_log.txt").read_text().replace("=  6.278444e-11 targ=  2.727844e-10 trig=  2.100000e-10",
-                                                              "=")
-    with pytest.raises(BenchError, match=r"measure fall = '' is not a number"):
-        clock_edge.read_edges(text, "run empty")
+def test_edge_that_never_comes_fails_the_run(tmp_path):
+    with pytest.raises(BenchError, match=r"stuck/edges.txt lacks fall, rise"):
+        clock_edge.edges(CASES / "clock_edge_header.sp", CASES / "clock_edge_stuck.sp", 1.2, tmp_path / "stuck")
 
 
 # hand calculation

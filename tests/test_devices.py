@@ -304,3 +304,12 @@ def test_spice_failures_keep_failed_measures_for_the_parser():
 
     log = "meas tran x find v(a) at=1n failed!\nError: measure  x  :no such vector\nError: no such vector v(b)\n"
     assert spice.failures(log) == ["Error: no such vector v(b)"]
+
+
+@pytest.mark.parametrize("text, value", [("2.5f", 2.5e-15), ("1MEG", 1e6), ("3a", 3e-18), ("-4e-3u", -4e-9),
+                                         (".5", 0.5), ("1x", None), ("1fF", None), ("inf", None), ("", None)])
+def test_spice_numbers_take_their_scale_and_refuse_the_rest(text, value):
+    from hearthlay import spice
+
+    found = spice.number(text)
+    assert found == (None if value is None else pytest.approx(value, rel=1e-12))

@@ -1,17 +1,13 @@
 import argparse
 import copy
-import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import klayout.db as db
-
-from benches.common import BenchError, run_ngspice
+from benches.common import BenchError, read_values, run_ngspice
 from hearthlay import tech
 from hearthlay.checks import wiring
-from sar8 import comparator
+from sar8 import build, comparator
 from sizing.adc import SLOW_HOT, TYPICAL, SizingError
 from sizing.extract import extract
 from sizing.spice import header
@@ -54,54 +50,29 @@ set num_threads=1
 tran 1p 4.5n
 meas tran fall trig v(clk) val={half:g} rise=1 targ v(xc.clkb) val={half:g} fall=1
 meas tran rise trig v(clk) val={half:g} fall=1 targ v(xc.clkb) val={half:g} rise=1
+print fall rise > edges.txt
 quit
 .endc
 .end
 """
 
 
-def read_edges(log, where):
-    """fall and rise in s from an ngspice log.
-
-    A failed meas in a .control block prints no 'name = ...' line, only an error and the statement with
-    'failed!', so both forms are looked for.
-    """
-    edges = {}
+def read_edges(path):
+    """fall and rise in s, each a positive delay; a measure that failed prints nothing and so is missing."""
+    found = read_values(path, MEASURES)
     for name in MEASURES:
-        found = re.findall(rf"^[ \t]*{name}[ \t]*=[ \t]*(\S*)", log, re.M | re.I)
-        failed = re.search(rf"^\s*\.?meas(ure)?\s+tran\s+{name}\s.*failed!", log, re.M | re.I)
-        if failed or [text for text in found if text.lower() == "failed"]:
-            raise BenchError(f"{where}: measure {name} failed, so clkb did not cross vdd/2 on that edge")
-        if not found:
-            raise BenchError(f"{where}: no result for measure {name} in the log")
-        if len(found) > 1:
-            raise BenchError(f"{where}: measure {name} appears {len(found)} times in the log")
-        try:
-            value = float(found[0])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: measure {name} = {found[0]!r} is not a number")
-        if value <= 0:
-            raise BenchError(f"{where}: measure {name} = {found[0]} is not a positive delay")
-        edges[name] = value
-    return edges
+        if found[name] <= 0:
+            raise BenchError(f"{path}: measure {name} = {found[name]:g} is not a positive delay")
+    return {name: found[name] for name in MEASURES}
 
 
 def edges(header_path, netlist_path, vdd, folder):
-    (log,) = run_ngspice(folder, deck(Path(header_path).resolve(), Path(netlist_path).resolve(), vdd), ["run.log"])
-    return read_edges(log.read_text(), f"run {folder}")
+    (path,) = run_ngspice(folder, deck(Path(header_path).resolve(), Path(netlist_path).resolve(), vdd), ["edges.txt"])
+    return read_edges(path)
 
 
 def draw(sizes, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    comparator.layout(sizes, layout)
-    gds, schematic = folder / f"{comparator.NAME}.gds", folder / f"{comparator.NAME}.spice"
-    layout.write(str(gds))
-    schematic.write_text(comparator.subckt(sizes).text())
-    return gds, schematic
+    return build.write(comparator, sizes, folder / f"{comparator.NAME}.gds", folder / f"{comparator.NAME}.spice")
 
 
 def extracted(gds, schematic, folder):

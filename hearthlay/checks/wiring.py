@@ -5,10 +5,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import spice
+
 WIRING_PREFIX = "cw"
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-         "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 FEMTO = 1e-15
 
 
@@ -43,15 +42,6 @@ class Netlist:
     @property
     def devices(self):
         return [element for element in self.elements if element.name.startswith("x")]
-
-
-def number(text):
-    """A SPICE number with an optional scale suffix and an optional F, or None."""
-    found = NUMBER.fullmatch(text)
-    if not found:
-        return None
-    value = float(found[1]) * SCALE.get((found[2] or "").lower(), 1)
-    return value if math.isfinite(value) else None
 
 
 def lines_of(path, text):
@@ -91,7 +81,7 @@ def capacitor(path, index, text):
     if not name.lower().startswith(WIRING_PREFIX):
         raise CheckError(f"{path} line {index}: capacitor {name} is not a wiring capacitance (Cw...), so it"
                          f" would be left out of the sums")
-    value = number(written)
+    value = spice.number(written)
     if value is None:
         raise CheckError(f"{path} line {index}: value {written!r} of {name} is not a capacitance")
     if value < 0:

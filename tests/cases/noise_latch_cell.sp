@@ -1,4 +1,4 @@
-* noise bench test: a linear stage two whose input-referred noise is known by hand
+* noise bench test: a linear stage two whose input-referred noise has a closed form
 .subckt sar8_comparator vdd vss clk inp inn outp outn
 * stage one, whose noise the held drains short out
 rfirstp inp dip 100k
