@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD := build
-CELLS := sar8_comparator
-SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml
+CELLS := sar8_comparator sar8_cdac
+SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml sar8/switching.toml
 
-.PHONY: all layouts netlists check-rings check-wiring test signoff studies clean sizing
+.PHONY: all layouts netlists check-rings check-wiring check-dac test signoff studies clean sizing
 
 all: layouts netlists
 
@@ -31,6 +31,14 @@ $(WIRING): $(BUILD)/gds/sar8_comparator.gds sizing/extract.py
 check-wiring: layouts $(WIRING)
 	$(PYTHON) -m hearthlay.checks.wiring $(WIRING) --pair dip din --pair outp outn --match 1 --total 60
 
+DAC := $(BUILD)/dac/extracted/sar8_cdac.spice
+
+$(DAC): $(BUILD)/gds/sar8_cdac.gds $(BUILD)/netlist/sar8_cdac.spice signoff/sar8.toml
+	signoff extract signoff/sar8.toml sar8_cdac --out $(BUILD)/dac/signoff --to $(BUILD)/dac/extracted
+
+check-dac: layouts netlists $(DAC)
+	$(PYTHON) -m sar8.cdac check $(DAC) --weight 0.1 --pair 0.4 --hand 0.3
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -43,7 +51,8 @@ signoff: all
 	signoff run signoff/sar8.toml
 
 studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt \
-	$(BUILD)/studies/wiring.txt $(BUILD)/studies/clock_edge.txt
+	$(BUILD)/studies/wiring.txt $(BUILD)/studies/clock_edge.txt $(BUILD)/studies/dac_wiring.txt \
+	$(BUILD)/studies/dac_settle.txt
 
 # needs the offset runs of a signoff run
 OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16
@@ -67,6 +76,16 @@ $(BUILD)/studies/clock_edge.txt: benches/studies/clock_edge.py benches/common.py
 $(BUILD)/studies/wiring.txt: benches/studies/wiring.py hearthlay/checks/wiring.py $(WIRING)
 	mkdir -p $(BUILD)/studies
 	$(PYTHON) -m benches.studies.wiring table $(WIRING) --out $(BUILD)/studies/wiring > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/dac_wiring.txt: benches/studies/wiring.py hearthlay/checks/wiring.py hearthlay/checks/dac.py $(DAC)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.wiring table $(DAC) --out $(BUILD)/studies/dac_wiring > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/dac_settle.txt: benches/studies/dac_settle.py sizing/spice.py $(DAC)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.dac_settle $(DAC) --out $(BUILD)/studies/dac_settle > $@ || { rm -f $@; exit 1; }
 	cat $@
 
 $(BUILD)/studies/%.log: benches/studies/%.sp

@@ -190,3 +190,52 @@ def ptap(layout, w, l, name=None):
 
 def ntap(layout, w, l, name=None):
     return tap(layout, "ntap", w, l, name)
+
+
+def check_cap(w, l, kit=tech.KIT):
+    """The MIM's sides in nm; a size under MIM.a, under MIM.f or over MIM.g, or too small for a Vmim, is refused."""
+    r = tech.mim_rules(kit)
+    width, length = tech.to_nm(w, "w"), tech.to_nm(l, "l")
+    for value, what in ((width, "w"), (length, "l")):
+        if value < r["width"]:
+            raise tech.RuleError(f"cap_cmim {what} = {value / 1000:g} um is under the least MIM width "
+                                 f"{r['width'] / 1000:g} um (MIM.a)")
+        if value < r["via"] + 2 * r["via_enclosure"]:
+            raise tech.RuleError(f"cap_cmim {what} = {value / 1000:g} um holds no Vmim of {r['via'] / 1000:g} um "
+                                 f"{r['via_enclosure'] / 1000:g} um inside the MIM (TV1.a, MIM.d)")
+    area = width * length
+    if area < r["least_area"]:
+        raise tech.RuleError(f"cap_cmim w = {w} um by l = {l} um is {area / 1e6:g} um2, under the least MIM area "
+                             f"{r['least_area'] / 1e6:g} um2 (MIM.f)")
+    if area > r["largest_area"]:
+        raise tech.RuleError(f"cap_cmim w = {w} um by l = {l} um is {area / 1e6:g} um2, over the largest MIM area "
+                             f"{r['largest_area'] / 1e6:g} um2 (MIM.g)")
+    return width, length
+
+
+def cap_cmim(layout, w, l, name=None):
+    """A MIM capacitor: Metal5 bottom plate, MIM, Vmim array and a TopMetal1 top plate.
+
+    The MIM lies at (0, 0) to (w, l). Terminals are the top plate's TopMetal1 and the bottom plate's Metal5.
+    """
+    width, length = check_cap(w, l)
+    r = tech.mim_rules()
+    canvas = Canvas(layout, name or f"cap_cmim_w{width}_l{length}")
+    canvas.rect("MIM", 0, 0, width, length)
+    margin = r["bottom_enclosure"]
+    bottom = canvas.rect("Metal5", -margin, -margin, width + margin, length + margin)
+
+    inset = r["via_enclosure"]
+    canvas.cuts("Vmim", inset, inset, width - inset, length - inset, r["via"], r["via_space"])
+    vias = db.Region(canvas.cell.shapes(canvas.index("Vmim"))).bbox()
+    reach = r["top_via_enclosure"]
+    left, right = vias.left - reach, vias.right + reach
+    low, high = vias.bottom - reach, vias.top + reach
+    widen = max(0, r["top_width"] - (right - left))
+    left, right = left - tech.snap_up(widen // 2), right + tech.snap_up(widen // 2)
+    widen = max(0, r["top_width"] - (high - low))
+    low, high = low - tech.snap_up(widen // 2), high + tech.snap_up(widen // 2)
+    top = canvas.rect("TopMetal1", left, low, right, high)
+
+    params = {"model": "cap_cmim", "w": width / 1000, "l": length / 1000}
+    return Device(canvas, "cap_cmim", {"top": top, "bottom": bottom}, params)

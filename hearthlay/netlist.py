@@ -69,6 +69,14 @@ def tap_subckt(kind, w, l, name=None):
     return cell
 
 
+def cap_subckt(w, l, name=None):
+    from .devices import check_cap
+    width, length = check_cap(w, l)
+    cell = Subckt(name or f"cap_cmim_w{width}_l{length}", ["top", "bottom"])
+    cell.add("C1", ["top", "bottom"], "cap_cmim", w=w, l=l, m=1)
+    return cell
+
+
 def pair_subckt(kind, w, l, fingers=1, units=2, name=None):
     """Two matched devices A and B sharing a source; w is each side's total width."""
     from .devices import MODELS, check_mos

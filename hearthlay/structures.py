@@ -1,10 +1,11 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from . import tech
 from .devices import check_mos, mos
-from .shapes import Canvas
+from .shapes import Canvas, min_area
 
 RING_PREFIX = "ring_"
 RING_CLEARANCE = 500  # nm from any device shape to the ring's inner edge
@@ -133,3 +134,391 @@ def pair(layout, kind, w, l, fingers=1, units=2, style="ABBA", name=None):
     block.add_row("pair", units_placed, "p" if kind == "nmos" else "n", "b")
     block.build(["da", "db", "ga", "gb", "s", "b"])
     return canvas, block
+
+
+# capacitor arrays
+
+@dataclass
+class CapArray:
+    """A common-centroid array of unit MIMs in a ring of shorted dummies.
+
+    groups maps each group's name to its (row, column) places; tracks maps it to its Metal4 bit line below the
+    array, (y, left, right) in nm. top is the TopMetal1 plate that joins the top plates, and ties are the Metal4
+    pads that reach the dummies' plates.
+    """
+    canvas: Canvas
+    names: list
+    counts: list
+    rows: int
+    columns: int
+    groups: dict
+    pitch: tuple
+    unit: int
+    top: db.Box = None
+    tracks: dict = field(default_factory=dict)
+    ties: list = field(default_factory=list)
+
+    def centre(self, name):
+        """A group's centroid in array places, (row, column), from the array's centre."""
+        places = self.groups[name]
+        row = sum(r for r, _ in places) / len(places) - (self.rows - 1) / 2
+        column = sum(c for _, c in places) / len(places) - (self.columns - 1) / 2
+        return row, column
+
+    def mim(self, row, column):
+        """The lower left corner of a unit's MIM, nm."""
+        return column * self.pitch[0], row * self.pitch[1]
+
+
+def array_shape(total, rows=None):
+    """Rows and columns for total units: the given rows, or the most nearly square shape with rows <= columns."""
+    if isinstance(total, bool) or not isinstance(total, int) or total < 1:
+        raise tech.RuleError(f"an array of {total!r} units: the counts must add up to a whole number of at least 1")
+    if rows is None:
+        rows = max(k for k in range(1, int(total ** 0.5) + 1) if total % k == 0)
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise tech.RuleError(f"rows = {rows!r}: an array has a whole number of rows, at least 1")
+    if total % rows:
+        raise tech.RuleError(f"counts adding up to {total} units do not fill an array of {rows} rows")
+    return rows, total // rows
+
+
+def centroid_placement(counts, rows, columns):
+    """Each group's (row, column) places, every group of two or more units with its centroid at the array's centre.
+
+    Units go in pairs that are images through the centre. Single units take the pairs nearest the centre, two
+    singles a pair, or the centre itself where rows and columns are both odd; there an odd group of three or more
+    takes the centre instead. The pairs of each larger group are spread over the column pairs (c, columns - 1 - c)
+    in proportion to their free places, and within a column pair over its rows, so that every group reaches
+    every part of the array.
+    """
+    for index, count in enumerate(counts):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise tech.RuleError(f"group {index}: count {count!r} is not a whole number of units, at least 1")
+    total = sum(counts)
+    if total != rows * columns:
+        raise tech.RuleError(f"counts adding up to {total} units do not fill an array of {rows} by {columns}")
+
+    def image(place):
+        return rows - 1 - place[0], columns - 1 - place[1]
+
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    has_centre = rows % 2 == 1 and columns % 2 == 1
+    singles = [index for index, count in enumerate(counts) if count == 1]
+    odd = [index for index, count in enumerate(counts) if count > 1 and count % 2]
+    if len(odd) > 1 or (odd and not has_centre):
+        raise tech.RuleError(f"groups {', '.join(str(index) for index in odd)} have odd counts over 1, which cannot "
+                             "share the array's centre" + ("" if has_centre else " of an even array"))
+    if odd and len(singles) % 2:
+        raise tech.RuleError(f"group {odd[0]}, of odd count, takes the centre, so the {len(singles)} single units "
+                             "cannot stand in pairs about it")
+
+    places = {index: [] for index in range(len(counts))}
+    free = {(r, c) for r in range(rows) for c in range(columns)}
+    if has_centre:
+        middle = (rows // 2, columns // 2)
+        owner = odd[0] if odd else singles.pop(0)
+        places[owner].append(middle)
+        free.discard(middle)
+
+    pairs = sorted({tuple(sorted((place, image(place)))) for place in free},
+                   key=lambda pair: (distance(pair[0], centre), pair))
+    for first, second in zip(singles[::2], singles[1::2]):
+        a, b = pairs.pop(0)
+        places[first].append(a)
+        places[second].append(b)
+
+    # spread each group's pairs over the column pairs, largest groups first
+    by_column = {}
+    for pair in pairs:
+        by_column.setdefault(min(pair[0][1], pair[1][1]), []).append(pair)
+    free_count = {k: len(value) for k, value in by_column.items()}
+    quotas = {}
+    order = sorted((index for index, count in enumerate(counts) if count > 1), key=lambda index: (-counts[index], index))
+    for index in order:
+        need = counts[index] // 2
+        room = sum(free_count.values())
+        shares = {k: need * free_count[k] / room for k in free_count}
+        quota = {k: min(int(share), free_count[k]) for k, share in shares.items()}
+        rest = need - sum(quota.values())
+        ranked = sorted(free_count, key=lambda k: (-(shares[k] - quota[k]), -free_count[k], k))
+        while rest:
+            for k in ranked:
+                if rest and quota[k] < free_count[k]:
+                    quota[k] += 1
+                    rest -= 1
+        for k, value in quota.items():
+            free_count[k] -= value
+        quotas[index] = quota
+
+    # within a column pair, each group's rows evenly spaced, staggered from one column pair to the next
+    for k, column_pairs in sorted(by_column.items()):
+        column_pairs.sort(key=lambda pair: (pair[0][0] if pair[0][1] == k else pair[1][0]))
+        open_pairs = list(column_pairs)
+        for index in order:
+            need = quotas[index].get(k, 0)
+            for step in range(need):
+                spot = (int((step + 0.5) * len(open_pairs) / need) + k) % len(open_pairs)
+                pair = open_pairs.pop(spot)
+                places[index] += list(pair)
+    return places
+
+
+def distance(place, centre):
+    return ((place[0] - centre[0]) ** 2 + (place[1] - centre[1]) ** 2) ** 0.5
+
+
+ARRAY_LINE = 410  # nm between the bit lines under a column, Metal3 width and space
+LINE_METALS = ("Metal3", "Metal2")  # alternate slots, so that like lines lie two slots apart
+
+
+def cap_array(layout, counts, names=None, w=None, rows=None, name="cap_array"):
+    """Unit cap_cmims of side w (um; the kit's floor by default) in common centroid, inside a ring of shorted dummies.
+
+    counts lists the units of each group; names, the groups' bit lines. Each unit's bottom plate drops through a
+    Via4 on a tab, no nearer its MIM than MIM.i of the kit's Magic deck, to its group's Metal3 line under its column;
+    the lines end on one Metal4 track a group below the array. One TopMetal1 plate covers the units and the gaps
+    between them, out to the dummies' Metal5, so every unit sees the same top-plate metal. The dummies' top and
+    bottom plates are joined at the ring's corners, where Metal4 pads reach them.
+    """
+    from .devices import cap_cmim
+
+    names = list(names) if names is not None else [f"g{index}" for index in range(len(counts))]
+    if len(names) != len(counts):
+        raise tech.RuleError(f"{len(names)} names for {len(counts)} groups")
+    if len(set(names)) != len(names):
+        raise tech.RuleError(f"group names {' '.join(names)} repeat a name")
+    total = sum(count for count in counts if isinstance(count, int))
+    rows, columns = array_shape(total, rows)
+    places = centroid_placement(counts, rows, columns)
+
+    side = tech.mim_floor() if w is None else tech.to_nm(w, "w")
+    canvas = Canvas(layout, name)
+    unit = cap_cmim(layout, side / 1000, side / 1000)
+    r = tech.mim_rules()
+    m4, m5 = tech.metal_rules(4), tech.metal_rules(5)
+    via = tech.via_rules(4)
+    margin = r["bottom_enclosure"]
+    plate = side + 2 * margin
+    tab = max(m5["width"], via["size"] + 2 * via["below"])
+    depth = r["via4_space"] + via["size"] + via["above_end"]
+    pitch_x = plate + m5["wide_space"]
+    pitch_y = plate + (depth - margin) + m5["space"]
+    array = CapArray(canvas, names, list(counts), rows, columns, {names[k]: v for k, v in places.items()},
+                     (pitch_x, pitch_y), side)
+
+    # bit line slots under a column
+    slots = (plate - m4["width"]) // ARRAY_LINE + 1
+    span = (slots - 1) * ARRAY_LINE
+    first = side // 2 - span // 2
+    first -= first % tech.GRID
+    owner = {place: index for index, group in places.items() for place in group}
+    lines = {}
+    for column in range(columns):
+        present = sorted({owner[(row, column)] for row in range(rows)})
+        if len(present) > slots:
+            raise tech.RuleError(f"column {column} of the array holds {len(present)} groups, more than the {slots} "
+                                 f"bit lines that fit under a unit {plate / 1000:g} um wide")
+        start = (slots - len(present)) // 2
+        for rank, index in enumerate(present):
+            slot = start + rank
+            lines[(column, index)] = (column * pitch_x + first + slot * ARRAY_LINE, LINE_METALS[slot % 2])
+
+    # units, tabs and their drops
+    half_line = m4["width"] // 2
+    pad = least_length(4) // 2
+    tops = {}
+
+    def drop(x, y, metal):
+        """Cuts from Metal4 at (x, y) down to a line on metal, with a Metal3 pad where the line is on Metal2."""
+        size = via["size"] // 2
+        canvas.rect("Via3", x - size, y - size, x + size, y + size)
+        if metal == "Metal2":
+            canvas.rect("Metal3", x - half_line, y - pad, x + half_line, y + pad)
+            canvas.rect("Via2", x - size, y - size, x + size, y + size)
+
+    for index, group in places.items():
+        for row, column in group:
+            x0, y0 = array.mim(row, column)
+            canvas.place(unit.canvas, x0, y0)
+            x, metal = lines[(column, index)]
+            canvas.rect("Metal5", x - tab // 2, y0 - depth, x + tab // 2, y0 - margin)
+            low = y0 - r["via4_space"] - via["size"]
+            canvas.rect("Via4", x - via["size"] // 2, low, x + via["size"] // 2, low + via["size"])
+            middle = low + via["size"] // 2
+            canvas.rect("Metal4", x - half_line, middle - pad, x + half_line, middle + pad)
+            drop(x, middle, metal)
+            key = (column, index)
+            tops[key] = max(tops.get(key, middle), middle)
+
+    # top plate out to the dummies' Metal5
+    gap_x, gap_y = pitch_x - plate, pitch_y - plate
+    inner = db.Box(-margin - gap_x, -margin - gap_y, (columns - 1) * pitch_x + side + margin + gap_x,
+                   (rows - 1) * pitch_y + side + margin + gap_y)
+    array.top = canvas.rect("TopMetal1", inner.left, inner.bottom, inner.right, inner.top)
+
+    # dummies, their bands and ties
+    pad_box = unit.terminals["top"]
+    space = r["top_metal_space"]
+    left = inner.left - space - pad_box.right
+    right = inner.right + space - pad_box.left
+    bottom = inner.bottom - space - pad_box.top
+    top = inner.top + space - pad_box.bottom
+    for row in range(rows):
+        canvas.place(unit.canvas, left, row * pitch_y)
+        canvas.place(unit.canvas, right, row * pitch_y)
+    for column in range(columns):
+        canvas.place(unit.canvas, column * pitch_x, bottom)
+        canvas.place(unit.canvas, column * pitch_x, top)
+    outer = db.Box(left - margin, bottom - margin, right + side + margin, top + side + margin)
+    canvas.region("Metal5", db.Region(outer) - db.Region(inner))
+    band = db.Box(left + pad_box.left, bottom + pad_box.bottom, right + pad_box.right, top + pad_box.top)
+    hole = db.Box(left + pad_box.right, bottom + pad_box.top, right + pad_box.left, top + pad_box.bottom)
+    canvas.region("TopMetal1", db.Region(band) - db.Region(hole))
+    middle_x = (pad_box.left + pad_box.right) // 2
+    middle_y = (pad_box.bottom + pad_box.top) // 2
+    for x in (left + middle_x, right + middle_x):
+        for y in (bottom + middle_y, top + middle_y):
+            x, y = x - x % tech.GRID, y - y % tech.GRID
+            canvas.via(4, 6, x, y)
+            reach = tech.snap_up(math.ceil(min_area(4) ** 0.5 / 2))
+            array.ties.append(canvas.rect("Metal4", x - reach, y - reach, x + reach, y + reach))
+
+    # one Metal4 track a group below the ring, each column line dropped onto its own
+    first_track = outer.bottom - m5["wide_space"] - via["size"] // 2 - via["above_end"]
+    first_track -= first_track % tech.GRID
+    ends = via["size"] // 2 + via["above_end"]
+    for index, group_name in enumerate(names):
+        y = first_track - index * ARRAY_LINE
+        xs = []
+        for (column, owner_index), (x, metal) in sorted(lines.items()):
+            if owner_index != index:
+                continue
+            xs.append(x)
+            canvas.rect(metal, x - half_line, y - ends, x + half_line, tops[(column, index)] + ends)
+            drop(x, y, metal)
+        track = (min(xs) - half_line - via["above_end"], max(xs) + half_line + via["above_end"])
+        short = least_length(4) - (track[1] - track[0])
+        if short > 0:
+            track = (track[0] - tech.snap_up(-(-short // 2)), track[1] + tech.snap_up(-(-short // 2)))
+        canvas.rect("Metal4", track[0], y - half_line, track[1], y + half_line)
+        array.tracks[group_name] = (y, *track)
+    return array
+
+
+def least_length(index):
+    """Shortest Metal<index> line of the least width that meets the least area (M1.d, Mn.d), nm."""
+    width = tech.metal_rules(index)["width"]
+    return tech.snap_up(-(-min_area(index) // width))
+
+
+# switches
+
+INVERTER_PIN = 540  # nm between the input, source and output wires of an inverter column
+INVERTER_GAP = 300  # nm between two inverter columns
+RING_GAP = 600  # nm between the p ring and the n ring, room for the well's margin
+
+
+@dataclass
+class Bank:
+    """A row of inverters, NMOS in a p ring below, PMOS in an n ring above.
+
+    inputs are the Metal2 stubs below the p ring, outputs the Metal5 pads above the n ring, in the order of the sizes.
+    """
+    canvas: Canvas
+    rings: list
+    inputs: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+
+
+def inverter_size(size, what):
+    if not isinstance(size, dict) or set(size) - {"w", "l", "fingers"} or not {"w", "l"} <= set(size):
+        raise tech.RuleError(f"{what} = {size!r}: an inverter's device takes w, l and fingers")
+    return size["w"], size["l"], size.get("fingers", 1)
+
+
+def inverters(layout, sizes, name="inverters"):
+    """Inverters side by side, each a column with its input wire on Metal2 from below, its NMOS source to the p ring
+    and its PMOS source to the n ring on Metal2, and its output on Metal3 from the NMOS drain past the PMOS drain
+    up to a Metal5 pad. sizes lists each inverter's {"n": {w, l, fingers}, "p": {...}}, widths in um."""
+    if not sizes:
+        raise tech.RuleError("an inverter bank needs at least one inverter")
+    canvas = Canvas(layout, name)
+    devices = []
+    for index, size in enumerate(sizes):
+        if not isinstance(size, dict) or set(size) != {"n", "p"}:
+            raise tech.RuleError(f"inverter {index}: {size!r} needs exactly an n and a p size")
+        pair = {}
+        for kind, key in (("nmos", "n"), ("pmos", "p")):
+            w, l, fingers = inverter_size(size[key], f"inverter {index} {key}")
+            pair[key] = mos(layout, kind, w, l, fingers)
+        devices.append(pair)
+
+    pin = INVERTER_PIN
+    width = 3 * pin
+    columns, x = [], 0
+    for pair in devices:
+        wide = max(width, *(device.box.width() for device in pair.values()))
+        wide = tech.snap_up(wide)
+        columns.append((x, wide))
+        x += wide + INVERTER_GAP
+    half = tech.nm("Cnt_a") // 2 + tech.nm("Cnt_c")
+
+    # rows and rings
+    ring_side = ring_width()
+    n_low = min(pair["n"].box.bottom for pair in devices)
+    n_high = max(pair["n"].box.top for pair in devices)
+    n_base = ring_side + RING_CLEARANCE - n_low
+    inner = db.Box(-RING_CLEARANCE, ring_side, x - INVERTER_GAP + RING_CLEARANCE,
+                   n_base + n_high + RING_CLEARANCE)
+    inner = db.Box(inner.left - inner.left % tech.GRID, inner.bottom, tech.snap_up(inner.right), tech.snap_up(inner.top))
+    p_ring = ring(layout, "p", inner, "vss", f"p_{name}")
+    canvas.place(p_ring.canvas)
+    p_low = min(pair["p"].box.bottom for pair in devices)
+    p_high = max(pair["p"].box.top for pair in devices)
+    n_floor = p_ring.outer.top + RING_GAP
+    p_base = n_floor + ring_side + RING_CLEARANCE - p_low
+    inner = db.Box(p_ring.inner.left, n_floor + ring_side, p_ring.inner.right,
+                   tech.snap_up(p_base + p_high + RING_CLEARANCE))
+    n_ring = ring(layout, "n", inner, "vdd", f"n_{name}")
+    canvas.place(n_ring.canvas)
+    bank = Bank(canvas, [p_ring, n_ring])
+
+    top = n_ring.outer.top + INVERTER_PIN
+    for (left, wide), pair in zip(columns, devices):
+        straps = {}
+        for key, base in (("n", n_base), ("p", p_base)):
+            device = pair[key]
+            shift = left + (wide - device.box.width()) // 2 - device.box.left
+            shift -= shift % tech.GRID
+            canvas.place(device.canvas, shift, base)
+            for terminal, strap in device.terminals.items():
+                moved = strap.moved(shift, base)
+                canvas.rect("Metal1", left, moved.bottom, left + wide, moved.top)
+                straps[key + terminal] = moved.center().y
+        x_in, x_source, x_out = left + pin // 2, left + pin // 2 + pin, left + pin // 2 + 2 * pin
+
+        # input
+        bottom = p_ring.outer.bottom - INVERTER_PIN
+        for y in (straps["ng"], straps["pg"]):
+            canvas.via(1, 2, x_in, y)
+        canvas.rect("Metal2", x_in - half, bottom, x_in + half, straps["pg"] + half)
+        bank.inputs.append(db.Box(x_in - half, bottom, x_in + half, bottom + 2 * half))
+
+        # sources to their rings
+        for y_strap, guard in ((straps["ns"], p_ring), (straps["ps"], n_ring)):
+            y_ring = guard.outer.bottom + guard.width // 2
+            y_ring -= y_ring % tech.GRID
+            for y in (y_strap, y_ring):
+                canvas.via(1, 2, x_source, y)
+            canvas.rect("Metal2", x_source - half, y_ring - half, x_source + half, y_strap + half)
+
+        # output
+        for y in (straps["nd"], straps["pd"]):
+            canvas.via(1, 3, x_out, y)
+        canvas.via(3, 5, x_out, top)
+        canvas.rect("Metal3", x_out - half, straps["nd"] - half, x_out + half, top + half)
+        reach = tech.metal_rules(5)["width"] // 2
+        stub = least_length(5)
+        bank.outputs.append(canvas.rect("Metal5", x_out - reach, top - reach, x_out + reach, top - reach + stub))
+    return bank

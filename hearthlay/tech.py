@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -171,3 +172,37 @@ def mim_floor(kit=KIT):
     while side * side < round(area * 1e6):
         side += GRID
     return side
+
+
+def mim_rules(kit=KIT):
+    """MIM and Vmim rule values in nm (areas in nm2), and the TopMetal1 rules that a top plate meets."""
+    values = rules(kit)
+    missing = [name for name in ("Mim_a", "Mim_b", "Mim_c", "Mim_d", "Mim_e", "Mim_f", "Mim_g", "TV1_a", "TV1_b",
+                                 "TV1_d", "TM1_a", "TM1_b") if name not in values]
+    if missing:
+        raise KitError(f"the kit's rule file lacks {', '.join(missing)}")
+    return {
+        "width": nm("Mim_a", kit),
+        "space": nm("Mim_b", kit),
+        "bottom_enclosure": nm("Mim_c", kit),
+        "via_enclosure": nm("Mim_d", kit),
+        "top_space": nm("Mim_e", kit),
+        "least_area": round(values["Mim_f"] * 1e6),
+        "largest_area": round(values["Mim_g"] * 1e6),
+        "via": nm("TV1_a", kit),
+        "via_space": nm("TV1_b", kit),
+        "top_via_enclosure": nm("TV1_d", kit),
+        "top_width": nm("TM1_a", kit),
+        "top_metal_space": nm("TM1_b", kit),
+        "via4_space": magic_spacing("mimcap", "via4/m5", kit),
+    }
+
+
+@lru_cache(maxsize=None)
+def magic_spacing(first, second, kit=KIT):
+    """A spacing rule in nm from the kit's Magic DRC deck, for rules that its KLayout rule file does not hold."""
+    path = kit_file("libs.tech/magic/ihp-sg13g2-drc.tech", kit)
+    found = re.search(rf"^\s*spacing\s+{re.escape(first)}\s+{re.escape(second)}\s+(\d+)\b", path.read_text(), re.M)
+    if not found:
+        raise KitError(f"{path}: no spacing rule from {first} to {second}")
+    return int(found[1])

@@ -15,16 +15,22 @@ VERSION = "v {xschem version=3.4.7 file_version=1.2\n* " + NOTE + "\n}"
 FOLDER = Path(__file__).resolve().parent.parent / "xschem"
 RCFILE = FOLDER / "xschemrc"
 
-# kit symbol, its pins in netlist order with their offsets, and whether w and l are written in metres
-# (the tap symbols compute R from w and l with a Tcl expression, which takes no unit suffix)
-SYMBOLS = {
-    "sg13_lv_nmos": ("sg13g2_pr/sg13_lv_nmos.sym", [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)], False),
-    "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym", [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)], False),
-    "ptap1": ("sg13g2_pr/ptap1.sym", [("P", 0, -30), ("M", 0, 30)], True),
-    "ntap1": ("sg13g2_pr/ntap1.sym", [("P", 0, -30), ("M", 0, 30)], True),
-}
 MOS_PARAMS = ("w", "l", "ng", "m")
 TAP_PARAMS = ("w", "l")
+CAP_PARAMS = ("w", "l", "m")
+
+# kit symbol, its pins in netlist order with their offsets, whether w and l are written in metres, and the
+# parameters it takes (the tap and MIM symbols compute R or C from w and l with a Tcl expression, which takes
+# no unit suffix)
+SYMBOLS = {
+    "sg13_lv_nmos": ("sg13g2_pr/sg13_lv_nmos.sym", [("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0)], False,
+                     MOS_PARAMS),
+    "sg13_lv_pmos": ("sg13g2_pr/sg13_lv_pmos.sym", [("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0)], False,
+                     MOS_PARAMS),
+    "ptap1": ("sg13g2_pr/ptap1.sym", [("P", 0, -30), ("M", 0, 30)], True, TAP_PARAMS),
+    "ntap1": ("sg13g2_pr/ntap1.sym", [("P", 0, -30), ("M", 0, 30)], True, TAP_PARAMS),
+    "cap_cmim": ("sg13g2_pr/cap_cmim.sym", [("c0", 0, -30), ("c1", 0, 30)], True, CAP_PARAMS),
+}
 SIZE_KEYS = ("w", "l", "ng", "m")
 
 # schematic grid
@@ -54,11 +60,10 @@ def device_params(instance):
     if model not in SYMBOLS:
         raise tech.RuleError(f"instance {instance.name}: unknown model {model!r}; "
                              f"the schematic knows {', '.join(SYMBOLS)}")
-    pins = SYMBOLS[model][1]
+    _, pins, _, allowed = SYMBOLS[model]
     if len(instance.nets) != len(pins):
         raise tech.RuleError(f"instance {instance.name}: {len(instance.nets)} nets for {model}, "
                              f"which has {len(pins)} pins")
-    allowed = MOS_PARAMS if model.startswith("sg13_") else TAP_PARAMS
     for key in instance.params:
         if key not in allowed:
             raise tech.RuleError(f"instance {instance.name}: parameter {key!r} is not one of {', '.join(allowed)} for {model}")
@@ -66,9 +71,9 @@ def device_params(instance):
         if key not in instance.params:
             raise tech.RuleError(f"instance {instance.name}: {model} needs {key}")
     params = {"w": instance.params["w"], "l": instance.params["l"]}
-    if model.startswith("sg13_"):
-        params["ng"] = instance.params.get("ng", 1)
-        params["m"] = instance.params.get("m", 1)
+    for key in ("ng", "m"):
+        if key in allowed:
+            params[key] = instance.params.get(key, 1)
     for key, value in params.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
             raise tech.RuleError(f"instance {instance.name}: {key} = {value!r} is not a positive number")
@@ -204,7 +209,7 @@ def schematic_text(cell):
     # devices
     columns = math.ceil(math.sqrt(len(cell.instances)))
     for index, instance in enumerate(cell.instances):
-        symbol, pins, metres = SYMBOLS[instance.model]
+        symbol, pins, metres, _ = SYMBOLS[instance.model]
         params = device_params(instance)
         x = 100 + PITCH_X * (index % columns)
         y = PITCH_Y * (index // columns)
@@ -252,16 +257,18 @@ def written_here(path):
 # cells
 
 def cells():
-    from sar8 import comparator
+    from sar8 import cdac, comparator
     return [
         netlist.mos_subckt("nmos", 1.0, 0.13, 2),
         netlist.mos_subckt("pmos", 2.0, 0.13, 2),
         netlist.tap_subckt("ptap", 0.78, 0.78),
         netlist.tap_subckt("ntap", 0.78, 0.78),
+        netlist.cap_subckt(1.145, 1.145),
         netlist.ring_subckt("ptap", 2.0, 2.0),
         netlist.ring_subckt("ntap", 2.0, 2.0),
         netlist.pair_subckt("nmos", 4.0, 0.15, 2, 2),
         comparator.subckt(comparator.load_sizes()),
+        cdac.subckt(cdac.load_sizes()),
     ]
 
 
@@ -502,7 +509,7 @@ def check_run(result, schematic, output, cell_name):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m hearthlay.xschem")
     steps = parser.add_subparsers(dest="step", required=True)
-    write = steps.add_parser("write", help="write the symbol and schematic of every primitive and of sar8_comparator")
+    write = steps.add_parser("write", help="write the symbol and schematic of every primitive and of the sar8 cells")
     write.add_argument("outdir", nargs="?", default=str(FOLDER))
     spice = steps.add_parser("netlist", help="netlist one cell's schematic with xschem")
     spice.add_argument("cell")

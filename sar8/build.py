@@ -5,9 +5,9 @@ from pathlib import Path
 import klayout.db as db
 
 from hearthlay import tech
-from sar8 import comparator
+from sar8 import cdac, comparator
 
-CELLS = {"sar8_comparator": comparator}
+CELLS = {"sar8_comparator": comparator, "sar8_cdac": cdac}
 
 
 def write(module, sizes, gds, subckt):

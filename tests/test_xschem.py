@@ -36,7 +36,7 @@ def changed(cell, instance_name, **changes):
 # written views
 
 def test_every_primitive_and_the_comparator_has_views():
-    kinds = {"nmos", "pmos", "ptap", "ntap", "ring_p", "ring_n", "pair"}
+    kinds = {"nmos", "pmos", "ptap", "ntap", "cap_cmim", "ring_p", "ring_n", "pair"}
     assert all(any(name.startswith(kind) for name in CELLS) for kind in kinds)
     assert comparator.NAME in CELLS
 
@@ -80,6 +80,17 @@ def test_schematic_places_kit_symbols_with_the_subckt_values():
 def test_tap_values_are_written_in_metres_for_the_kit_formula():
     text = xschem.schematic_text(netlist.tap_subckt("ptap", 0.78, 1.5))
     assert "name=R1\nw=7.8e-07\nl=1.5e-06\nmodel=ptap1\n" in text
+
+
+def test_mim_views_put_the_top_plate_on_c0():
+    cell = netlist.cap_subckt(1.145, 1.145)
+    symbol = xschem.symbol_text(cell)
+    pins = re.findall(r"^B 5 .*\{name=(\w+) dir=(\w+)\}$", symbol, re.MULTILINE)
+    assert pins == [("top", "inout"), ("bottom", "inout")]
+    schematic = xschem.schematic_text(cell)
+    assert "C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1\nw=1.145e-06\nl=1.145e-06\nm=1\nmodel=cap_cmim\n" in schematic
+    assert "N 100 -30 100 -60 {lab=top}" in schematic
+    assert "N 100 30 100 60 {lab=bottom}" in schematic
 
 
 def test_lengths_keep_every_digit():
@@ -139,6 +150,35 @@ def test_unknown_parameter_is_refused():
         xschem.schematic_text(cell)
 
 
+def test_mim_with_a_mos_parameter_is_refused():
+    cell = netlist.Subckt("fingered_mim", ["top", "bottom"])
+    cell.add("C1", ["top", "bottom"], "cap_cmim", w=1.145, l=1.145, ng=2)
+    with pytest.raises(tech.RuleError, match=r"instance C1: parameter 'ng' is not one of w, l, m for cap_cmim"):
+        xschem.schematic_text(cell)
+
+
+def test_mim_with_three_nets_is_refused():
+    cell = netlist.Subckt("three_plates", ["top", "middle", "bottom"])
+    cell.add("C1", ["top", "middle", "bottom"], "cap_cmim", w=1.145, l=1.145)
+    with pytest.raises(tech.RuleError, match=r"instance C1: 3 nets for cap_cmim, which has 2 pins"):
+        xschem.symbol_text(cell)
+
+
+@pytest.mark.parametrize("w, l, message", [
+    (1.135, 1.5, r"cap_cmim w = 1.135 um is under .* 1.14 um \(MIM.a\)"),
+    (1.14, 1.14, r"cap_cmim w = 1.14 um by l = 1.14 um is 1.2996 um2, under .* 1.3 um2 \(MIM.f\)"),
+])
+def test_mim_under_the_rules_is_refused(w, l, message):
+    with pytest.raises(tech.RuleError, match=message):
+        netlist.cap_subckt(w, l)
+
+
+def test_mim_just_over_the_least_area_is_taken():
+    cell = netlist.cap_subckt(1.14, 1.145)
+    assert cell.name == "cap_cmim_w1140_l1145"
+    assert cell.text().splitlines()[1] == "XC1 top bottom cap_cmim w=1.14u l=1.145u m=1"
+
+
 def test_bus_net_is_refused():
     cell = netlist.Subckt("bus", ["d", "g", "s", "b"])
     cell.add("M1", ["d[0]", "g", "s", "b"], "sg13_lv_nmos", w=1.0, l=0.13)
@@ -166,6 +206,19 @@ def test_xschem_netlist_describes_the_subckt(name, tmp_path):
     path = xschem.run_netlist(name, tmp_path)
     assert path == tmp_path / f"{name}.spice"
     xschem.check_netlist_file(CELLS[name], path)
+
+
+def test_xschem_netlist_of_a_switch_and_mim_array(tmp_path):
+    cell = netlist.Subckt("sample_hold", ["vin", "clk", "hold", "vss"])
+    cell.add("M1", ["hold", "clk", "vin", "vss"], "sg13_lv_nmos", w=1.0, l=0.13, ng=1, m=1)
+    cell.add("C1", ["hold", "vss"], "cap_cmim", w=1.145, l=1.145, m=32)
+    assert xschem.directions(cell) == {"vin": "iopin", "clk": "ipin", "hold": "iopin", "vss": "iopin"}
+    xschem.write_views(cell, tmp_path)
+    path = xschem.run_netlist(cell.name, tmp_path / "out", folder=tmp_path)
+    xschem.check_netlist_file(cell, path)
+    _, _, devices = xschem.read_netlist(path.read_text(), str(path))
+    assert devices["XC1"] == ("cap_cmim", ["hold", "vss"],
+                              {"w": pytest.approx(1.145e-6), "l": pytest.approx(1.145e-6), "m": 32})
 
 
 def test_comparator_netlist_has_every_transistor(comparator_netlist):

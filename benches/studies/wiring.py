@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches.common import BenchError, read_values, run_ngspice
-from hearthlay.checks import wiring
+from hearthlay.checks import dac, wiring
 from sizing.adc import TYPICAL, SizingError
 from sizing.extract import extract
 from sizing.spice import header
@@ -44,9 +44,33 @@ def bias(vdd):
     return {"vdd": vdd, "vss": 0.0, "clk": 0.0, "inp": vdd / 2, "inn": vdd / 2}
 
 
+def dac_bias(vdd):
+    """The DAC in its sampling state, both top plates at mid-supply."""
+    from sar8 import cdac, switching
+
+    sources = {"vdd": vdd, "vss": 0.0, "topp": vdd / 2, "topn": vdd / 2}
+    for side in cdac.SIDES:
+        for name, _, level, _ in cdac.switched(switching.load()):
+            sources[cdac.control(side, name)] = vdd if level == "vss" else 0.0
+    return sources
+
+
+def dac_nets():
+    from sar8 import cdac, switching
+
+    return tuple(["topp", "topn"] + [cdac.bottom(side, name) for side in cdac.SIDES
+                                     for name, *_ in cdac.switched(switching.load())])
+
+
+# cell: (bias, nets of its table)
+CELLS = {"sar8_comparator": (bias, lambda: NETS), "sar8_cdac": (dac_bias, dac_nets)}
+
+
 def devices_of(netlist):
     found = []
     for element in netlist.devices:
+        if element.model == dac.MODEL:
+            continue
         if element.model not in MODELS:
             raise BenchError(f"{netlist.path} line {element.line}: {element.name} is a {element.model}; the study"
                              f" knows the capacitance of {' and '.join(MODELS)} only")
@@ -64,7 +88,7 @@ def node(netlist, net):
 
 
 def deck(netlist, devices, vdd):
-    sources = bias(vdd)
+    sources = cell_of(netlist)[0](vdd)
     if missing := [port for port in sources if port not in netlist.ports]:
         raise BenchError(f"{netlist.path}: {netlist.name} has no port {', '.join(missing)}")
     lines = [f"* {netlist.name} device capacitance in reset", header(TYPICAL).rstrip(),
@@ -112,13 +136,36 @@ def own_capacitance(devices, values, nets):
     return sums
 
 
+def cell_of(netlist):
+    if netlist.name not in CELLS:
+        raise BenchError(f"{netlist.path}: the study knows the bias of {', '.join(CELLS)}, not of {netlist.name}")
+    return CELLS[netlist.name]
+
+
+def mim_capacitance(netlist, nets):
+    """Each net's capacitance from the MIMs on it, by the kit's model at typical; a MIM counts on both plates."""
+    sums = dict.fromkeys(nets, 0.0)
+    mims = [element for element in netlist.devices if element.model == dac.MODEL]
+    if not mims:
+        return sums
+    _, found = dac.read(netlist.path)
+    model = dac.mim_model()
+    for mim in found:
+        for net in {mim.top, mim.bottom}:
+            if net in sums and mim.top != mim.bottom:
+                sums[net] += dac.mim_capacitance(mim.w, mim.l, model)
+    return sums
+
+
 def measure(netlist, nets, folder, vdd=TYPICAL.vdd):
     missing = [net for net in nets if net not in netlist.nets]
     if missing:
         raise BenchError(f"{netlist.path}: no net {', '.join(missing)} in {netlist.name}")
     devices = devices_of(netlist)
     (path,) = run_ngspice(folder, deck(netlist, devices, vdd), ["op.txt"])
-    return own_capacitance(devices, read_op(path, devices), nets)
+    mos = own_capacitance(devices, read_op(path, devices), [net for net in nets if net not in ("topp", "topn")])
+    mims = mim_capacitance(netlist, nets)
+    return {net: mos.get(net, 0.0) + mims[net] for net in nets}
 
 
 def table(nets, devices, wires):
@@ -154,8 +201,9 @@ def main(argv=None):
             print(f"wrote {folder / 'extracted' / 'sar8_comparator.spice'}")
             return 0
         netlist = wiring.read(args.netlist)
-        devices = measure(netlist, NETS, Path(args.out))
-        print(table(NETS, devices, wiring.per_net(netlist)))
+        nets = cell_of(netlist)[1]()
+        devices = measure(netlist, nets, Path(args.out))
+        print(table(nets, devices, wiring.per_net(netlist)))
     except (BenchError, SizingError, wiring.CheckError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,6 @@
+* bpb is one line with m=2, so two units
+.subckt dac topp bpa bpb vss
+X0 topp bpa cap_cmim l=2u w=2u
+X1 topp bpb cap_cmim l=2u w=2u m=2
+Cw0 topp vss 1e-15
+.ends
