@@ -52,7 +52,7 @@ signoff: all
 
 studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt \
 	$(BUILD)/studies/wiring.txt $(BUILD)/studies/clock_edge.txt $(BUILD)/studies/dac_wiring.txt \
-	$(BUILD)/studies/dac_settle.txt
+	$(BUILD)/studies/dac_settle.txt $(BUILD)/studies/dac_drive.txt
 
 # needs the offset runs of a signoff run
 OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16
@@ -86,6 +86,11 @@ $(BUILD)/studies/dac_wiring.txt: benches/studies/wiring.py hearthlay/checks/wiri
 $(BUILD)/studies/dac_settle.txt: benches/studies/dac_settle.py sizing/spice.py $(DAC)
 	mkdir -p $(BUILD)/studies
 	$(PYTHON) -m benches.studies.dac_settle $(DAC) --out $(BUILD)/studies/dac_settle > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/dac_drive.txt: benches/studies/dac_drive.py sizing/spice.py
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.dac_drive --out $(BUILD)/studies/dac_drive > $@ || { rm -f $@; exit 1; }
 	cat $@
 
 $(BUILD)/studies/%.log: benches/studies/%.sp

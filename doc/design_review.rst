@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from its second round, which measured the extracted comparator of the first landing. Rows S1 onward are failures that the project's own runs and checks found, and row S13 is a cost that the mirror-symmetric layout of the comparator accepts. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
+Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from its second round, which measured the extracted comparator of the first landing. Rows S1 onward are failures and costs that the project's own runs, checks and layouts found; rows S13, S14, S17 and S18 are costs that the layouts accept. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - A 1.14 um square MIM has 1.2996 um2, under the 1.30 um2 of MIM.f, so every unit and dummy would fail DRC.
      - Blocks sign-off
      - The unit floor is the larger of MIM.a and the square root of MIM.f, on the grid, which gives 1.145 um. ``hearthlay.tech.mim_floor`` reads both rules from the kit.
-     - ``tests/test_devices.py::test_mim_floor_is_the_larger_of_width_and_area``; DRC of ``sar8_cdac`` is open (``hearthlay:cell:sar8_cdac``)
+     - ``tests/test_devices.py::test_mim_floor_is_the_larger_of_width_and_area``, ``tests/test_cdac.py`` (MIM.a and MIM.f just past and just within); ``signoff run`` DRC of ``sar8_cdac``, whose 176 units and dummies a side are all at the floor
    * - R5
      - At ss, -40 C and 1.08 V a 1/0.13 um and 2/0.13 um transmission gate has about 120 kOhm at vdd/2, so a 0.1 V step leaves 6 LSB after 50 ns.
      - Misses a row at a crossing
@@ -105,8 +105,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R15
      - Top-plate or bit-line difference is DNL: at code 128, 1 fF of difference between 64 units and 63 moves the transition by about 0.23 LSB, and the first comparator's like nets differed by 1 to 2 fF.
      - Misses DNL rows
-     - Not built yet. Mirror-image arrays, drivers and core routing, with the top plates within 0.4 fF and each bit within 0.1 unit in the extracted DAC and core.
-     - Open: ``hearthlay:review:dac_symmetry``
+     - The two sides of ``sar8_cdac`` are one cell placed twice, the second mirrored about the axis, so their arrays, bit lines and drivers are mirror images. Every group of two or more units has its centroid on the array's centre, one TopMetal1 plate covers every unit alike out to a ring of shorted dummies, and the bit lines drop from tabs under the plates. In the extracted cell every weight lies within 0.041 unit of its count (``b1_vdd``), and the two top plates' parasitics are 19.512 fF each, 0.000 fF apart (Capacitor DAC, Extracted weights). The core's routing, with the comparator's inputs and the sampling switches on the top plates, is not drawn yet.
+     - ``make check-dac`` (in CI: weights within 0.1 unit, parasitics within 0.4 fF); ``tests/test_dac_check.py``; open for the core: ``hearthlay:review:dac_symmetry``
    * - R16
      - The cold crossing sets the tail, so the fault's catch is thin: with ss at -40 C 1.13 times slower, a quarter tail would give about 140 ns, plus a shortest loop of 19 ns, a 6% catch.
      - Costs rework
@@ -182,3 +182,28 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Costs margin
      - None. The mirror needs it, because the common-centroid pair crossed ``dip`` and ``din``, and a shift that is the same at every decision costs no DNL (Comparator, Layout). It moves the transfer curve as the switching point of row S10 does.
      - ``signoff run`` rows ``comparator_offset_spread`` and ``comparator_offset_spread_mc``; ``offset`` bench, ``offset_1_mv``
+   * - S14
+     - The DAC's bit lines couple to each other more than to their capacitors. Up to six lines run under each column of units at minimum space, beside the bottom plates of neighbouring units, so in the extracted ``sar8_cdac`` the MSB halves' lines carry 124.2 fF and 144.7 fF of wiring against 70.5 fF of their own MIMs and drains, and 38.9 fF of it between the two halves. With every line on Metal3 it was 170 fF and 206 fF of coupling.
+     - Costs margin
+     - Like lines are kept two slots apart by alternating Metal3 and Metal2 under each column. The coupling costs no accuracy, since every line is held by its driver, but the drivers are sized for it and it draws supply charge on every switching; the supply-current rows, measured by ``convert``, carry it. Wider line spacing would take a larger unit pitch.
+     - Capacitor DAC, Wiring per net (``make studies``, ``benches/studies/wiring.py``); open: ``sar8:spec:supply_current``
+   * - S15
+     - The kit's KLayout deck does not check how near a Via4 may come to a MIM, but its Magic deck keeps a Via4 0.81 um from the MIM over it (MIM.i). A bottom plate contacted from below inside its 0.6 um of Metal5 would pass sign-off and break that rule.
+     - Misses DRC on a later block
+     - Each unit's bottom plate carries a tab with its Via4 at 0.81 um from the MIM, read by ``hearthlay.tech.mim_rules`` from the kit's Magic deck, at the cost of 0.45 um of pitch a row.
+     - ``tests/test_cdac.py::test_mim_rules_come_from_the_kit``; ``hearthlay.structures.cap_array``
+   * - S16
+     - A switching bit line kicks the lines it couples to, and the disturbed group moves the top plate until its holding device pulls it back. With the least holding devices (0.3 um NMOS, 0.6 um PMOS) the rise of ``b1_vss`` kicked ``b1_vdd`` by 212 mV, 54 mV at the top plate, and the top plate took 3.083 ns to settle to LSB/4 at slow_hot, against 3.925 ns. The switching driver alone would have taken under 2 ns.
+     - Costs margin
+     - The MSB halves' holding devices are doubled, ``b1_vss``'s NMOS to 0.6 um and ``b1_vdd``'s PMOS to 1.2 um. The slowest step is now ``b1_vdd`` at 2.162 ns at slow_hot, 1.932 ns at ss, -40 C, 1.08 V (Capacitor DAC, Drivers).
+     - ``make studies`` (``benches/studies/dac_settle.py``); ``tests/test_dac_settle.py``
+   * - S17
+     - The switching list assumes an array gain of 0.95, and the DAC alone gives 0.942 at typical (19.512 fF of top-plate parasitic on 315.11 fF of array); the core will add the comparator's inputs and the sampling switches.
+     - Costs margin
+     - None. The gain sets only the common modes of the sizing and the benches, and 0.942 against 0.95 moves the eighth decision's common mode by 0.04 mV. The ``loop`` bench will take the gain from the extracted core.
+     - ``make check-dac``; open: ``hearthlay:bench:loop``
+   * - S18
+     - The common-centroid placement balances each group's centroid but not its share of the array's edge. Of the 44 units on the edge of the 8 by 16 array, ``b3_vss`` has all 8 of its own and ``b3_vdd`` 2 of 8; an edge unit that differed from an inner one would weigh ``b3_vss`` against ``b3_vdd``.
+     - Costs margin
+     - None. The dummy ring gives the edge units an inner unit's surroundings, and in the extracted cell ``b3_vss`` weighs 8.0232 units against ``b3_vdd``'s 8.0116. Systematic gradients beyond a linear one are not modelled here.
+     - ``make check-dac``; Capacitor DAC, Layout

@@ -96,3 +96,35 @@ def ring_subckt(kind, w, l):
     cell = Subckt(f"ring_{kind[0]}", ["t", "b"])
     cell.add("R1", ["t", "b"], f"{kind}1", w=w, l=l)
     return cell
+
+
+def cap_array_subckt(counts, names=None, w=1.145, name=None):
+    """The groups of a capacitor array on one top plate; the shorted dummies are left out, as LVS drops them."""
+    from .devices import check_cap
+    check_cap(w, w)
+    names = list(names) if names is not None else [f"g{index}" for index in range(len(counts))]
+    if len(names) != len(counts) or len(set(names)) != len(names):
+        raise tech.RuleError(f"names {names!r} do not name each of the {len(counts)} groups once")
+    cell = Subckt(name or "cap_array_" + "_".join(str(count) for count in counts), ["top"] + names)
+    for index, (group, count) in enumerate(zip(names, counts)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise tech.RuleError(f"group {group}: count {count!r} is not a whole number of units, at least 1")
+        cell.add(f"C{index}", ["top", group], "cap_cmim", w=w, l=w, m=count)
+    return cell
+
+
+def inverters_subckt(sizes, name=None):
+    """A bank of inverters, each {"n": {w, l, fingers}, "p": {...}}: ports in<k> and out<k>, then vdd and vss."""
+    from .devices import MODELS
+    from .structures import inverter_size
+    if not sizes:
+        raise tech.RuleError("an inverter bank needs at least one inverter")
+    count = len(sizes)
+    ports = [f"in{index}" for index in range(count)] + [f"out{index}" for index in range(count)] + ["vdd", "vss"]
+    cell = Subckt(name or f"inverters_{count}", ports)
+    for index, size in enumerate(sizes):
+        for kind, key, rail in (("nmos", "n", "vss"), ("pmos", "p", "vdd")):
+            w, l, fingers = inverter_size(size.get(key), f"inverter {index} {key}")
+            cell.add(f"M{key.upper()}{index}", [f"out{index}", f"in{index}", rail, rail], MODELS[kind], w=w, l=l,
+                     ng=fingers, m=1)
+    return cell

@@ -209,9 +209,6 @@ def centroid_placement(counts, rows, columns):
     if len(odd) > 1 or (odd and not has_centre):
         raise tech.RuleError(f"groups {', '.join(str(index) for index in odd)} have odd counts over 1, which cannot "
                              "share the array's centre" + ("" if has_centre else " of an even array"))
-    if odd and len(singles) % 2:
-        raise tech.RuleError(f"group {odd[0]}, of odd count, takes the centre, so the {len(singles)} single units "
-                             "cannot stand in pairs about it")
 
     places = {index: [] for index in range(len(counts))}
     free = {(r, c) for r in range(rows) for c in range(columns)}
@@ -268,7 +265,7 @@ def distance(place, centre):
     return ((place[0] - centre[0]) ** 2 + (place[1] - centre[1]) ** 2) ** 0.5
 
 
-ARRAY_LINE = 410  # nm between the bit lines under a column, Metal3 width and space
+ARRAY_LINE = 410  # nm between the bit lines under a column, a line's width and space
 LINE_METALS = ("Metal3", "Metal2")  # alternate slots, so that like lines lie two slots apart
 
 
@@ -276,8 +273,8 @@ def cap_array(layout, counts, names=None, w=None, rows=None, name="cap_array"):
     """Unit cap_cmims of side w (um; the kit's floor by default) in common centroid, inside a ring of shorted dummies.
 
     counts lists the units of each group; names, the groups' bit lines. Each unit's bottom plate drops through a
-    Via4 on a tab, no nearer its MIM than MIM.i of the kit's Magic deck, to its group's Metal3 line under its column;
-    the lines end on one Metal4 track a group below the array. One TopMetal1 plate covers the units and the gaps
+    Via4 on a tab, no nearer its MIM than MIM.i of the kit's Magic deck, to its group's line under its column, on
+    Metal3 or Metal2 by turns; the lines end on one Metal4 track a group below the array. One TopMetal1 plate covers the units and the gaps
     between them, out to the dummies' Metal5, so every unit sees the same top-plate metal. The dummies' top and
     bottom plates are joined at the ring's corners, where Metal4 pads reach them.
     """

@@ -160,6 +160,7 @@ def layout(sizes, layout=None):
 
     # fixed unit and dummies to vss down the axis
     half = via_pad(4, 1, 4)
+    line = tech.metal_rules(4)["width"] // 2
     tie = min(array.ties, key=lambda box: (box.left, box.bottom)).moved(shift, 0)
     fixed_y, fixed_left, _ = array.tracks["fixed"]
     p_ring, n_ring = (ring for ring in bank.rings)
@@ -171,7 +172,7 @@ def layout(sizes, layout=None):
         xs = sorted((sign * tie.center().x, 0))
         canvas.rect("Metal4", xs[0] - half, tie.center().y - half, xs[1] + half, tie.center().y + half)
         xs = sorted((sign * (fixed_left + shift), 0))
-        canvas.rect("Metal4", xs[0] - half, fixed_y - half, xs[1] + half, fixed_y + half)
+        canvas.rect("Metal4", xs[0] - half, fixed_y - line, xs[1] + half, fixed_y + line)
     canvas.rect("Metal4", -half, vss_y - half, half, tie.center().y + half)
     canvas.via(1, 4, 0, vss_y)
 

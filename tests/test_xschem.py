@@ -36,7 +36,7 @@ def changed(cell, instance_name, **changes):
 # written views
 
 def test_every_primitive_and_the_comparator_has_views():
-    kinds = {"nmos", "pmos", "ptap", "ntap", "cap_cmim", "ring_p", "ring_n", "pair"}
+    kinds = {"nmos", "pmos", "ptap", "ntap", "cap_cmim", "ring_p", "ring_n", "pair", "cap_array", "inverters"}
     assert all(any(name.startswith(kind) for name in CELLS) for kind in kinds)
     assert comparator.NAME in CELLS
 

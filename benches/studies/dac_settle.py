@@ -70,12 +70,8 @@ def deck(netlist, corner, scheme):
     return "\n".join(lines)
 
 
-def settle(time, top, plan, vdd, window=WINDOW):
-    """Each step's size, its settling time to LSB/4 from its control's mid-edge, and its error after window ns.
-
-    The LSB is the differential one, vdd times the array's gain over 128, and the gain is taken from the steps
-    themselves: the switched units' steps add up to the gain times the switched units' share of vdd.
-    """
+def settle(time, top, plan):
+    """Each step's group, its control's mid-edge and its window's end (s), its size and its final value (V)."""
     if len(time) < 2 or np.any(np.diff(time) <= 0):
         raise BenchError("the step waveform's time does not rise")
     steps = []
@@ -91,8 +87,12 @@ def settle(time, top, plan, vdd, window=WINDOW):
 
 
 def judge(time, top, plan, units, vdd, window=WINDOW):
-    """Steps with their settling times (ns) and their errors after window ns, in LSB."""
-    raw = settle(time, top, plan, vdd, window)
+    """Steps with their settling times to LSB/4 from the mid-edge (ns), and their errors after window ns, in LSB.
+
+    The LSB is the differential one, vdd times the array's gain over 128, and the gain is taken from the steps
+    themselves: the switched units' steps add up to the gain times the switched units' share of vdd.
+    """
+    raw = settle(time, top, plan)
     switched = sum(units.values())
     gain = sum(abs(step) for _, _, _, step, _ in raw) / vdd * 128 / switched
     lsb = vdd * gain / 128

@@ -1,8 +1,8 @@
 # hearthlay
 
-hearthlay is a Python library of layout generators for the IHP SG13G2 process. It draws its own sg13_lv_nmos, sg13_lv_pmos and tap devices with klayout.db, builds guard rings, matched pairs, routed device rows and mirror-symmetric blocks from them, and writes the xschem symbol and schematic of what it draws. No kit PCell or kit macro is placed or copied.
+hearthlay is a Python library of layout generators for the IHP SG13G2 process. It draws its own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and tap devices with klayout.db, builds guard rings, matched pairs, routed device rows, mirror-symmetric blocks, common-centroid capacitor arrays in rings of dummies and inverter banks from them, and writes the xschem symbol and schematic of what it draws. No kit PCell or kit macro is placed or copied.
 
-The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The first block drawn is the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair.
+The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The blocks drawn so far are the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair, and the capacitor DAC, `sar8_cdac`, both sides' arrays of 128 unit MIMs with the bottom-plate drivers of every switched group.
 
 ## Setting up
 
@@ -15,7 +15,7 @@ Then two commands do the work:
     make        # every layout, netlist and view, into build/
     make test   # the tests (pytest)
 
-`make check-rings` runs the project's guard-ring closure check on every built layout. `make check-wiring` extracts the comparator with `signoff extract` and fails unless its like nets (`dip` and `din`, `outp` and `outn`) carry wiring within 1% of each other and its total wiring is at most 60 fF. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
+`make check-rings` runs the project's guard-ring closure check on every built layout. `make check-wiring` extracts the comparator with `signoff extract` and fails unless its like nets (`dip` and `din`, `outp` and `outn`) carry wiring within 1% of each other and its total wiring is at most 60 fF. `make check-dac` extracts the DAC and fails unless every switched group's capacitance to its top plate lies within 0.1 unit of its count, the two top plates' parasitics lie within 0.4 fF of each other, and every group lies within 30% of its units times the kit model's unit capacitance. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
 
 ## Sign-off
 
@@ -36,5 +36,5 @@ and judges DRC, LVS, extraction, the specification's rows over corners and misma
 | `sizing/` | the sizing method |
 | `benches/` | the benches (`noise`, `offset`), and the design review's studies |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the comparator and its sizing |
+| `doc/` | the design review, the comparator and its sizing, the capacitor DAC |
 | `tests/` | pytest, with `cases/`, `fixtures/` and the fault patches in `faults/` |
