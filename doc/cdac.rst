@@ -252,52 +252,52 @@ The device column holds the MIMs' model values, counted on both plates, and the 
      - 1.76
    * - ``bpp1_vdd``
      - 70.43
-     - 144.73
-     - 2.06
+     - 144.72
+     - 2.05
    * - ``bpp2_vss``
      - 35.35
-     - 98.44
+     - 98.43
      - 2.78
    * - ``bpp2_vdd``
      - 35.36
-     - 102.79
+     - 102.78
      - 2.91
    * - ``bpp3_vss``
      - 17.94
-     - 57.44
+     - 57.43
      - 3.20
    * - ``bpp3_vdd``
      - 17.95
-     - 56.63
+     - 56.62
      - 3.15
    * - ``bpp4_vss``
      - 9.28
-     - 35.88
+     - 35.87
      - 3.86
    * - ``bpp4_vdd``
      - 9.35
-     - 30.23
+     - 30.22
      - 3.23
    * - ``bpp5_vss``
      - 4.99
-     - 17.86
+     - 17.85
      - 3.58
    * - ``bpp5_vdd``
      - 5.05
-     - 16.64
+     - 16.63
      - 3.29
    * - ``bpp6_vss``
      - 2.84
-     - 10.67
+     - 10.66
      - 3.76
    * - ``bpp6_vdd``
      - 2.90
-     - 11.02
-     - 3.80
+     - 11.01
+     - 3.79
    * - ``bpp7_vss``
      - 2.84
-     - 9.15
-     - 3.23
+     - 9.14
+     - 3.22
 
 The top plate's wiring is 39.95 fF to the bit lines, which belongs to the weights, and 19.51 fF of parasitic. A bit line's wiring is mostly coupling to the other bit lines: the lines under a column and the bottom plates of neighbouring units lie at minimum space. ``bpp1_vss`` and ``bpp1_vdd`` couple by 38.9 fF. An earlier drawing of this cell with every line on Metal3, like lines 0.41 um apart, gave the MSB halves 170 fF and 206 fF of coupling to other nets in its extraction; alternating Metal3 and Metal2 brought that to 114 fF and 135 fF. The coupling costs no accuracy, since every bit line is held by its driver, but it loads the drivers and draws supply charge (design review, row S14).
 
@@ -327,79 +327,79 @@ A switching bit line also kicks the lines it couples to, and each of them distur
    * - ``b1_vss``
      - 85.77
      - 114.12
-     - 177.91
+     - 177.90
      - 4.85
      - PMOS 2.4
      - 2.40
      - 1.863
    * - ``b1_vdd``
      - 85.63
-     - 134.77
-     - 198.49
+     - 134.76
+     - 198.48
      - 4.85
      - NMOS 1.0
      - 3.60
      - 2.162
    * - ``b2_vss``
      - 42.92
-     - 93.36
-     - 130.77
+     - 93.35
+     - 130.76
      - 4.16
      - PMOS 1.4
      - 2.59
      - 1.752
    * - ``b2_vdd``
      - 42.81
-     - 97.81
-     - 135.15
+     - 97.80
+     - 135.14
      - 4.16
      - NMOS 0.6
      - 3.50
      - 1.333
    * - ``b3_vss``
      - 21.49
-     - 54.87
-     - 74.98
+     - 54.86
+     - 74.97
      - 3.47
      - PMOS 0.7
      - 2.48
      - 1.033
    * - ``b3_vdd``
      - 21.46
-     - 54.08
-     - 74.17
+     - 54.07
+     - 74.16
      - 3.47
      - NMOS 0.3
      - 3.20
      - 1.462
    * - ``b4_vss``
      - 10.69
-     - 34.64
-     - 44.99
+     - 34.63
+     - 44.98
      - 2.77
      - PMOS 0.6
      - 1.39
      - 0.797
    * - ``b4_vdd``
      - 10.73
-     - 28.96
-     - 39.35
+     - 28.95
+     - 39.34
      - 2.77
      - NMOS 0.3
      - 1.36
      - 0.557
    * - ``b5_vss``, ``b5_vdd``
      - 5.35
-     - 17.24, 16.02
-     - 22.51, 21.28
+     - 17.23, 16.01
+     - 22.50, 21.27
      - 2.08
      - PMOS 0.6, NMOS 0.3
      - 0.52, 0.55
      - 0.487, 0.512
    * - ``b6_vss``, ``b6_vdd``, ``b7_vss``
      - 2.68
-     - 8.84 to 10.69
-     - 11.49 to 13.36
+     - 8.83 to 10.68
+     - 11.48 to 13.35
      - 1.39
      - PMOS 0.6, NMOS 0.3
      - 0.18 to 0.23

@@ -5,7 +5,7 @@ import klayout.db as db
 
 from . import tech
 from .devices import check_mos, mos
-from .shapes import Canvas, min_area
+from .shapes import Canvas, min_area, via_pad
 
 RING_PREFIX = "ring_"
 RING_CLEARANCE = 500  # nm from any device shape to the ring's inner edge
@@ -459,7 +459,7 @@ def inverters(layout, sizes, name="inverters"):
         wide = tech.snap_up(wide)
         columns.append((x, wide))
         x += wide + INVERTER_GAP
-    half = tech.nm("Cnt_a") // 2 + tech.nm("Cnt_c")
+    half = via_pad(2, 1, 2)
 
     # rows and rings
     ring_side = ring_width()

@@ -98,10 +98,8 @@ def subckt(sizes):
 def side_layout(sizes, layout):
     """One side, drawn as the n side: the array with the axis on its left, its drivers below it.
 
-    Returns the cell, the array and the driver bank.
+    Returns the cell, the array, the driver bank, the array's shift across and the bank's place.
     """
-    import klayout.db as db
-
     from hearthlay import structures
     from hearthlay.shapes import Canvas
 
@@ -163,7 +161,7 @@ def layout(sizes, layout=None):
     line = tech.metal_rules(4)["width"] // 2
     tie = min(array.ties, key=lambda box: (box.left, box.bottom)).moved(shift, 0)
     fixed_y, fixed_left, _ = array.tracks["fixed"]
-    p_ring, n_ring = (ring for ring in bank.rings)
+    p_ring, n_ring = bank.rings
     vss_y = p_ring.outer.bottom + bank_y + p_ring.width // 2
     vss_y -= vss_y % tech.GRID
     vdd_y = n_ring.outer.bottom + bank_y + n_ring.width // 2
