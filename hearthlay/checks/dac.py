@@ -230,12 +230,7 @@ def main(argv=None):
     except CheckError as error:
         print(f"error: {error}")
         return 1
-    for line in lines:
-        print(line)
-    for fault in faults:
-        print(f"fail: {fault}")
-    print(f"{args.netlist}: {len(faults)} faults")
-    return 1 if faults else 0
+    return wiring.verdict(args.netlist, lines, faults)
 
 
 if __name__ == "__main__":

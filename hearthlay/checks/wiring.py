@@ -194,11 +194,16 @@ def main(argv=None):
     except CheckError as error:
         print(f"error: {error}")
         return 1
+    return verdict(args.netlist, lines, faults)
+
+
+def verdict(path, lines, faults):
+    """Print a check's lines and faults; the exit code, 1 when a fault was found."""
     for line in lines:
         print(line)
     for fault in faults:
         print(f"fail: {fault}")
-    print(f"{args.netlist}: {len(faults)} faults")
+    print(f"{path}: {len(faults)} faults")
     return 1 if faults else 0
 
 
