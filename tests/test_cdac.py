@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -8,6 +7,7 @@ from hearthlay import devices, netlist, structures, tech
 from hearthlay.checks import rings
 from hearthlay.shapes import Canvas
 from sar8 import cdac, switching
+from signoff_cell import run_checks
 
 ROOT = Path(__file__).resolve().parents[1]
 SPLIT = [32, 32, 16, 16, 8, 8, 4, 4, 2, 2, 1, 1, 1, 1]
@@ -25,24 +25,7 @@ def region(cell, name):
 
 def signoff_drc_lvs(tmp_path, name, layout, schematic):
     """signoff's drc and lvs on one cell: (passed, report)."""
-    gds = tmp_path / f"{name}.gds"
-    layout.write(str(gds))
-    (tmp_path / f"{name}.spice").write_text(schematic)
-    config = tmp_path / f"{name}.toml"
-    config.write_text(f"""kind = "analog"
-kit = "ihp-sg13g2"
-[[cell]]
-name = "{name}"
-layout = "{gds}"
-schematic = "{tmp_path / f'{name}.spice'}"
-[[corner]]
-name = "typical"
-process = "tt"
-vdd = 1.2
-temp = 27
-""")
-    run = subprocess.run(["signoff", "run", str(config), "--only", "drc,lvs", "--out", str(tmp_path / "signoff")],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    run = run_checks(tmp_path, name, layout, ["drc", "lvs"], schematic)
     lines = run.stdout.strip().splitlines()
     verdicts = [line for line in lines if line.split()[:2] in (["PASS", "drc"], ["PASS", "lvs"])]
     return run.returncode == 0 and len(verdicts) == 2, run.stdout + run.stderr

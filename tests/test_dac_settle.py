@@ -123,24 +123,15 @@ def test_missing_table_fails(tmp_path, split):
         measure(tmp_path / "steps.txt", split)
 
 
-def test_wrong_columns_fail(split):
-    with pytest.raises(BenchError, match=r"the columns are time v\(topn\), not time v\(topp\)"):
-        measure(CASES / "settle_header.txt", split)
-
-
-def test_garbled_row_fails(split):
-    with pytest.raises(BenchError, match=r"settle_garbled.txt line 3: .* is not a row of numbers"):
-        measure(CASES / "settle_garbled.txt", split)
-
-
-def test_time_that_does_not_rise_fails(split):
-    with pytest.raises(BenchError, match=r"time does not rise"):
-        measure(CASES / "settle_no_rise.txt", split)
-
-
-def test_waveform_that_stops_early_fails(split):
-    with pytest.raises(BenchError, match=r"step b7_vss: .* does not cover it"):
-        measure(CASES / "settle_short.txt", split)
+@pytest.mark.parametrize("name, message", [
+    ("settle_header.txt", r"the columns are time v\(topn\), not time v\(topp\)"),
+    ("settle_garbled.txt", r"settle_garbled.txt line 3: .* is not a row of numbers"),
+    ("settle_no_rise.txt", r"time does not rise"),
+    ("settle_short.txt", r"step b7_vss: .* does not cover it"),
+])
+def test_garbled_table_fails(split, name, message):
+    with pytest.raises(BenchError, match=message):
+        measure(CASES / name, split)
 
 
 # events

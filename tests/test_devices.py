@@ -1,13 +1,11 @@
-import subprocess
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from hearthlay import devices, netlist, structures, tech
 from hearthlay.shapes import Canvas
+from signoff_cell import run_checks
 
-ROOT = Path(__file__).resolve().parents[1]
 PAST_ARRAY = [(1.66, 1.66, 4, 4)]
 UNDER_ARRAY = [(1.655, 1.655, 4, 4), (1.66, 1.655, 5, 4), (1.655, 1.66, 4, 5)]
 LARGEST_TAP = (4.0, 4.0)
@@ -129,21 +127,7 @@ def test_taps_pass_signoff_drc(tmp_path):
             top.place(tap.canvas, column * 8000, row * 8000)
         columns, rows, across, up = cut_array(tap)
         assert across == up == {tech.nm("Cnt_b1")} and min(columns, rows) > round(tech.rule("Cnt_b1_nr"))
-    layout.write(str(tmp_path / "taps.gds"))
-    config = tmp_path / "taps.toml"
-    config.write_text(f"""kind = "analog"
-kit = "ihp-sg13g2"
-[[cell]]
-name = "taps"
-layout = "{tmp_path / 'taps.gds'}"
-[[corner]]
-name = "typical"
-process = "tt"
-vdd = 1.2
-temp = 27
-""")
-    run = subprocess.run(["signoff", "run", str(config), "--only", "drc", "--out", str(tmp_path / "signoff")],
-                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    run = run_checks(tmp_path, "taps", layout, ["drc"])
     lines = run.stdout.strip().splitlines()
     report = run.stdout + run.stderr
     drc = [line for line in lines if line.split()[:2] in (["PASS", "drc"], ["FAIL", "drc"], ["ERROR", "drc"])]
