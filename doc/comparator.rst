@@ -25,7 +25,7 @@ Comparator
 Layout
 ------
 
-The layout is drawn by ``sar8.comparator.layout`` with the library's mirror block (``hearthlay.mirror``). Every device on the p side has its mirror image on the n side about a vertical axis, with each net replaced by its partner (``dip`` and ``din``, ``inp`` and ``inn``, ``outp`` and ``outn``), so that like nets see the same wiring. Four rows are stacked, each in its own guard ring:
+The layout is drawn by ``sar8.comparator.layout`` with the library's mirror block (``hearthlay.symmetric``). Every device on the p side has its mirror image on the n side about a vertical axis, with each net replaced by its partner (``dip`` and ``din``, ``inp`` and ``inn``, ``outp`` and ``outn``), so that like nets see the same wiring. Four rows are stacked, each in its own guard ring:
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ Wiring
      - 56.69
      - 174.63
 
-``dip`` and ``din`` match exactly, since nothing distinguishes them but the mirror. ``outp`` and ``outn`` differ by 0.03 fF (0.50%), because one of their tracks lies above the other. The empty tracks around them keep the difference under 1%: with ``outn``'s track next to ``lt``'s it was 6.3%. In the same extraction the largest single coupling of the 56.69 fF is 10.87 fF between ``clk`` and ``vss``, which holds the tail's gates, and ``outp`` and ``outn`` share 2.36 fF.
+``dip`` and ``din`` match exactly, since nothing distinguishes them but the reflection about the axis. ``outp`` and ``outn`` differ by 0.03 fF (0.50%), because one of their tracks lies above the other. The empty tracks around them keep the difference under 1%: with ``outn``'s track next to ``lt``'s it was 6.3%. In the same extraction the largest single coupling of the 56.69 fF is 10.87 fF between ``clk`` and ``vss``, which holds the tail's gates, and ``outp`` and ``outn`` share 2.36 fF.
 
 Clock inverter
 ~~~~~~~~~~~~~~
@@ -306,7 +306,7 @@ The largest difference is 0.1465 mV, within LSB/32. At the split scheme's common
 Results
 ~~~~~~~
 
-Both schemes were measured on the mirror-symmetric comparator of sizing run ``sizing-dcf09c9c4d``, the split one by ``signoff run signoff/sar8.toml`` and the plain one by ``signoff sim signoff/sar8.toml offset -D scheme=plain --samples 40``, with the same seeds.
+Both schemes were measured on the symmetric comparator of sizing run ``sizing-dcf09c9c4d``, the split one by ``signoff run signoff/sar8.toml`` and the plain one by ``signoff sim signoff/sar8.toml offset -D scheme=plain --samples 40``, with the same seeds.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +330,7 @@ Both schemes were measured on the mirror-symmetric comparator of sizing run ``si
      - 1.0977 (sample 23)
      - 0.66, 3.95
 
-Without mismatch the mirror-symmetric comparator hardly depends on the common mode, even under plain switching. At typical its switching point goes from 0.055 mV at 0.6 V to 0.128 mV at 1.166 V, against 3.534 mV to 10.419 mV on the previous layout (run ``sizing-40375872f9``), and the plain scheme meets the row at the three corners. Mismatch still moves the point with the common mode. Under plain switching it goes from 23.749 mV to 34.039 mV in sample 23 and from 30.450 mV to 40.082 mV in sample 6, and the row fails in 23 of the 40 samples. Under the split scheme the point does not move at the three corners, and over the samples it moves by at most one grid interval across the 4.45 mV step before the eighth decision, so the row is met everywhere with a margin of more than 60 times. The split scheme is therefore kept, and the DAC is drawn from its list.
+Without mismatch the symmetric comparator hardly depends on the common mode, even under plain switching. At typical its switching point goes from 0.055 mV at 0.6 V to 0.128 mV at 1.166 V, against 3.534 mV to 10.419 mV on the previous layout (run ``sizing-40375872f9``), and the plain scheme meets the row at the three corners. Mismatch still moves the point with the common mode. Under plain switching it goes from 23.749 mV to 34.039 mV in sample 23 and from 30.450 mV to 40.082 mV in sample 6, and the row fails in 23 of the 40 samples. Under the split scheme the point does not move at the three corners, and over the samples it moves by at most one grid interval across the 4.45 mV step before the eighth decision, so the row is met everywhere with a margin of more than 60 times. The split scheme is therefore kept, and the DAC is drawn from its list.
 
 The switching point itself is smaller than on the previous layout, but not small. Without mismatch it is 0.05 mV at the three corners, where the previous layout gave 3.5 mV at typical. Over the 40 samples o_1 is 0.31 mV on average with a standard deviation of 11.1 mV, and reaches 30.45 mV (3.2 LSB) in sample 6, against 6.81 mV, 24.5 mV and 57.4 mV (sample 16) on the previous layout. It is constant over a conversion, so it does not enter DNL, but it shifts the whole transfer curve. A -1 dBFS sine leaves 130 mV of headroom at each end of the input range without offset, and 100 mV at one end in sample 6. Both the input pair's mismatch and the latch's, referred to the input through stage one's gain at the latch's release (4.79 to 6.38 over the samples, ``noise`` bench), enter it, and their shares were not separated here (design review, row S10).
 
@@ -471,7 +471,7 @@ where C_out is one output node's capacitance in differential mode: the extracted
 
     n = sum(gm) / gm_MSP,  A_2 = gm_MSP * T_2 / C_out
 
-C_out cancels, and the second form is the same figure in the devices' transconductances. sum(gm) is over the six devices with a drain on an output (MSP, MSN, MLNP, MLNN, MLPP, MLPN) at the held point, with 4 kT gm for each. The mirror draws some of them with source and drain swapped, so a device counts when either of the two lies on an output. The hand calculation covers thermal noise only, so it is compared with the white part of the bench's share, the density at the top of the sweep times sqrt(1 / (2 T_2)) over A_1. The rest of the share is the flicker noise of stage two's small devices. The terms were read at the last decision from the bench's stage-two decks that the ``signoff run`` of the section Results left, with the devices' operating points printed, and from its extracted netlist. An ac current driven differentially into the held outputs at 100 MHz gives a C_out of 14.6 to 14.9 fF, which includes the latch tail's node.
+C_out cancels, and the second form is the same figure in the devices' transconductances. sum(gm) is over the six devices with a drain on an output (MSP, MSN, MLNP, MLNN, MLPP, MLPN) at the held point, with 4 kT gm for each. The symmetric block draws some of them with source and drain swapped, so a device counts when either of the two lies on an output. The hand calculation covers thermal noise only, so it is compared with the white part of the bench's share, the density at the top of the sweep times sqrt(1 / (2 T_2)) over A_1. The rest of the share is the flicker noise of stage two's small devices. The terms were read at the last decision from the bench's stage-two decks that the ``signoff run`` of the section Results left, with the devices' operating points printed, and from its extracted netlist. An ac current driven differentially into the held outputs at 100 MHz gives a C_out of 14.6 to 14.9 fF, which includes the latch tail's node.
 
 .. list-table::
    :header-rows: 1

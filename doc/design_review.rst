@@ -80,12 +80,12 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R10
      - The tail search never acted. At a length of 0.5 um the smallest tail (0.6 um) summed 3.6 ns at the slowest input against 60 ns at slow_hot, so the search ended at its lower bound, stage one's gain at the latch's release stayed 1.7 to 2.6, and ``tail_quarter`` could not fail 150 ns.
      - Blocks sign-off
-     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget. On the mirror-symmetric layout at the split scheme's common modes that is 10 um, where it sums 65.077 ns at slow_hot against 46.745 ns at 8 um (on the previous layout it was 8 um, run ``sizing-40375872f9``). The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.45 um, which sums 59.817 ns at slow_hot against 61.242 ns one fine step narrower (run ``sizing-dcf09c9c4d``).
+     - The tail is four equal fingers. Its length is the shortest rung of the ladder 0.5, 1, 2, 4, 8, 10, 12, 14, 16 um at which the smallest width (four fingers of 0.3 um) misses the budget. On the symmetric layout at the split scheme's common modes that is 10 um, where it sums 65.077 ns at slow_hot against 46.745 ns at 8 um (on the previous layout it was 8 um, run ``sizing-40375872f9``). The width search then runs at slow_hot and ss_cold and keeps the wider result, four fingers of 0.45 um, which sums 59.817 ns at slow_hot against 61.242 ns one fine step narrower (run ``sizing-dcf09c9c4d``).
      - ``make sizing`` (``doc/sizing.rst``, sections Tail length and Tail width); ``tests/test_sizing.py`` (ladder and search tests)
    * - R11
      - The comparator's offset changes with the decisions' common mode. In the extracted comparator of the first landing, typical, from 0.6 V to 1.14 V the change was 46.3 mV rms over 40 samples (4.9 LSB), 29.7 mV of it nominal from unequal wiring of dip and din, and DNL at code 128 is the first decision's offset less the eighth's.
      - Blocks sign-off
-     - Split monotonic switching, one list in ``sar8/switching.toml``, holds the common mode at vdd/2 until the single unit of bit 7 lifts it by 0.95 vdd/256 before the eighth decision. The ``offset`` bench bisects the switching point at each decision's common mode on the extracted comparator. The mirror-symmetric layout is drawn (Comparator, Layout). It puts 5.14 fF of wiring on each of ``dip`` and ``din`` and 7.69 fF and 7.72 fF on ``outp`` and ``outn`` (0.50% apart), where the previous layout had 30.63 fF and 26.88 fF on the drains and 28.11 fF and 27.86 fF on the outputs. Without mismatch the switching point is 0.05 mV at the three corners, against 3.5 mV at typical on the previous layout. Under the split scheme the spread is 0 LSB at the three corners and at most 0.0039 LSB over the 40 typical samples, against 0.0078 to 0.0117 LSB and 1.0977 LSB under plain switching (23 of the 40 samples over 0.25 LSB), on the comparator of run ``sizing-dcf09c9c4d`` (Comparator, Offset across the common mode).
+     - Split monotonic switching, one list in ``sar8/switching.toml``, holds the common mode at vdd/2 until the single unit of bit 7 lifts it by 0.95 vdd/256 before the eighth decision. The ``offset`` bench bisects the switching point at each decision's common mode on the extracted comparator. The symmetric layout is drawn (Comparator, Layout). It puts 5.14 fF of wiring on each of ``dip`` and ``din`` and 7.69 fF and 7.72 fF on ``outp`` and ``outn`` (0.50% apart), where the previous layout had 30.63 fF and 26.88 fF on the drains and 28.11 fF and 27.86 fF on the outputs. Without mismatch the switching point is 0.05 mV at the three corners, against 3.5 mV at typical on the previous layout. Under the split scheme the spread is 0 LSB at the three corners and at most 0.0039 LSB over the 40 typical samples, against 0.0078 to 0.0117 LSB and 1.0977 LSB under plain switching (23 of the 40 samples over 0.25 LSB), on the comparator of run ``sizing-dcf09c9c4d`` (Comparator, Offset across the common mode).
      - ``signoff run`` rows ``comparator_offset_spread`` and ``comparator_offset_spread_mc``; ``signoff sim signoff/sar8.toml offset -D scheme=plain``; ``make check-wiring``; ``make studies`` (``benches/studies/offset_check.py``); ``tests/test_offset.py``, ``tests/test_switching.py``
    * - R12
      - A ptap or ntap of 1.66 um or more on both sides gets a contact array over 4 by 4 at the Cnt.b spacing (0.18 um), which Cnt.b1 (0.20 um) refuses.
@@ -95,7 +95,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R13
      - A tail sized on the schematic. With 18 to 20 fF of wiring on dip and din against about 5 fF of the devices' own, a tail sized to 60 ns on the schematic sums about 265 ns once drawn.
      - Blocks sign-off
-     - Every size that the searches try is drawn, extracted by ``signoff extract`` and simulated from its extracted netlist; the schematic is not simulated. Run ``sizing-dcf09c9c4d`` made 16 extractions and ends on the extracted mirror-symmetric comparator with 56.69 fF of wiring in all (174.63 fF on the previous layout), a tail of four fingers of 0.45 um by 10 um that sums 59.817 ns at slow_hot.
+     - Every size that the searches try is drawn, extracted by ``signoff extract`` and simulated from its extracted netlist; the schematic is not simulated. Run ``sizing-dcf09c9c4d`` made 16 extractions and ends on the extracted symmetric comparator with 56.69 fF of wiring in all (174.63 fF on the previous layout), a tail of four fingers of 0.45 um by 10 um that sums 59.817 ns at slow_hot.
      - ``make sizing`` (``doc/sizing.rst``, run ``sizing-dcf09c9c4d``)
    * - R14
      - A long tail is a clock load. A 2.4 um width floor at the needed W/L means a length of 8 to 16 um and 0.2 to 0.4 pF switched eight times a conversion, 10 to 20 uA at 5 MS/s.
@@ -135,7 +135,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S4
      - A ladder that doubles past 8 um. With the rungs 0.5, 1, 2, 4, 8, 16 um (run ``sizing-145ad0bf34``, ``python3 -m sizing --ladder 0.5,1,2,4,8,16``) the length lands at 16 um and the width search at 10.2 um, 163 um2 of gate; the reset check then widens reset1 to 0.8 um and reset2 to 0.7 um, the tail moves again to 11.0 um, and the run stops with "reset and tail widths still moved after 3 rounds". The summed time grows faster than the length, so a doubling step overshoots.
      - Costs rework
-     - The ladder takes 2 um steps past 8 um (8, 10, 12, 14, 16 um), so on the mirror-symmetric layout it lands at 10 um, the width search at 1.8 um, and the rounds settle at the smallest reset switches, 0.3 um for both (run ``sizing-dcf09c9c4d``). On the previous layout it landed at 8 um.
+     - The ladder takes 2 um steps past 8 um (8, 10, 12, 14, 16 um), so on the symmetric layout it lands at 10 um, the width search at 1.8 um, and the rounds settle at the smallest reset switches, 0.3 um for both (run ``sizing-dcf09c9c4d``). On the previous layout it landed at 8 um.
      - ``make sizing`` (``doc/sizing.rst``, section Tail length); ``tests/test_sizing.py`` (ladder tests)
    * - S5
      - The comparator draws 31.55 uA at typical, 28.15 uA at slow_hot and 35.50 uA at fast_cold at 5 MS/s (run ``sizing-dcf09c9c4d``), against its 10 uA share of the power budget. The tail's gate is 8.80 uA of it at typical. Most of the rest is supply charge while clk is high: stage two's reset switches hold outp and outn low until stage one has fallen, while the latch's tail and PMOS already pull them up, and the long tail makes that fall slow.
@@ -150,7 +150,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S7
      - The comparator kept by run ``sizing-2c2fc89f01`` had an offset without mismatch that moved with the decisions' common mode under plain switching: from 2.192 mV at the first decision to 7.029 mV at the eighth at slow_hot, and from 1.178 mV to 10.456 mV at ss_cold, a change of 9.278 mV, 1.1 LSB at 1.08 V.
      - Blocks sign-off
-     - The split scheme of row R11, and the mirror-symmetric layout. At the split scheme's common modes the kept comparator's switching point without mismatch is 0.049 mV at every decision at slow_hot and 0.016 mV at ss_cold, so it does not move within the sizing's bisection step of LSB/256 (run ``sizing-dcf09c9c4d``). On the previous layout it moved from 1.631 mV to 1.664 mV at slow_hot.
+     - The split scheme of row R11, and the symmetric layout. At the split scheme's common modes the kept comparator's switching point without mismatch is 0.049 mV at every decision at slow_hot and 0.016 mV at ss_cold, so it does not move within the sizing's bisection step of LSB/256 (run ``sizing-dcf09c9c4d``). On the previous layout it moved from 1.631 mV to 1.664 mV at slow_hot.
      - ``make sizing`` (``doc/sizing.rst``, section Balances, run ``sizing-dcf09c9c4d``); ``signoff run`` rows ``comparator_offset_spread`` and ``comparator_offset_spread_mc``
    * - S8
      - With the tail of row R10 the ``noise`` bench found no decision at typical and in 32 of 40 samples, and at slow_hot read an integration of 9 ps and a gain of 0.001. Integration now lasts 2.3 ns to 10.5 ns, past the bench's 2 ns window, and while stage two's reset switches hold the outputs against the latch's tail the outputs sit at up to 0.11 vdd and the clock edge kicks them to 0.10 vdd, so a release taken at vdd/10 fired on the kick.
@@ -160,7 +160,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S9
      - The tail that the budget sets does not raise stage one's gain at the latch's release. The ``noise`` bench of row S8, run on the extracted comparator of landing 8a2bfe7 (tail 0.6 um by 0.5 um) and on this one (tail of run ``sizing-2c2fc89f01``), gives at the first and the last decision's common mode 3.313 and 2.501 against 3.437 and 2.669 at typical, 2.963 and 2.625 against 2.830 and 2.292 at slow_hot, and 3.125 and 2.202 against 3.830 and 2.754 at fast_cold. Over the 40 typical samples the least gain falls from 2.827 to 1.202 (sample 28), where stage two's mismatch holds one output at 0.14 vdd and lets it reach vdd/5 before the drains have fallen. The noise of stage one falls from 0.3302 mV to 0.1514 mV at typical, since integration lasts longer.
      - Misses a row in use
-     - None in that landing. A slower integration gives stage one a longer time but no larger gain, which the pair's gm/I and the drains' swing set. On the mirror-symmetric layout the gain at the release is 4.115 to 6.080 at the three corners and 4.791 to 6.376 over the 40 typical samples (``signoff run``, sizes of run ``sizing-dcf09c9c4d``), and the latch's share, referred through it, is part of the ``noise`` bench's total (row C3).
+     - None in that landing. A slower integration gives stage one a longer time but no larger gain, which the pair's gm/I and the drains' swing set. On the symmetric layout the gain at the release is 4.115 to 6.080 at the three corners and 4.791 to 6.376 over the 40 typical samples (``signoff run``, sizes of run ``sizing-dcf09c9c4d``), and the latch's share, referred through it, is part of the ``noise`` bench's total (row C3).
      - ``signoff run`` (``noise`` bench, ``stage_one_gain_first``, ``stage_one_gain_last``, ``vn_latch_first_mv`` and ``vn_latch_last_mv``); rows ``comparator_noise`` and ``comparator_noise_mc``
    * - S10
      - The comparator's switching point is large. Over the 40 typical samples the first decision's is 0.31 mV on average with a standard deviation of 11.1 mV, and reaches 30.45 mV (3.2 LSB) in sample 6 (``signoff run``, sizes of run ``sizing-dcf09c9c4d``; 6.81 mV, 24.5 mV and 57.4 mV on the previous layout). It is the same at every decision under the split scheme, so it costs no DNL, but it shifts the transfer curve. A -1 dBFS sine leaves 130 mV at each end of the input range without offset, and 100 mV at one end in sample 6.
@@ -168,7 +168,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - None in this landing. The ``loop`` bench will carry each sample's switching points into SNDR, DNL and INL. The shares of the input pair and the latch were not separated.
      - ``signoff run`` (``offset`` bench, ``offset_1_mv``; Comparator, Offset across the common mode); open: ``hearthlay:review:comparator_offset``
    * - S11
-     - The ``noise`` bench measured a mismatch sample far from its switching point. In the first ``signoff run`` on the mirror-symmetric layout, with the transients at 1 mV either side of zero, ``comparator_noise_mc`` failed in 9 of the 40 samples, up to 3.4756 mV in sample 6. That sample's switching point is +30.45 mV, so the +1 mV transient was far from balance, and at the held point of stage two one output was already pulled down (``outp`` at 0.04 V, ``outn`` at 0.37 V). The latch's share rose to 3.47 mV, against 0.27 mV once the transients were centred.
+     - The ``noise`` bench measured a mismatch sample far from its switching point. In the first ``signoff run`` on the symmetric layout, with the transients at 1 mV either side of zero, ``comparator_noise_mc`` failed in 9 of the 40 samples, up to 3.4756 mV in sample 6. That sample's switching point is +30.45 mV, so the +1 mV transient was far from balance, and at the held point of stage two one output was already pulled down (``outp`` at 0.04 V, ``outn`` at 0.37 V). The latch's share rose to 3.47 mV, against 0.27 mV once the transients were centred.
      - Blocks sign-off
      - At each common mode the bench first finds the switching point by the ``offset`` bench's bisection, and its two transients straddle it by 1 mV either side. The bench fails if the switching point is not found. Sample 6 now gives 0.3052 mV, and the worst sample 0.3578 mV (sample 12).
      - ``tests/test_noise.py::test_decision_decks_straddle_the_switching_point``, ``test_balances_come_from_one_bisection_per_distinct_common_mode``, ``test_bench_fails_when_the_switching_point_is_not_found``; ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``
@@ -180,7 +180,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S13
      - The input pair is no longer common-centroid. MINP's units lie on the left of the axis and MINN's on the right, their gates' centroids 4.31 um apart, so a linear gradient across the pair shifts the switching point, alike at every decision.
      - Costs margin
-     - None. The mirror needs it, because the common-centroid pair crossed ``dip`` and ``din``, and a shift that is the same at every decision costs no DNL (Comparator, Layout). It moves the transfer curve as the switching point of row S10 does.
+     - None. The symmetric block needs it, because the common-centroid pair crossed ``dip`` and ``din``, and a shift that is the same at every decision costs no DNL (Comparator, Layout). It moves the transfer curve as the switching point of row S10 does.
      - ``signoff run`` rows ``comparator_offset_spread`` and ``comparator_offset_spread_mc``; ``offset`` bench, ``offset_1_mv``
    * - S14
      - The DAC's bit lines couple to each other more than to their capacitors. Up to six lines run under each column of units at minimum space, beside the bottom plates of neighbouring units, so in the extracted ``sar8_cdac`` the MSB halves' lines carry 124.2 fF and 144.7 fF of wiring against 70.5 fF of their own MIMs and drains, and 38.9 fF of it between the two halves. With every line on Metal3 it was 170 fF and 206 fF of coupling.

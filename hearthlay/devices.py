@@ -27,8 +27,13 @@ class Device:
 
 
 def min_finger_width(kit=tech.KIT):
-    """Least finger width in nm with a contacted source and drain: Act.a, and Cnt.a inside Cnt.c on both sides."""
-    return max(tech.nm("Act_a", kit), tech.nm("Cnt_a", kit) + 2 * tech.nm("Cnt_c", kit))
+    """Least finger width in nm: Act.a. A finger narrower than contacted_width is drawn as a dog bone."""
+    return tech.nm("Act_a", kit)
+
+
+def contacted_width(kit=tech.KIT):
+    """Least Activ width in nm that holds a contact: Cnt.a inside Cnt.c on both sides."""
+    return tech.nm("Cnt_a", kit) + 2 * tech.nm("Cnt_c", kit)
 
 
 def plural(count, noun):
@@ -55,8 +60,8 @@ def check_mos(kind, w, l, fingers, units=None):
         raise tech.RuleError(f"{split} gives {finger / 1000:g} um a finger, off the {tech.GRID} nm grid")
     least = min_finger_width()
     if round(finger) < least:
-        raise tech.RuleError(f"{split} gives {finger / 1000:g} um a finger, under the least contacted "
-                             f"width {least / 1000:g} um (Act.a, Cnt.a with Cnt.c)")
+        raise tech.RuleError(f"{split} gives {finger / 1000:g} um a finger, under the least Activ width "
+                             f"{least / 1000:g} um (Act.a)")
     return round(finger), length
 
 
@@ -65,17 +70,24 @@ def mos(layout, kind, w, l, fingers=1, name=None, short=False):
 
     Terminals are horizontal Metal1 straps: 's' and 'g' below the channel, 'd' above it. A short device has one
     finger, straps only over its source strip, its drain strip and its gate contact, and a gate that narrows
-    below the channel to that contact, which keeps a long gate's poly and metal off the field.
+    below the channel to that contact, which keeps a long gate's poly and metal off the field. A finger under
+    contacted_width is a dog bone: the Activ widens round each contact, Gat.d from the gate.
     """
     finger, length = check_mos(kind, w, l, fingers)
     if short and fingers != 1:
         raise tech.RuleError(f"a short device has one finger, not {fingers}")
+    if short and length < tech.short_gate_floor():
+        neck = tech.short_gate_floor()
+        raise tech.RuleError(f"short {kind} l = {l} um is under its gate contact's neck {neck / 1000:g} um (Cnt.a with "
+                             "Cnt.d each side), which would lie beside the channel (Gat.d, Cnt.f)")
     r = tech.mos_rules()
     name = name or f"{kind}_w{round(w * 1000)}_l{length}_f{fingers}" + ("_short" if short else "")
     canvas = Canvas(layout, name)
 
-    end = r["active_cont"] + r["cont"] + r["cont_gate"]
-    inner = 2 * r["cont_gate"] + r["cont"]
+    bone = finger < contacted_width()
+    cont_gate = max(r["cont_gate"], r["poly_to_active"] + r["active_cont"]) if bone else r["cont_gate"]
+    end = r["active_cont"] + r["cont"] + cont_gate
+    inner = 2 * cont_gate + r["cont"]
     pitch = length + inner
     width = 2 * end + fingers * length + (fingers - 1) * inner
     canvas.rect("Activ", 0, 0, width, finger)
@@ -93,7 +105,10 @@ def mos(layout, kind, w, l, fingers=1, name=None, short=False):
     drain_top = drain_bottom + STRAP
     strips = []
     for index in range(fingers + 1):
-        x0 = r["active_cont"] if index == 0 else end + length + (index - 1) * pitch + r["cont_gate"]
+        x0 = r["active_cont"] if index == 0 else end + length + (index - 1) * pitch + cont_gate
+        if bone:
+            canvas.rect("Activ", x0 - r["active_cont"], low - r["active_cont"], x0 + r["cont"] + r["active_cont"],
+                        high + r["active_cont"])
         for row in range(count):
             y = low + row * (r["cont"] + r["cont_space"])
             canvas.rect("Cont", x0, y, x0 + r["cont"], y + r["cont"])
@@ -147,8 +162,11 @@ def mos(layout, kind, w, l, fingers=1, name=None, short=False):
         }
 
     if kind == "pmos":
-        canvas.rect("pSD", -r["psd_active"], -r["psd_gate"], width + r["psd_active"], finger + r["psd_gate"])
-        canvas.rect("NWell", -r["nwell_active"], -r["nwell_active"], width + r["nwell_active"], finger + r["nwell_active"])
+        active = db.Region(canvas.cell.shapes(canvas.index("Activ"))).bbox()
+        canvas.rect("pSD", -r["psd_active"], min(-r["psd_gate"], active.bottom - r["psd_active"]), width + r["psd_active"],
+                    max(finger + r["psd_gate"], active.top + r["psd_active"]))
+        canvas.rect("NWell", -r["nwell_active"], active.bottom - r["nwell_active"], width + r["nwell_active"],
+                    active.top + r["nwell_active"])
 
     params = {"model": MODELS[kind], "w": w, "l": length / 1000, "ng": fingers}
     return Device(canvas, kind, terminals, params)
@@ -163,7 +181,17 @@ def tap(layout, kind, w, l, name=None):
     least = r["cont"] + 2 * r["active_cont"]
     for value, what in ((width, "w"), (height, "l")):
         if value < least:
-            raise tech.RuleError(f"{what} = {value / 1000:g} um is under the least contacted tap {least / 1000:g} um (Cnt.a with Cnt.c)")
+            raise tech.RuleError(f"{kind} {what} = {value / 1000:g} um is under the least contacted tap {least / 1000:g} um (Cnt.a with Cnt.c)")
+    floors = tech.area_rules()
+    size = f"{kind} w = {w} um by l = {l} um"
+    if width * height < floors["active"]:
+        raise tech.RuleError(f"{size} is {width * height / 1e6:g} um2 of Activ, under the least area "
+                             f"{floors['active'] / 1e6:g} um2 (Act.d)")
+    margin = floors["implant_margin"]
+    implant = (width + 2 * margin) * (height + 2 * margin)
+    if kind == "ptap" and implant < floors["implant"]:
+        raise tech.RuleError(f"{size} has {implant / 1e6:g} um2 of pSD, {margin / 1000:g} um round it (pSD.c1), "
+                             f"under the least area {floors['implant'] / 1e6:g} um2 (pSD.k)")
     canvas = Canvas(layout, name or f"{kind}_w{width}_l{height}")
     canvas.rect("Activ", 0, 0, width, height)
     canvas.cuts("Cont", r["active_cont"], r["active_cont"], width - r["active_cont"], height - r["active_cont"],

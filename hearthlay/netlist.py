@@ -128,3 +128,16 @@ def inverters_subckt(sizes, name=None):
             cell.add(f"M{key.upper()}{index}", [f"out{index}", f"in{index}", rail, rail], MODELS[kind], w=w, l=l,
                      ng=fingers, m=1)
     return cell
+
+
+def mirror_subckt(kind, w, l, counts, fingers=1, name=None):
+    """A current mirror as its layout draws it: every unit and both dummies an instance, in row order."""
+    from .devices import MODELS
+    from .structures import mirror_name, mirror_units
+    _, _, units = mirror_units(kind, w, l, counts, fingers)
+    outputs = [f"d{index}" for index in range(1, len(counts))]
+    cell = Subckt(name or mirror_name(kind, w, l, counts), ["g", *outputs, "s", "b"])
+    for unit in units:
+        cell.add(unit.name, [unit.nets["d"], unit.nets["g"], unit.nets["s"], "b"], MODELS[kind], w=w, l=l,
+                 ng=fingers, m=1)
+    return cell

@@ -50,9 +50,9 @@ class Canvas:
         self.ports.setdefault(net, []).append((metal, box))
         return box
 
-    def place(self, other, x=0, y=0, mirror=False):
+    def place(self, other, x=0, y=0, flip=False):
         on_grid(x, y)
-        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, x, y)
+        trans = db.Trans(db.Trans.M0 if flip else db.Trans.R0, x, y)
         return self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
 
     def cuts(self, name, left, bottom, right, top, size, space, array_space=None, array_limit=None):

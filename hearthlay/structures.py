@@ -39,8 +39,26 @@ def ring(layout, kind, inner, net, name):
         raise tech.RuleError(f"unknown ring kind {kind!r}; a ring is 'p' (substrate) or 'n' (well)")
     width = ring_width()
     least = tech.nm("Act_b")
+    inside = f"ring {name} ({kind}): inside {inner.width() / 1000:g} by {inner.height() / 1000:g} um"
     if inner.width() < least or inner.height() < least:
-        raise tech.RuleError(f"ring {name}: inside {inner.width()} by {inner.height()} nm is under Act.b ({least} nm)")
+        raise tech.RuleError(f"{inside} is under the least Activ space {least / 1000:g} um (Act.b)")
+    floors = tech.area_rules()
+    area = inner.width() * inner.height()
+    if area < floors["active_hole"]:
+        raise tech.RuleError(f"{inside} is {area / 1e6:g} um2, under the least area that Activ may enclose "
+                             f"{floors['active_hole'] / 1e6:g} um2 (Act.e)")
+    if kind == "p":
+        margin = floors["implant_margin"]
+        hole = db.Box(inner).enlarged(-margin, -margin)
+        space = floors["implant_space"]
+        if min(hole.width(), hole.height()) < space:
+            raise tech.RuleError(f"{inside} leaves a pSD opening {hole.width() / 1000:g} by {hole.height() / 1000:g} um "
+                                 f"inside its {margin / 1000:g} um margin (pSD.c1), narrower than the least pSD space "
+                                 f"{space / 1000:g} um (pSD.b)")
+        if hole.area() < floors["implant_hole"]:
+            raise tech.RuleError(f"{inside} leaves a pSD opening of {hole.area() / 1e6:g} um2 inside its "
+                                 f"{margin / 1000:g} um margin (pSD.c1), under the least area that pSD may enclose "
+                                 f"{floors['implant_hole'] / 1e6:g} um2 (pSD.l)")
     canvas = Canvas(layout, RING_PREFIX + name)
     outer = inner.enlarged(width, width)
     sides = [
@@ -118,9 +136,25 @@ def draw_units(layout, units):
     for unit in units:
         key = (unit.kind, unit.w, unit.l, unit.fingers, unit.short)
         if key not in cache:
-            cache[key] = mos(layout, unit.kind, unit.w, unit.l, unit.fingers, short=unit.short)
+            try:
+                cache[key] = mos(layout, unit.kind, unit.w, unit.l, unit.fingers, short=unit.short)
+            except tech.RuleError as error:
+                raise tech.RuleError(f"{unit.name}: {error}") from None
         unit.device = cache[key]
     return units
+
+
+def single(layout, kind, w, l, fingers=1, short=False, name=None):
+    """One device in its own guard ring, routed, with ports d g s b; w is its total width."""
+    from .route import Block
+
+    unit = Unit("M1", kind, w, l, fingers, {"d": "d", "g": "g", "s": "s"}, short=short)
+    canvas = Canvas(layout, name or f"single_{kind}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}"
+                    + ("_short" if short else ""))
+    block = Block(canvas, order=["b", "s", "g", "d"])
+    block.add_row("single", [unit], "p" if kind == "nmos" else "n", "b")
+    block.build(["d", "g", "s", "b"])
+    return canvas, block
 
 
 def pair(layout, kind, w, l, fingers=1, units=2, style="ABBA", name=None):
@@ -134,6 +168,192 @@ def pair(layout, kind, w, l, fingers=1, units=2, style="ABBA", name=None):
     block.add_row("pair", units_placed, "p" if kind == "nmos" else "n", "b")
     block.build(["da", "db", "ga", "gb", "s", "b"])
     return canvas, block
+
+
+# current mirrors
+
+@dataclass
+class Mirror:
+    """A current mirror in its guard ring. order lists each unit's group from left to right, dummies left out:
+    0 for the diode, k for output k. exact says whether the placement search proved the order the nearest."""
+    canvas: Canvas
+    block: object
+    counts: list
+    order: list
+    exact: bool
+
+    def offsets(self):
+        return mirror_offsets(self.order)
+
+
+def check_counts(counts):
+    if not isinstance(counts, (list, tuple)) or len(counts) < 2:
+        raise tech.RuleError(f"mirror counts {counts!r}: a mirror lists the diode's units and at least one output's")
+    for index, count in enumerate(counts):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            what = "the diode" if index == 0 else f"output {index}"
+            raise tech.RuleError(f"mirror counts {list(counts)}: {what} has {count!r} units, not a whole number of "
+                                 "at least 1")
+    return list(counts)
+
+
+MIRROR_STEPS = 200000  # nodes of the placement search
+
+
+def image_order(counts):
+    """Each unit's group in row order from image pairs: 0 for the diode and k for output k.
+
+    Units go in pairs that are images through the row's centre, so every group of even count has its centroid
+    on the centre. An odd group leaves one single: on an odd row the diode's single, or else the smallest odd
+    output's, takes the centre, and the others take the innermost free pairs, the diode's on the left. The
+    pairs are then dealt from the centre outward, each to the group with the largest share of its pairs still
+    to place, so that every group reaches along the row.
+    """
+    counts = check_counts(counts)
+    total = sum(counts)
+    slots = [None] * total
+    odd = [index for index, count in enumerate(counts) if count % 2]
+    left = list(counts)
+    if total % 2:
+        owner = 0 if 0 in odd else min(odd, key=lambda index: (counts[index], index))
+        slots[total // 2] = owner
+        left[owner] -= 1
+        odd.remove(owner)
+    singles = sorted(odd, key=lambda index: (index != 0, counts[index], index))
+    inner = total // 2 - 1
+    for first, second in zip(singles[::2], singles[1::2]):
+        slots[inner], slots[total - 1 - inner] = first, second
+        left[first] -= 1
+        left[second] -= 1
+        inner -= 1
+    pairs = {index: count // 2 for index, count in enumerate(left)}
+    for position in range(inner, -1, -1):
+        index = max((index for index in pairs if pairs[index]),
+                    key=lambda index: (pairs[index] / max(counts[index] // 2, 1), -index))
+        slots[position] = slots[total - 1 - position] = index
+        pairs[index] -= 1
+    return slots
+
+
+def placement_score(order, counts):
+    """The largest and the summed distance of an output's centroid from the diode's, in unit pitches."""
+    sums = [0] * len(counts)
+    for position, index in enumerate(order):
+        sums[index] += position
+    diode = sums[0] / counts[0]
+    distances = [abs(sums[k] / counts[k] - diode) for k in range(1, len(counts))]
+    return round(max(distances), 9), round(sum(distances), 9)
+
+
+def mirror_order(counts, steps=MIRROR_STEPS):
+    """Each unit's group in row order, every output's centroid as near the diode's as the counts allow, and
+    whether the search proved it.
+
+    The image-pair order (image_order) is kept unless a branch-and-bound search over the row finds one whose
+    largest centroid distance, then summed distance, is smaller; odd groups of three or more can often share
+    the centre that way. The search stops after steps nodes, keeping the best order found.
+    """
+    counts = check_counts(counts)
+    total, groups = sum(counts), len(counts)
+    best_order = image_order(counts)
+    best = placement_score(best_order, counts)
+    order, left, sums = [], list(counts), [0] * groups
+    visited = 0
+
+    def bound(position):
+        reach = []
+        for k in range(groups):
+            rest = left[k]
+            low = sums[k] + rest * position + rest * (rest - 1) // 2
+            high = sums[k] + rest * (total - 1) - rest * (rest - 1) // 2
+            reach.append((low / counts[k], high / counts[k]))
+        distances = []
+        for k in range(1, groups):
+            low, high = reach[k][0] - reach[0][1], reach[k][1] - reach[0][0]
+            distances.append(0.0 if low <= 0 <= high else min(abs(low), abs(high)))
+        return round(max(distances), 9), round(sum(distances), 9)
+
+    def visit(position):
+        nonlocal best, best_order, visited
+        visited += 1
+        if visited > steps:
+            return False
+        if position == total:
+            score = placement_score(order, counts)
+            if score < best:
+                best, best_order = score, list(order)
+            return True
+        if bound(position) >= best:
+            return True
+        for k in range(groups):
+            if left[k]:
+                left[k] -= 1
+                sums[k] += position
+                order.append(k)
+                finished = visit(position + 1)
+                order.pop()
+                sums[k] -= position
+                left[k] += 1
+                if not finished:
+                    return False
+        return True
+
+    exact = visit(0)
+    return best_order, exact
+
+
+def mirror_offsets(order):
+    """Each output's centroid less the diode's, in unit pitches along the row."""
+    places = {}
+    for position, index in enumerate(order):
+        places.setdefault(index, []).append(position)
+    if 0 not in places:
+        raise tech.RuleError(f"mirror order {order}: no diode unit")
+    diode = sum(places[0]) / len(places[0])
+    return {index: sum(found) / len(found) - diode for index, found in sorted(places.items()) if index}
+
+
+def mirror_name(kind, w, l, counts):
+    return f"mirror_{kind}_w{round(w * 1000)}_l{round(l * 1000)}_" + "_".join(str(count) for count in counts)
+
+
+def mirror_units(kind, w, l, counts, fingers=1):
+    """The mirror's units left to right: a dummy at each end tied off to the source, then the diode's and the
+    outputs' units in mirror_order. w is one unit's width."""
+    order, exact = mirror_order(counts)
+    try:
+        check_mos(kind, w, l, fingers)
+    except tech.RuleError as error:
+        raise tech.RuleError(f"mirror unit: {error}") from None
+    dummy = {"d": "s", "g": "s", "s": "s"}
+    units = [Unit("MDUMMY1", kind, w, l, fingers, dict(dummy))]
+    seen = {}
+    for index in order:
+        seen[index] = seen.get(index, 0) + 1
+        if index == 0:
+            units.append(Unit(f"MDIODE{seen[0]}", kind, w, l, fingers, {"d": "g", "g": "g", "s": "s"}))
+        else:
+            units.append(Unit(f"MOUT{index}_{seen[index]}", kind, w, l, fingers, {"d": f"d{index}", "g": "g", "s": "s"}))
+    units.append(Unit("MDUMMY2", kind, w, l, fingers, dict(dummy)))
+    return order, exact, units
+
+
+def mirror(layout, kind, w, l, counts, fingers=1, name=None):
+    """A current mirror in its own guard ring: a diode-connected group and one or more outputs, each a count of
+    equal units of width w (um), sharing gate and source, in one row between two dummies tied off.
+
+    counts lists the diode's units first, then each output's, so [1, 4] is a 1:4 mirror and [1, 1, 2] a 1:1:2
+    one. Ports are g (the diode's drain and every gate), d1 to dn (the outputs' drains), s and b (the ring).
+    """
+    from .route import Block
+
+    order, exact, units = mirror_units(kind, w, l, counts, fingers)
+    outputs = [f"d{index}" for index in range(1, len(counts))]
+    canvas = Canvas(layout, name or mirror_name(kind, w, l, counts))
+    block = Block(canvas, order=["b", "s", "g", *outputs])
+    block.add_row("mirror", units, "p" if kind == "nmos" else "n", "b")
+    block.build(["g", *outputs, "s", "b"])
+    return Mirror(canvas, block, list(counts), order, exact)
 
 
 # capacitor arrays

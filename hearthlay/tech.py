@@ -206,3 +206,24 @@ def magic_spacing(first, second, kit=KIT):
     if not found:
         raise KitError(f"{path}: no spacing rule from {first} to {second}")
     return int(found[1])
+
+
+def area_rules(kit=KIT):
+    """Least areas in nm2 that the deck sets on taps and rings, and the implant's margins and space in nm."""
+    values = rules(kit)
+    missing = [name for name in ("Act_d", "Act_e", "pSD_k", "pSD_l", "pSD_c1", "pSD_b") if name not in values]
+    if missing:
+        raise KitError(f"the kit's rule file lacks {', '.join(missing)}")
+    return {
+        "active": round(values["Act_d"] * 1e6),
+        "active_hole": round(values["Act_e"] * 1e6),
+        "implant": round(values["pSD_k"] * 1e6),
+        "implant_hole": round(values["pSD_l"] * 1e6),
+        "implant_margin": nm("pSD_c1", kit),
+        "implant_space": nm("pSD_b", kit),
+    }
+
+
+def short_gate_floor(kit=KIT):
+    """Least gate length in nm of a short device: its neck down to the gate contact, Cnt.a with Cnt.d each side."""
+    return nm("Cnt_a", kit) + 2 * nm("Cnt_d", kit)

@@ -97,7 +97,10 @@ def tail_lines(sizes):
 
     size = sizes["tail"]
     fingers = device_fingers(sizes, "tail")
-    finger, length = check_mos("nmos", size["w"], size["l"], fingers)
+    try:
+        finger, length = check_mos("nmos", size["w"], size["l"], fingers)
+    except tech.RuleError as error:
+        raise tech.RuleError(f"MTAIL: {error}") from None
     nets = {"d": "tail", "g": "clk", "s": "vss"}
     if length >= SHORT_TAIL * 1000:
         return [Unit(f"MTAIL{k + 1}", "nmos", finger / 1000, size["l"], 1, dict(nets), short=True)
@@ -113,8 +116,8 @@ def tail_lines(sizes):
 
 
 def rows(sizes):
-    """The comparator's rows, bottom up, each mirror-symmetric: tail, input pair, latch NMOS, latch PMOS."""
-    from hearthlay.mirror import MirrorRow
+    """The comparator's rows, bottom up, each symmetric: tail, input pair, latch NMOS, latch PMOS."""
+    from hearthlay.symmetric import SymmetricRow
     from hearthlay.structures import Unit
 
     entry = sizes["input"]
@@ -134,11 +137,11 @@ def rows(sizes):
         return halves(name, kind, sizes[entry], nets[name])
 
     return [
-        MirrorRow("tail", "p", "vss", centre=tail_lines(sizes), alternate=True, routes={"MTAIL1": {"g": "up"}}),
-        MirrorRow("pair", "p", "vss", units=pair),
-        MirrorRow("latch", "p", "vss", units=[unit("MLNP"), unit("MSP"), half("MCN")],
+        SymmetricRow("tail", "p", "vss", centre=tail_lines(sizes), alternate=True, routes={"MTAIL1": {"g": "up"}}),
+        SymmetricRow("pair", "p", "vss", units=pair),
+        SymmetricRow("latch", "p", "vss", units=[unit("MLNP"), unit("MSP"), half("MCN")],
                   routes={"MLNP": {"g": "up"}, "MSP": {"g": "both"}, "MCN": {"g": "up"}}),
-        MirrorRow("latch", "n", "vdd", units=[unit("MLPP"), half("MLT"), half("MCP"), unit("MRP")], flipped=True,
+        SymmetricRow("latch", "n", "vdd", units=[unit("MLPP"), half("MLT"), half("MCP"), unit("MRP")], flipped=True,
                   routes={"MLPP": {"g": "down", "s": "down"}, "MLT": {"g": "down"}, "MCP": {"g": "down"},
                           "MRP": {"g": "down"}}),
     ]
@@ -147,14 +150,14 @@ def rows(sizes):
 def layout(sizes, layout=None):
     import klayout.db as db
 
-    from hearthlay.mirror import MirrorBlock
+    from hearthlay.symmetric import SymmetricBlock
     from hearthlay.shapes import Canvas
 
     if layout is None:
         layout = db.Layout()
         layout.dbu = tech.DBU
     canvas = Canvas(layout, NAME)
-    block = MirrorBlock(canvas, PARTNERS, order=ORDER)
+    block = SymmetricBlock(canvas, PARTNERS, order=ORDER)
     for row in rows(sizes):
         block.add_row(row)
     block.build(PORTS)

@@ -236,8 +236,8 @@ def test_bank_refuses_bad_sizes():
         structures.inverters(new_layout(), [{"n": SIZE["n"]}])
     with pytest.raises(tech.RuleError, match=r"inverter 1 p = .* takes w, l and fingers"):
         structures.inverters(new_layout(), [SIZE, {"n": SIZE["n"], "p": {"w": 0.6}}])
-    with pytest.raises(tech.RuleError, match=r"under the least contacted width"):
-        structures.inverters(new_layout(), [{"n": {"w": 0.25, "l": 0.13}, "p": SIZE["p"]}])
+    with pytest.raises(tech.RuleError, match=r"under the least Activ width"):
+        structures.inverters(new_layout(), [{"n": {"w": 0.145, "l": 0.13}, "p": SIZE["p"]}])
 
 
 def test_bank_has_a_pin_each_way_an_inverter_in_closed_rings(tmp_path):

@@ -17,13 +17,13 @@ def new_layout():
 
 
 def least_width():
-    return max(tech.rule("Act_a"), tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c"))
+    return tech.rule("Act_a")
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_width_just_under_least_is_refused(kind):
     width = round(least_width() - 0.005, 3)
-    with pytest.raises(tech.RuleError, match=rf"w = {width} um.*under the least contacted width"):
+    with pytest.raises(tech.RuleError, match=rf"w = {width} um.*under the least Activ width 0.15 um \(Act.a\)"):
         devices.mos(new_layout(), kind, width, 0.13)
 
 
@@ -31,8 +31,10 @@ def test_width_just_under_least_is_refused(kind):
 def test_width_just_over_least_is_drawn(kind):
     width = round(least_width() + 0.005, 3)
     device = devices.mos(new_layout(), kind, width, 0.13)
-    active = db.Region(device.cell.begin_shapes_rec(device.cell.layout().layer(*tech.layer("Activ"))))
-    assert active.bbox().height() == round(width * 1000)
+    layout = device.cell.layout()
+    active = db.Region(device.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
+    poly = db.Region(device.cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly"))))
+    assert (active & poly).bbox().height() == round(width * 1000)
 
 
 def test_least_width_reads_the_kit():
@@ -196,7 +198,7 @@ def test_pair_refusal_names_the_width_a_side(fingers):
     units = 2
     under = round((least - tech.GRID) * units * fingers / 1000, 3)
     split = rf"w = {under} um a side over {units} units of {fingers} fingers? gives {(least - tech.GRID) / 1000:g} um a finger"
-    with pytest.raises(tech.RuleError, match=split + r", under the least contacted width"):
+    with pytest.raises(tech.RuleError, match=split + r", under the least Activ width"):
         structures.pair_units("nmos", under, 0.15, fingers, units, {}, {})
     with pytest.raises(tech.RuleError, match=split):
         structures.pair(new_layout(), "nmos", under, 0.15, fingers, units)
@@ -211,9 +213,9 @@ def test_pair_refusal_names_the_width_a_side(fingers):
 
 def test_pair_refusal_message_reads_whole():
     with pytest.raises(tech.RuleError) as refusal:
-        structures.pair_units("nmos", 0.5, 0.15, 1, 2, {}, {})
-    assert str(refusal.value) == ("w = 0.5 um a side over 2 units of 1 finger gives 0.25 um a finger, under the least "
-                                  "contacted width 0.3 um (Act.a, Cnt.a with Cnt.c)")
+        structures.pair_units("nmos", 0.28, 0.15, 1, 2, {}, {})
+    assert str(refusal.value) == ("w = 0.28 um a side over 2 units of 1 finger gives 0.14 um a finger, under the least "
+                                  "Activ width 0.15 um (Act.a)")
 
 
 def test_ring_is_one_closed_loop():

@@ -14,8 +14,8 @@ BLANK = "-"
 
 
 @dataclass
-class MirrorRow:
-    """A row in its own guard ring, mirror-symmetric about x = 0.
+class SymmetricRow:
+    """A row in its own guard ring, symmetric about x = 0.
 
     units are one side's devices from the axis outward, with the left side's nets; the right side is their mirror
     image with each net replaced by its partner. centre devices are stacked on the axis, bottom up, every second
@@ -43,7 +43,7 @@ class Pin:
 
 
 @dataclass
-class MirrorBlock:
+class SymmetricBlock:
     """Mirrored rows stacked bottom up, each ring with a channel of Metal2 tracks above it.
 
     A terminal goes on Metal3 to a track in the channel above or below its row, or on Metal2 to its ring when its

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from hearthlay import devices, tech
-from hearthlay.mirror import MirrorBlock, MirrorRow, Pin
+from hearthlay.symmetric import SymmetricBlock, SymmetricRow, Pin
 from hearthlay.shapes import Canvas
 from hearthlay.structures import Unit
 
@@ -23,7 +23,7 @@ def region(layout, cell, name):
 def build(rows, ports, order=()):
     layout = new_layout()
     canvas = Canvas(layout, "top")
-    block = MirrorBlock(canvas, PARTNERS, order=list(order))
+    block = SymmetricBlock(canvas, PARTNERS, order=list(order))
     for row in rows:
         block.add_row(row)
     block.build(ports)
@@ -49,7 +49,7 @@ def nets_of_labels(layout, cell):
 def pair_row(routes=None):
     units = [Unit("MA", "nmos", 1.0, 0.13, 1, {"d": "ap", "g": "bp", "s": "vss"}),
              Unit("MB", "nmos", 0.6, 0.13, 1, {"d": "ap", "g": "clk", "s": "vss"})]
-    return MirrorRow("pair", "p", "vss", units=units, routes=routes or {"MA": {"g": "up"}, "MB": {"g": "up"}})
+    return SymmetricRow("pair", "p", "vss", units=units, routes=routes or {"MA": {"g": "up"}, "MB": {"g": "up"}})
 
 
 def test_mirrored_row_is_symmetric():
@@ -70,8 +70,8 @@ def test_partners_on_opposite_sides_share_a_track():
 def test_crossing_partners_take_two_tracks_and_stay_apart():
     latch = [Unit("ML", "nmos", 0.6, 0.13, 1, {"d": "ap", "g": "an", "s": "vss"})]
     other = [Unit("MS", "nmos", 0.6, 0.13, 1, {"d": "ap", "g": "bp", "s": "vss"})]
-    rows = [MirrorRow("low", "p", "vss", units=latch, routes={"ML": {"g": "up"}}),
-            MirrorRow("high", "p", "vss", units=other, flipped=True)]
+    rows = [SymmetricRow("low", "p", "vss", units=latch, routes={"ML": {"g": "up"}}),
+            SymmetricRow("high", "p", "vss", units=other, flipped=True)]
     layout, canvas, block = build(rows, ["vss", "ap", "an", "bp", "bn"])
     entries = [entry for entry, _ in block.tracks[0]]
     assert ("ap",) in entries and ("an",) in entries
@@ -84,8 +84,8 @@ def test_shared_columns_set_the_track_order_whichever_is_preferred(order):
     # the lower row's ap drain and the upper row's bp drain sit on the same column
     low = [Unit("ML", "nmos", 0.6, 0.13, 1, {"d": "ap", "g": "clk", "s": "vss"})]
     high = [Unit("MH", "nmos", 0.6, 0.13, 1, {"d": "bp", "g": "clk", "s": "vss"})]
-    rows = [MirrorRow("low", "p", "vss", units=low, routes={"ML": {"g": "up"}}),
-            MirrorRow("high", "p", "vss", units=high, flipped=True)]
+    rows = [SymmetricRow("low", "p", "vss", units=low, routes={"ML": {"g": "up"}}),
+            SymmetricRow("high", "p", "vss", units=high, flipped=True)]
     layout, canvas, block = build(rows, ["vss", "ap", "an", "bp", "bn", "clk"], order)
     tracks = {net: y for entry, y in block.tracks[0] for net in entry}
     assert tracks["ap"] < tracks["bp"]
@@ -94,7 +94,7 @@ def test_shared_columns_set_the_track_order_whichever_is_preferred(order):
 
 
 def test_column_conflicts_in_a_cycle_are_refused():
-    block = MirrorBlock(Canvas(new_layout(), "top"), PARTNERS)
+    block = SymmetricBlock(Canvas(new_layout(), "top"), PARTNERS)
     pins = [Pin("ap", 540, 0, "up", []), Pin("bp", 540, 1, "down", []),
             Pin("bp", 1080, 0, "up", []), Pin("ap", 1080, 1, "down", [])]
     channels = {"ap": {0: [pins[0], pins[3]]}, "bp": {0: [pins[1], pins[2]]}}
@@ -104,11 +104,11 @@ def test_column_conflicts_in_a_cycle_are_refused():
 
 def test_row_with_units_and_centre_is_refused():
     unit = Unit("M", "nmos", 0.6, 0.13, 1, {"d": "a", "g": "b", "s": "vss"})
-    block = MirrorBlock(Canvas(new_layout(), "top"), PARTNERS)
+    block = SymmetricBlock(Canvas(new_layout(), "top"), PARTNERS)
     with pytest.raises(tech.RuleError, match=r"row mixed: a row holds mirrored units or centre units, not both"):
-        block.add_row(MirrorRow("mixed", "p", "vss", units=[unit], centre=[unit]))
+        block.add_row(SymmetricRow("mixed", "p", "vss", units=[unit], centre=[unit]))
     with pytest.raises(tech.RuleError, match=r"unknown ring kind 'q'"):
-        block.add_row(MirrorRow("bad", "q", "vss", units=[unit]))
+        block.add_row(SymmetricRow("bad", "q", "vss", units=[unit]))
 
 
 def test_unknown_direction_is_refused():
@@ -125,7 +125,7 @@ def test_net_below_the_bottom_row_is_refused():
 
 def test_short_centre_lines_keep_their_columns_apart():
     lines = [Unit(f"MT{k}", "nmos", 0.4, 4.0, 1, {"d": "t", "g": "clk", "s": "vss"}, short=True) for k in range(4)]
-    row = MirrorRow("tail", "p", "vss", centre=lines, alternate=True, routes={"MT0": {"g": "up"}})
+    row = SymmetricRow("tail", "p", "vss", centre=lines, alternate=True, routes={"MT0": {"g": "up"}})
     layout, canvas, block = build([row], ["vss", "t", "clk"])
     columns = sorted(pin.x for pin in block.pins if pin.net == "t")
     assert columns == [-columns[-1], columns[-1]] and columns[-1] >= 540
@@ -135,7 +135,7 @@ def test_short_centre_lines_keep_their_columns_apart():
 
 def test_short_centre_line_too_narrow_for_its_columns_is_refused():
     lines = [Unit("MT0", "nmos", 0.4, 0.5, 1, {"d": "t", "g": "clk", "s": "vss"}, short=True)]
-    row = MirrorRow("tail", "p", "vss", centre=lines, routes={"MT0": {"g": "up"}})
+    row = SymmetricRow("tail", "p", "vss", centre=lines, routes={"MT0": {"g": "up"}})
     with pytest.raises(tech.RuleError, match=r"row tail: the clk column at 0 nm lies within 540 nm of another"):
         build([row], ["vss", "t", "clk"])
 

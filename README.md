@@ -1,6 +1,6 @@
 # hearthlay
 
-hearthlay is a Python library of layout generators for the IHP SG13G2 process. It draws its own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and tap devices with klayout.db, builds guard rings, matched pairs, routed device rows, mirror-symmetric blocks, common-centroid capacitor arrays in rings of dummies and inverter banks from them, and writes the xschem symbol and schematic of what it draws. No kit PCell or kit macro is placed or copied.
+hearthlay is a Python library of layout generators for the IHP SG13G2 process. It draws its own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and tap devices with klayout.db, builds guard rings, matched pairs, routed device rows, symmetric blocks, current mirrors, common-centroid capacitor arrays in rings of dummies and inverter banks from them, and writes the xschem symbol and schematic of what it draws. No kit PCell or kit macro is placed or copied.
 
 The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The blocks drawn so far are the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair, and the capacitor DAC, `sar8_cdac`, both sides' arrays of 128 unit MIMs with the bottom-plate drivers of every switched group.
 
@@ -29,7 +29,7 @@ and judges DRC, LVS, extraction, the specification's rows over corners and misma
 
 | path | holds |
 |---|---|
-| `hearthlay/` | the library: kit layers and rules (`tech.py`), shapes, devices, structures, the row router, the mirror block (`mirror.py`), netlists, xschem views |
+| `hearthlay/` | the library: kit layers and rules (`tech.py`), shapes, devices, structures, the row router, the symmetric block (`symmetric.py`), netlists, xschem views |
 | `hearthlay/checks/` | the project's own layout checks |
 | `sar8/` | the block generators, their sizes (`sizes.toml`) and the DAC's switching scheme (`switching.toml`) |
 | `xschem/` | generated symbols and schematics, and the project's `xschemrc` |
