@@ -3,9 +3,9 @@ BUILD := build
 CELLS := sar8_comparator sar8_cdac
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml sar8/switching.toml
 
-.PHONY: all layouts netlists check-rings check-wiring check-dac test signoff studies clean sizing
+.PHONY: all layouts netlists gallery check-rings check-wiring check-dac check-mirror test signoff studies clean sizing
 
-all: layouts netlists
+all: layouts netlists gallery
 
 layouts: $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -20,8 +20,15 @@ xschem/%.sch: $(SOURCES) hearthlay/xschem.py
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(PYTHON) -m hearthlay.xschem netlist $* $(BUILD)/netlist
 
-check-rings: layouts
-	$(PYTHON) -m hearthlay.checks.rings $(CELLS:%=$(BUILD)/gds/%.gds)
+# the gallery's taps have no ring, and its bare rings hold no device, which the check refuses
+check-rings: layouts gallery
+	$(PYTHON) -m hearthlay.checks.rings $(CELLS:%=$(BUILD)/gds/%.gds) \
+		$$(ls $(BUILD)/library/gds/*.gds | grep -v -e '_[pn]tap_' -e '/lib_ring_')
+
+# the library's gallery, signed off by signoff/library.toml
+gallery: $(SOURCES)
+	$(PYTHON) -m hearthlay.gallery config --check
+	$(PYTHON) -m hearthlay.gallery build --out $(BUILD)/library
 
 WIRING := $(BUILD)/wiring/extracted/sar8_comparator.spice
 
@@ -39,6 +46,15 @@ $(DAC): $(BUILD)/gds/sar8_cdac.gds $(BUILD)/netlist/sar8_cdac.spice signoff/sar8
 check-dac: layouts netlists $(DAC)
 	$(PYTHON) -m sar8.cdac check $(DAC) --weight 0.1 --pair 0.4 --hand 0.3
 
+MIRROR := $(BUILD)/mirror/extracted/lib_mirror_typical.spice
+
+$(MIRROR): gallery signoff/library.toml
+	signoff extract signoff/library.toml lib_mirror_typical --out $(BUILD)/mirror/signoff --to $(BUILD)/mirror/extracted
+
+# the extracted 1:4 mirror's ratio over 40 mismatch samples against the Pelgrom hand calculation
+check-mirror: $(MIRROR)
+	$(PYTHON) -m benches.studies.mirror $(MIRROR) --out $(BUILD)/studies/mirror --agree 1.5
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -49,10 +65,12 @@ sizing:
 
 signoff: all
 	signoff run signoff/sar8.toml
+	signoff run signoff/library.toml --only drc,lvs
 
 studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt \
 	$(BUILD)/studies/wiring.txt $(BUILD)/studies/clock_edge.txt $(BUILD)/studies/dac_wiring.txt \
-	$(BUILD)/studies/dac_settle.txt $(BUILD)/studies/dac_drive.txt
+	$(BUILD)/studies/dac_settle.txt $(BUILD)/studies/dac_drive.txt $(BUILD)/studies/mirror.txt \
+	$(BUILD)/studies/mirror_wiring.txt
 
 # needs the offset runs of a signoff run
 OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16
@@ -91,6 +109,16 @@ $(BUILD)/studies/dac_settle.txt: benches/studies/dac_settle.py sizing/spice.py $
 $(BUILD)/studies/dac_drive.txt: benches/studies/dac_drive.py sizing/spice.py
 	mkdir -p $(BUILD)/studies
 	$(PYTHON) -m benches.studies.dac_drive --out $(BUILD)/studies/dac_drive > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/mirror.txt: benches/studies/mirror.py $(MIRROR)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.mirror $(MIRROR) --out $(BUILD)/studies/mirror > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/mirror_wiring.txt: benches/studies/wiring.py $(MIRROR)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.wiring table $(MIRROR) --out $(BUILD)/studies/mirror_wiring > $@ || { rm -f $@; exit 1; }
 	cat $@
 
 $(BUILD)/studies/%.log: benches/studies/%.sp

@@ -43,7 +43,7 @@ CASES = [
     case("short_pmos", "typical", w=0.45, l=2.0),
     case("short_pmos", "large", w=4.0, l=20.0),
     case("ptap", "least", w=0.44, l=0.44),
-    case("ptap", "narrow", w=0.3, l=0.64),
+    case("ptap", "narrow", w=0.3, l=0.635),
     case("ptap", "typical", w=1.0, l=1.0),
     case("ptap", "large", w=10.0, l=2.0),
     case("ntap", "least", w=0.35, l=0.35),
@@ -102,7 +102,7 @@ def draw(entry, layout):
         kind = primitive[-1]
         canvas = Canvas(layout, entry.name)
         inner = db.Box(0, 0, tech.to_nm(size["w"], "w"), tech.to_nm(size["l"], "l"))
-        guard = structures.ring(layout, kind, inner, "t", entry.name.removeprefix("lib_"))
+        guard = structures.ring(layout, kind, inner, "t", entry.name.removeprefix("lib_ring_"))
         canvas.place(guard.canvas)
         outer = guard.outer
         canvas.pin("Metal1", "t", outer.left, outer.bottom, outer.right, outer.bottom + guard.width)

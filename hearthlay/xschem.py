@@ -267,6 +267,7 @@ def cells():
         netlist.ring_subckt("ptap", 2.0, 2.0),
         netlist.ring_subckt("ntap", 2.0, 2.0),
         netlist.pair_subckt("nmos", 4.0, 0.15, 2, 2),
+        netlist.mirror_subckt("nmos", 0.15, 1.0, [1, 4]),
         netlist.cap_array_subckt([2, 1, 1]),
         netlist.inverters_subckt([{"n": {"w": 0.3, "l": 0.13}, "p": {"w": 0.6, "l": 0.13}},
                                   {"n": {"w": 1.0, "l": 0.13, "fingers": 2}, "p": {"w": 2.4, "l": 0.13, "fingers": 2}}]),

@@ -62,8 +62,15 @@ def dac_nets():
                                      for name, *_ in cdac.switched(switching.load())])
 
 
+def mirror_bias(vdd):
+    """The gallery's 1:4 mirror at its 0.3 uA point: g at the diode's v(g) of the mirror study, the output at
+    mid-supply."""
+    return {"g": 0.327, "d1": vdd / 2, "s": 0.0, "b": 0.0}
+
+
 # cell: (bias, nets of its table)
-CELLS = {"sar8_comparator": (bias, lambda: NETS), "sar8_cdac": (dac_bias, dac_nets)}
+CELLS = {"sar8_comparator": (bias, lambda: NETS), "sar8_cdac": (dac_bias, dac_nets),
+         "lib_mirror_typical": (mirror_bias, lambda: ("g", "d1", "s"))}
 
 
 def devices_of(netlist):
