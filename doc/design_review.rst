@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from its second round, which measured the extracted comparator of the first landing. Rows S1 onward are failures and costs that the project's own runs, checks and layouts found; rows S13, S14, S17 and S18 are costs that the layouts accept. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
+Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from its second round, which measured the extracted comparator of the first landing. Rows S1 onward are failures and costs that the project's own runs, checks and layouts found; rows S13, S14, S17, S18 and S22 are costs that the layouts accept. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,23 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Costs margin
      - None. The dummy ring gives the edge units an inner unit's surroundings, and in the extracted cell ``b3_vss`` weighs 8.0232 units against ``b3_vdd``'s 8.0116. Systematic gradients beyond a linear one are not modelled here.
      - ``make check-dac``; Capacitor DAC, Layout
+   * - S19
+     - The generators accepted sizes that the kit's deck refuses: a ptap of 0.3 by 0.3 um (Act.d, pSD.k) or 0.4 by 0.4 um (pSD.k), an ntap of 0.3 by 0.3 um (Act.d), an n ring of 0.385 um inside (Act.e), a p ring of 0.55 um inside (pSD.l), and a short-gate device under 0.3 um of gate length (Gat.d, and Cnt.f at 0.13 to 0.2 um). A p ring whose inside is narrower than 0.37 um also fails pSD.b at any length, because its pSD opening is then a notch under the pSD space.
+     - Blocks sign-off of a block that uses such a size
+     - Each generator refuses below its floor, with the value, the device and the rule named, every value read from the kit's rule file (Library, Floors). The gallery draws every floor, DRC- and LVS-clean.
+     - ``tests/test_floors.py``, ``tests/test_gallery.py``; ``signoff run signoff/library.toml --only drc,lvs``
+   * - S20
+     - The least finger was the least contacted Activ, 0.3 um, so a 0.15/1 um mirror unit, the size that a weak-current tail needs for its W/L, could not be drawn.
+     - Blocks a design
+     - A finger under 0.3 um is drawn as a dog bone down to Act.a, its contacts Gat.d + Cnt.c from the gate (Library, Devices). The gallery's least nmos, pmos, pair and mirror cases are 0.15 um fingers.
+     - ``tests/test_floors.py``; ``signoff run signoff/library.toml --only drc,lvs``
+   * - S21
+     - A refused size inside the symmetric block named the rule but not the device, so a refused tail could not be told from a refused pair.
+     - Costs time
+     - Every unit that a row draws prefixes its refusal with its name, and the comparator's tail with ``MTAIL``.
+     - ``tests/test_floors.py``
+   * - S22
+     - The 1:4 mirror of 0.15/1 um units at 0.3 uA carries 8.2% more than four times its input with the output at vdd/2, and spreads by 16.5% (one standard deviation) over the mismatch samples, so a tail drawn from it is neither exact nor tight.
+     - Costs margin
+     - None in the library. The error is the output's drain voltage (it is -0.009% with both drains at 0.327 V), and the spread matches the Pelgrom hand calculation (16.7%). A block that uses the mirror sizes for both (Library, Mirror figures).
+     - ``make check-mirror``; ``tests/test_mirror_study.py``

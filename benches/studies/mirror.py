@@ -29,9 +29,10 @@ def header(seed=None):
     return "\n".join(lines) + "\n"
 
 
-def deck(netlist, name, current=CURRENT, vdd=VDD, seed=None):
-    """The diode fed with current, the output held at vdd / 2: v(g) and the output current, then both again with
-    the input current STEP higher."""
+def deck(netlist, name, current=CURRENT, vdd=VDD, seed=None, output=None):
+    """The diode fed with current, the output held at output (vdd / 2 by default): v(g) and the output current,
+    then both again with the input current STEP higher."""
+    output = vdd / 2 if output is None else output
     return f"""\
 * {name} ratio{'' if seed is None else f', mismatch seed {seed}'}
 {header(seed).rstrip()}
@@ -39,7 +40,7 @@ def deck(netlist, name, current=CURRENT, vdd=VDD, seed=None):
 xmirror g d1 0 0 {name}
 vdd vdd 0 {vdd:g}
 iin vdd g dc {current:g}
-vout d1 0 {vdd / 2:g}
+vout d1 0 {output:g}
 .control
 set num_threads=1
 op
@@ -143,7 +144,7 @@ def pelgrom(parameters, w, l, gm_id, diode, output):
     return device * math.sqrt(1 / diode + 1 / output)
 
 
-def simulate(netlist_path, folder, samples=SAMPLES, jobs=8, current=CURRENT):
+def simulate(netlist_path, folder, samples=SAMPLES, jobs=8, current=CURRENT, output=None):
     netlist_path = Path(netlist_path)
     if not netlist_path.is_file():
         raise BenchError(f"no extracted netlist {netlist_path}")
@@ -153,17 +154,18 @@ def simulate(netlist_path, folder, samples=SAMPLES, jobs=8, current=CURRENT):
         raise BenchError(f"{netlist_path} holds no .subckt")
     if name[2].split() != ["g", "d1", "s", "b"]:
         raise BenchError(f"{netlist_path}: {name[1]} has ports {name[2].strip()}, not g d1 s b")
-    diode, output, w, l = units(text)
-    ratio = output / diode
+    diode, count, w, l = units(text)
+    ratio = count / diode
 
     def one(seed):
         where = Path(folder) / ("typical" if seed is None else f"sample_{seed}")
-        run_ngspice(where, deck(text, name[1], current, seed=seed), [])
+        run_ngspice(where, deck(text, name[1], current, seed=seed, output=output), [])
         return figures(read_run(where), ratio, current)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, [None, *range(1, samples + 1)]))
-    return {"diode": diode, "output": output, "w": w, "l": l, "typical": results[0], "samples": results[1:]}
+    return {"diode": diode, "output": count, "w": w, "l": l, "typical": results[0], "samples": results[1:],
+            "vout": VDD / 2 if output is None else output}
 
 
 def agreement(sigma, hand, agree):
@@ -183,7 +185,7 @@ def report(found, parameters, current=CURRENT):
     hand = pelgrom(parameters, found["w"], found["l"], typical["gm_id"], found["diode"], found["output"])
     lines = [
         f"mirror {found['diode']}:{found['output']} of {found['w']:g}/{found['l']:g} um units, "
-        f"{current * 1e6:g} uA in, output at {VDD / 2:g} V, typical 27 C",
+        f"{current * 1e6:g} uA in, output at {found.get('vout', VDD / 2):g} V, typical 27 C",
         f"ratio_error_pct = {typical['error'] * 100:.3f}",
         f"gm_id = {typical['gm_id']:.2f}",
         f"samples = {len(found['samples'])}",
@@ -203,10 +205,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build/studies/mirror")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--vout", type=float, help="the output's voltage, V (default vdd / 2)")
     parser.add_argument("--agree", type=float, help="fail unless sigma lies within this factor of the hand calculation")
     args = parser.parse_args(argv)
     try:
-        found = simulate(args.netlist, args.out, args.samples, args.jobs)
+        found = simulate(args.netlist, args.out, args.samples, args.jobs, output=args.vout)
         parameters = kit_mismatch()
         text = report(found, parameters)
         if args.agree is not None:

@@ -15,7 +15,7 @@ Then two commands do the work:
     make        # every layout, netlist and view, into build/
     make test   # the tests (pytest)
 
-`make check-rings` runs the project's guard-ring closure check on every built layout. `make check-wiring` extracts the comparator with `signoff extract` and fails unless its like nets (`dip` and `din`, `outp` and `outn`) carry wiring within 1% of each other and its total wiring is at most 60 fF. `make check-dac` extracts the DAC and fails unless every switched group's capacitance to its top plate lies within 0.1 unit of its count, the two top plates' parasitics lie within 0.4 fF of each other, and every group lies within 30% of its units times the kit model's unit capacitance. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
+`make gallery` draws the library's gallery, every primitive at its least legal size, a typical size and a large one, into `build/library/`. `make check-rings` runs the project's guard-ring closure check on every built layout and on the gallery's cells that hold a ring. `make check-wiring` extracts the comparator with `signoff extract` and fails unless its like nets (`dip` and `din`, `outp` and `outn`) carry wiring within 1% of each other and its total wiring is at most 60 fF. `make check-dac` extracts the DAC and fails unless every switched group's capacitance to its top plate lies within 0.1 unit of its count, the two top plates' parasitics lie within 0.4 fF of each other, and every group lies within 30% of its units times the kit model's unit capacitance. `make check-mirror` extracts the gallery's 1:4 current mirror and fails unless the standard deviation of its ratio over 40 mismatch samples lies within a factor of 1.5 of the Pelgrom hand calculation. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
 
 ## Sign-off
 
@@ -23,18 +23,22 @@ Sign-off needs the `signoff` command, which is not part of this repository. It i
 
     signoff run signoff/sar8.toml
 
-and judges DRC, LVS, extraction, the specification's rows over corners and mismatch, the project's own row `comparator_offset_spread`, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has items that are still open, and every one of them is listed with its reason in `signoff/pending`.
+and judges DRC, LVS, extraction, the specification's rows over corners and mismatch, the project's own row `comparator_offset_spread`, and the planted faults. Only a run whose last line is SIGNOFF PASS is signed off. The library's gallery is judged by
+
+    signoff run signoff/library.toml --only drc,lvs
+
+which ends SIGNOFF PARTIAL at best, because its cells have no LEF, Liberty or Verilog view for the other checks of a cell library; it fails on any DRC or LVS error. A run that ends SIGNOFF OPEN has items that are still open, and every one of them is listed with its reason in `signoff/pending`.
 
 ## Layout
 
 | path | holds |
 |---|---|
-| `hearthlay/` | the library: kit layers and rules (`tech.py`), shapes, devices, structures, the row router, the symmetric block (`symmetric.py`), netlists, xschem views |
+| `hearthlay/` | the library: kit layers and rules (`tech.py`), shapes, devices, structures, the row router, the symmetric block (`symmetric.py`), netlists, xschem views, the gallery (`gallery.py`) |
 | `hearthlay/checks/` | the project's own layout checks |
 | `sar8/` | the block generators, their sizes (`sizes.toml`) and the DAC's switching scheme (`switching.toml`) |
 | `xschem/` | generated symbols and schematics, and the project's `xschemrc` |
 | `sizing/` | the sizing method |
 | `benches/` | the benches (`noise`, `offset`), and the design review's studies |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, the comparator and its sizing, the capacitor DAC |
+| `signoff/` | the sign-off configurations (`sar8.toml`, the gallery's `library.toml`), the locked limits and the pending list |
+| `doc/` | the library, the design review, the comparator and its sizing, the capacitor DAC |
 | `tests/` | pytest, with `cases/`, `fixtures/` and the fault patches in `faults/` |
