@@ -81,6 +81,9 @@ Structures
    * - ``structures.mirror``
      - a current mirror in its own guard ring
      - ``g d1`` … ``dn s b``
+   * - ``structures.mirror_side``
+     - one side of a current mirror for a row of the symmetric block, from the axis outward, every group's count even
+     - the units' nets
    * - ``symmetric.SymmetricBlock``
      - rows mirrored about a vertical axis, each in its own guard ring, with a centre row on the axis, for differential blocks
      - as given
@@ -120,14 +123,16 @@ The order along the row starts from image pairs through the row's centre. A grou
      - A B B D A A B
      - 0 and 0
 
+``structures.mirror_side`` draws the same order inside a symmetric block. It cuts the row at its centre, keeps the side from the axis outward, merges each run of one group's units into one device of as many fingers, and ends the side with a dummy. Every count must be even, so that the other side is the image. For counts 2:8 the side is the diode's unit, then the four units of the source in one device of four fingers, then the dummy.
+
 Gallery
 -------
 
-``signoff/library.toml`` signs off every primitive of the library at its least legal size, a typical size and a large one: nmos, pmos, short-gate nmos and pmos, ptap, ntap, both rings, both pair styles, the mirror and the symmetric block. Taps and rings also have a narrow case, a rectangle with one side at its floor, and the mirror a 1:1:2 case. Each case is a cell of its own, written by ``python3 -m hearthlay.gallery build`` (``make gallery``) with its ports labelled and its schematic from ``hearthlay.netlist``. The configuration is written by ``python3 -m hearthlay.gallery config`` and ``make gallery`` fails if the committed one differs. It is of kind ``cells`` with every cell a block (``row = false``), because the analog LVS finds no device in a tap or a bare ring. The cells have no LEF, Liberty or Verilog view, so the gallery is run through drc and lvs alone:
+``signoff/library.toml`` signs off every primitive of the library at its least legal size, a typical size and a large one: nmos, pmos, short-gate nmos and pmos, ptap, ntap, both rings, both pair styles, the mirror and the symmetric block. Taps and rings also have a narrow case, a rectangle with one side at its floor, and the mirror a 1:1:2 case. The symmetric block also has a 2:8 mirror split over its two sides, and two PMOS rows stacked in n rings with no track between them. Each case is a cell of its own, written by ``python3 -m hearthlay.gallery build`` (``make gallery``) with its ports labelled and its schematic from ``hearthlay.netlist``. The configuration is written by ``python3 -m hearthlay.gallery config`` and ``make gallery`` fails if the committed one differs. It is of kind ``cells`` with every cell a block (``row = false``), because the analog LVS finds no device in a tap or a bare ring. The cells have no LEF, Liberty or Verilog view, so the gallery is run through drc and lvs alone:
 
     signoff run signoff/library.toml --only drc,lvs
 
-In the run of this landing, all 41 cases passed drc and lvs (82 of 82 lvs items) in 8.6 s of wall time. ``make check-rings`` runs the project's ring check on the gallery's cells too, all but the taps, which have no ring, and the bare rings, which hold no device.
+In the run of this landing, all 43 cases passed drc and lvs (86 of 86 lvs items) in 11 s of wall time. ``make check-rings`` runs the project's ring check on the gallery's cells too, all but the taps, which have no ring, and the bare rings, which hold no device.
 
 Mirror figures
 --------------

@@ -72,10 +72,15 @@ CASES = [
     case("symmetric", "typical", tail={"w": 0.45, "l": 2.0, "lines": 4}, pair={"w": 1.0, "l": 0.15, "fingers": 2}),
     case("symmetric", "large", tail={"w": 8.0, "l": 0.5, "fingers": 8}, pair={"w": 4.0, "l": 0.5, "fingers": 4},
          units=2),
+    case("symmetric", "mirror", mirror={"w": 0.15, "l": 1.0, "counts": [2, 8]}),
+    case("symmetric", "wells", wells={"w": 0.3, "l": 0.13, "fingers": 1}),
 ]
 
 SYMMETRIC_PARTNERS = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
 SYMMETRIC_PORTS = ["vss", "bias", "inp", "inn", "outp", "outn"]
+# ports of the mirror and wells cases
+MIRROR_PORTS = ["vss", "bias", "tail"]
+WELLS_PORTS = ["vdd", "inp", "inn", "outp", "outn"]
 
 
 def new_layout():
@@ -125,9 +130,23 @@ def draw(entry, layout):
 
 
 def symmetric_rows(entry):
-    """A differential pair on its tail: the tail on the axis, the pair's units mirrored either side of it."""
-    from .structures import Unit
+    """A differential pair on its tail: the tail on the axis, the pair's units mirrored either side of it. The
+    mirror case is a current mirror split over the two sides, and the wells case two PMOS rows in n rings with no
+    track between them."""
+    from .structures import Unit, mirror_side
     from .symmetric import SymmetricRow
+
+    if "mirror" in entry.size:
+        size = entry.size["mirror"]
+        nets = [{"d": "bias", "g": "bias", "s": "vss"}, {"d": "tail", "g": "bias", "s": "vss"}]
+        side = mirror_side("nmos", size["w"], size["l"], size["counts"], nets, ["MDIODE", "MSRC"])
+        return [SymmetricRow("mirror", "p", "vss", units=side, routes={"MDIODE": {"g": "up"}, "MSRC": {"g": "up"}})]
+    if "wells" in entry.size:
+        size = entry.size["wells"]
+        tied = [Unit("MDUMMY", "pmos", size["w"], size["l"], size["fingers"], {"d": "vdd", "g": "vdd", "s": "vdd"})]
+        pair = [Unit("MINP", "pmos", size["w"], size["l"], size["fingers"], {"d": "outp", "g": "inp", "s": "vdd"})]
+        return [SymmetricRow("tied", "n", "vdd", units=tied),
+                SymmetricRow("pair", "n", "vdd", units=pair, routes={"MINP": {"g": "up"}})]
 
     tail, pair = entry.size["tail"], entry.size["pair"]
     units = entry.size.get("units", 1)
@@ -150,20 +169,23 @@ def symmetric(entry, layout):
     canvas = Canvas(layout, entry.name)
     block = SymmetricBlock(canvas, SYMMETRIC_PARTNERS, order=["tail", "inp", "outp", "-", "bias"])
     rows = symmetric_rows(entry)
+    ports = MIRROR_PORTS if "mirror" in entry.size else WELLS_PORTS if "wells" in entry.size else SYMMETRIC_PORTS
     for row in rows:
         block.add_row(row)
-    block.build(SYMMETRIC_PORTS)
-    cell = netlist.Subckt(entry.name, SYMMETRIC_PORTS)
+    block.build(ports)
+    cell = netlist.Subckt(entry.name, ports)
     for row in rows:
         for unit in row.centre:
-            cell.add(unit.name, [unit.nets[key] for key in "dgs"] + ["vss"], MODELS[unit.kind], w=unit.w, l=unit.l,
+            cell.add(unit.name, [unit.nets[key] for key in "dgs"] + [row.ring_net], MODELS[unit.kind], w=unit.w, l=unit.l,
                      ng=unit.fingers, m=1)
         for unit in row.units:
-            for side, name in (("left", unit.name), ("right", unit.name.replace("P", "N", 1))):
+            mate = unit.name.replace("P", "N", 1) if "P" in unit.name else unit.name + "R"
+            for side, name in (("left", unit.name), ("right", mate)):
                 nets = [unit.nets[key] if side == "left" else SYMMETRIC_PARTNERS.get(unit.nets[key], unit.nets[key])
                         for key in "dgs"]
-                cell.add(name, nets + ["vss"], MODELS[unit.kind], w=unit.w, l=unit.l, ng=unit.fingers, m=1)
-    return canvas, cell, SYMMETRIC_PORTS
+                bulk = row.ring_net
+                cell.add(name, nets + [bulk], MODELS[unit.kind], w=unit.w, l=unit.l, ng=unit.fingers, m=1)
+    return canvas, cell, ports
 
 
 def build(folder=FOLDER, cases=CASES):

@@ -338,6 +338,43 @@ def mirror_units(kind, w, l, counts, fingers=1):
     return order, exact, units
 
 
+def mirror_side(kind, w, l, counts, nets, names, fingers=1, dummy=None):
+    """One side of a mirror drawn in a symmetric block, from the axis outward.
+
+    The row is mirror_order's for counts, cut at its centre. Each run of one group's units becomes one device of
+    as many fingers, and a dummy ends the side, its terminals on the nets of dummy (the source of group 0's by
+    default). nets and names give each group's terminals and device name. Every count must be even, so that the
+    two sides are images of each other.
+    """
+    counts = check_counts(counts)
+    if odd := [index for index, count in enumerate(counts) if count % 2]:
+        raise tech.RuleError(f"mirror counts {counts}: group {odd[0]} has an odd count, so the two sides of a "
+                             "symmetric block cannot each hold half of it")
+    if len(nets) != len(counts) or len(names) != len(counts):
+        raise tech.RuleError(f"mirror counts {counts} need {len(counts)} nets and names, not {len(nets)} and {len(names)}")
+    try:
+        check_mos(kind, w, l, fingers)
+    except tech.RuleError as error:
+        raise tech.RuleError(f"mirror unit: {error}") from None
+    order, _ = mirror_order(counts)
+    side = order[len(order) // 2:]
+    runs = []
+    for index in side:
+        if runs and runs[-1][0] == index:
+            runs[-1][1] += 1
+        else:
+            runs.append([index, 1])
+    units, seen = [], {}
+    for index, count in runs:
+        seen[index] = seen.get(index, 0) + 1
+        repeated = sum(1 for other, _ in runs if other == index) > 1
+        name = names[index] + (str(seen[index]) if repeated else "")
+        units.append(Unit(name, kind, round(w * count, 6), l, fingers * count, dict(nets[index])))
+    tied = dummy or {"d": nets[0]["s"], "g": nets[0]["s"], "s": nets[0]["s"]}
+    units.append(Unit("MDUMMY", kind, w, l, fingers, dict(tied)))
+    return units
+
+
 def mirror(layout, kind, w, l, counts, fingers=1, name=None):
     """A current mirror in its own guard ring: a diode-connected group and one or more outputs, each a count of
     equal units of width w (um), sharing gate and source, in one row between two dummies tied off.

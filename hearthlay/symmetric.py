@@ -85,6 +85,10 @@ class SymmetricBlock:
             first = y + MARGIN + half
             self.tracks[index] = [(entry, first + k * PITCH) for k, entry in enumerate(tracks)]
             y = first + max(len(tracks) - 1, 0) * PITCH + half + MARGIN
+            if index + 1 < len(self.rows) and row.ring_kind == self.rows[index + 1].ring_kind == "n":
+                # two wells apart by less than NW.b would leave a notch, so the next ring moves up
+                wells = tech.nm("NW_b") + 2 * tech.nm("NW_e")
+                y = max(y, tech.snap_up(self.rings[index].outer.top + wells))
         below = counts.get(-1, [])
         if below:
             raise tech.RuleError(f"nets {', '.join(sorted(net for entry in below for net in entry))} route below the "

@@ -158,3 +158,40 @@ def test_unit_under_act_a_is_refused():
         structures.mirror(new_layout(), "nmos", 0.145, 1.0, [1, 4])
     with pytest.raises(tech.RuleError, match=named):
         netlist.mirror_subckt("nmos", 0.145, 1.0, [1, 4])
+
+
+MIRROR_NETS = [{"d": "bias", "g": "bias", "s": "vss"}, {"d": "tail", "g": "bias", "s": "vss"}]
+
+
+def test_mirror_side_merges_runs_from_the_axis_outward():
+    side = structures.mirror_side("nmos", 0.15, 1.0, [2, 8], MIRROR_NETS, ["MDIODE", "MSRC"])
+    assert [(unit.name, unit.fingers, unit.w) for unit in side] == [("MDIODE", 1, 0.15), ("MSRC", 4, 0.6),
+                                                                      ("MDUMMY", 1, 0.15)]
+    assert side[1].nets == {"d": "tail", "g": "bias", "s": "vss"}
+    assert side[-1].nets == {"d": "vss", "g": "vss", "s": "vss"}
+
+
+def test_mirror_side_numbers_a_group_that_returns():
+    side = structures.mirror_side("nmos", 0.15, 1.0, [4, 4], MIRROR_NETS, ["MD", "MS"])
+    assert [unit.name for unit in side] == ["MD1", "MS1", "MD2", "MS2", "MDUMMY"]
+    assert sum(unit.fingers for unit in side[:-1]) == 4
+
+
+def test_mirror_side_takes_its_dummy_nets():
+    side = structures.mirror_side("nmos", 0.15, 1.0, [2, 8], MIRROR_NETS, ["MD", "MS"],
+                                  dummy={"d": "gnd", "g": "gnd", "s": "gnd"})
+    assert side[-1].nets == {"d": "gnd", "g": "gnd", "s": "gnd"}
+
+
+@pytest.mark.parametrize("counts, match", [([1, 4], r"group 0 has an odd count"), ([2, 3], r"group 1 has an odd count"),
+                                           ([2, 0], r"output 1 has 0 units")])
+def test_mirror_side_refuses_what_cannot_split(counts, match):
+    with pytest.raises(tech.RuleError, match=match):
+        structures.mirror_side("nmos", 0.15, 1.0, counts, MIRROR_NETS, ["MD", "MS"])
+
+
+def test_mirror_side_refuses_missing_nets_and_small_units():
+    with pytest.raises(tech.RuleError, match=r"need 2 nets and names, not 1 and 2"):
+        structures.mirror_side("nmos", 0.15, 1.0, [2, 8], MIRROR_NETS[:1], ["MD", "MS"])
+    with pytest.raises(tech.RuleError, match=r"^mirror unit: w = 0.145 um"):
+        structures.mirror_side("nmos", 0.145, 1.0, [2, 8], MIRROR_NETS, ["MD", "MS"])

@@ -153,3 +153,15 @@ def test_short_device_keeps_a_long_gate_off_the_field():
     assert short.terminals["d"].width() < 1000 and short.terminals["s"].width() < 1000
     with pytest.raises(tech.RuleError, match=r"a short device has one finger, not 2"):
         devices.mos(layout, "nmos", 0.8, 8.0, 2, short=True)
+
+
+def test_stacked_well_rows_keep_their_wells_apart_or_joined():
+    tied = [Unit("MT", "pmos", 0.3, 0.13, 1, {"d": "vdd", "g": "vdd", "s": "vdd"})]
+    pair = [Unit("MA", "pmos", 0.3, 0.13, 1, {"d": "ap", "g": "bp", "s": "vdd"})]
+    rows = [SymmetricRow("tied", "n", "vdd", units=tied), SymmetricRow("pair", "n", "vdd", units=pair, routes={"MA": {"g": "up"}})]
+    layout, canvas, block = build(rows, ["vdd", "ap", "an", "bp", "bn"])
+    wells = region(layout, canvas.cell, "NWell")
+    assert wells.space_check(tech.nm("NW_b")).is_empty()
+    assert wells.notch_check(tech.nm("NW_b")).is_empty()
+    gap = block.rings[1].outer.bottom - block.rings[0].outer.top
+    assert gap >= tech.nm("NW_b") + 2 * tech.nm("NW_e")
