@@ -132,7 +132,7 @@ Gallery
 
     signoff run signoff/library.toml --only drc,lvs
 
-In the run of this landing, all 43 cases passed drc and lvs (86 of 86 lvs items) in 11 s of wall time. ``make check-rings`` runs the project's ring check on the gallery's cells too, all but the taps, which have no ring, and the bare rings, which hold no device.
+In the CI run of this landing, all 43 cases passed drc (8 s) and lvs (86 of 86 items, 3 s). ``make check-rings`` runs the project's ring check on the gallery's cells too, all but the taps, which have no ring, and the bare rings, which hold no device.
 
 Mirror figures
 --------------
