@@ -3,9 +3,9 @@ BUILD := build
 CELLS := sar8_comparator sar8_cdac
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml sar8/switching.toml
 
-.PHONY: all layouts netlists gallery check-rings check-wiring check-dac check-mirror test signoff studies clean sizing
+.PHONY: all layouts netlists gallery logic check-rings check-wiring check-dac check-mirror test signoff studies clean sizing
 
-all: layouts netlists gallery
+all: layouts netlists gallery logic
 
 layouts: $(CELLS:%=$(BUILD)/gds/%.gds)
 
@@ -24,6 +24,14 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 check-rings: layouts gallery
 	$(PYTHON) -m hearthlay.checks.rings $(CELLS:%=$(BUILD)/gds/%.gds) \
 		$$(ls $(BUILD)/library/gds/*.gds | grep -v -e '_[pn]tap_' -e '/lib_ring_')
+
+# the loop logic: netlist and symbol from the switching list, rows placed by the library, routed by OpenROAD
+LOGIC := $(BUILD)/gds/sar8_logic.gds
+
+logic: $(LOGIC)
+
+$(LOGIC): $(SOURCES)
+	$(PYTHON) -m sar8.logic --out $(BUILD)/logic --symbol --gds $@
 
 # the library's gallery, signed off by signoff/library.toml
 gallery: $(SOURCES)

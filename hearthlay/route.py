@@ -161,3 +161,62 @@ def ring_width_nm():
 
 def snap(value):
     return value - value % tech.GRID
+
+
+# standard-cell rows, routed by OpenROAD
+
+OPENROAD_MINUTES = 10
+ROW_SCRIPT = """\
+read_lef {tech_lef}
+read_lef {cell_lef}
+read_def {placed}
+make_tracks
+set_routing_layers -signal {lowest}-{highest}
+global_route -verbose
+detailed_route -output_drc {drc} -verbose 0
+write_def {routed}
+"""
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+def route_rows(placed, folder, lowest="Metal2", highest="Metal4", kit=tech.KIT):
+    """OpenROAD's global and detailed router on a placed DEF: the routed DEF, or an error naming what failed."""
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    from .rows import CELL_LEF, TECH_LEF
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("openroad") is None:
+        raise RouteError("openroad is not on the path, so the rows cannot be routed")
+    placed = Path(placed).resolve()
+    if not placed.is_file():
+        raise RouteError(f"no placed DEF {placed}")
+    routed, drc = folder / "routed.def", folder / "drc.rpt"
+    for stale in (routed, drc):
+        stale.unlink(missing_ok=True)
+    script = folder / "route.tcl"
+    script.write_text(ROW_SCRIPT.format(tech_lef=tech.kit_file(TECH_LEF, kit), cell_lef=tech.kit_file(CELL_LEF, kit),
+                                        placed=placed, lowest=lowest, highest=highest, drc=drc, routed=routed))
+    try:
+        done = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], cwd=folder,
+                              capture_output=True, text=True, timeout=OPENROAD_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise RouteError(f"openroad ran over {OPENROAD_MINUTES} minutes in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "route.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.startswith("[ERROR")]
+    if done.returncode != 0 or errors:
+        raise RouteError(f"openroad failed in {folder} ({errors[0] if errors else f'exit {done.returncode}'}); "
+                         "see route.log")
+    if not routed.is_file():
+        raise RouteError(f"openroad wrote no {routed}; see {folder / 'route.log'}")
+    violations = drc.read_text().count("violation type") if drc.is_file() else 0
+    if violations:
+        raise RouteError(f"the detailed route leaves {violations} violations; see {drc}")
+    return routed

@@ -128,9 +128,16 @@ def length(microns, metres):
 
 def symbol_text(cell):
     check_cell(cell)
-    kinds = directions(cell)
-    left = [port for port in cell.ports if kinds[port] != "opin"]
-    right = [port for port in cell.ports if kinds[port] == "opin"]
+    return port_symbol(cell.ports, directions(cell))
+
+
+def port_symbol(ports, kinds, note=NOTE):
+    """A box symbol: inputs and supplies on the left, outputs on the right, pins in port order. kinds maps each
+    port to ipin, opin or iopin."""
+    if unknown := [port for port in ports if kinds.get(port) not in ("ipin", "opin", "iopin")]:
+        raise tech.RuleError(f"port {unknown[0]} has no direction among ipin, opin and iopin")
+    left = [port for port in ports if kinds[port] != "opin"]
+    right = [port for port in ports if kinds[port] == "opin"]
     rows = max(len(left), len(right))
     top = -SYMBOL_STEP * (rows + 1) // 2
     bottom = top + SYMBOL_STEP * (rows + 1)
@@ -138,17 +145,18 @@ def symbol_text(cell):
     end = edge + PIN_LENGTH
     dirs = {"ipin": "in", "opin": "out", "iopin": "inout"}
 
-    lines = [VERSION, "G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
+    version = VERSION.replace(NOTE, note)
+    lines = [version, "G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
              "V {}", "S {}", "E {}"]
     lines += [f"L 4 {-edge} {top} {edge} {top} {{}}", f"L 4 {edge} {top} {edge} {bottom} {{}}",
               f"L 4 {edge} {bottom} {-edge} {bottom} {{}}", f"L 4 {-edge} {bottom} {-edge} {top} {{}}"]
 
     # pins in port order, which sets the netlist order
     place = {}
-    for side, ports in ((-1, left), (1, right)):
-        for index, port in enumerate(ports):
+    for side, group in ((-1, left), (1, right)):
+        for index, port in enumerate(group):
             place[port] = (side, top + SYMBOL_STEP * (index + 1))
-    for port in cell.ports:
+    for port in ports:
         side, y = place[port]
         x = side * end
         lines.append(f"L 4 {side * edge} {y} {x} {y} {{}}")
