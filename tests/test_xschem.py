@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from hearthlay import netlist, tech, xschem
+from sar8 import logic
 from sar8 import comparator
 
 CASES = Path(__file__).parent / "cases"
@@ -43,7 +44,15 @@ def test_every_primitive_and_the_comparator_has_views():
 
 def test_folder_holds_the_written_views_and_nothing_stale():
     written = {path.stem for path in xschem.FOLDER.glob("*.sch")} | {path.stem for path in xschem.FOLDER.glob("*.sym")}
-    assert written == set(CELLS)
+    assert written == set(CELLS) | {logic.NAME}
+
+
+def test_logic_symbol_is_current_and_survives_a_rewrite(tmp_path):
+    assert logic.SYMBOL.read_text() == logic.symbol(logic.build())
+    copy = tmp_path / logic.SYMBOL.name
+    copy.write_text(logic.SYMBOL.read_text())
+    xschem.write_all(tmp_path)
+    assert copy.exists()
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
