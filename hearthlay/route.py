@@ -216,7 +216,9 @@ def route_rows(placed, folder, lowest="Metal2", highest="Metal4", kit=tech.KIT):
                          "see route.log")
     if not routed.is_file():
         raise RouteError(f"openroad wrote no {routed}; see {folder / 'route.log'}")
-    violations = drc.read_text().count("violation type") if drc.is_file() else 0
+    if not drc.is_file():
+        raise RouteError(f"the detailed route wrote no violation report {drc}; see {folder / 'route.log'}")
+    violations = drc.read_text().count("violation type")
     if violations:
         raise RouteError(f"the detailed route leaves {violations} violations; see {drc}")
     return routed
