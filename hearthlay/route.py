@@ -170,7 +170,7 @@ ROW_SCRIPT = """\
 read_lef {tech_lef}
 read_lef {cell_lef}
 read_def {placed}
-make_tracks
+{tracks}
 set_routing_layers -signal {lowest}-{highest}
 global_route -verbose
 detailed_route -output_drc {drc} -verbose 0
@@ -188,7 +188,7 @@ def route_rows(placed, folder, lowest="Metal2", highest="Metal4", kit=tech.KIT):
     import subprocess
     from pathlib import Path
 
-    from .rows import CELL_LEF, TECH_LEF
+    from .rows import CELL_LEF, PITCHES, TECH_LEF
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -201,8 +201,11 @@ def route_rows(placed, folder, lowest="Metal2", highest="Metal4", kit=tech.KIT):
     for stale in (routed, drc):
         stale.unlink(missing_ok=True)
     script = folder / "route.tcl"
+    tracks = "\n".join(f"make_tracks {name} -x_offset 0 -x_pitch {pitch / 1000:g} -y_offset 0 -y_pitch {pitch / 1000:g}"
+                       for name, pitch in PITCHES.items())
     script.write_text(ROW_SCRIPT.format(tech_lef=tech.kit_file(TECH_LEF, kit), cell_lef=tech.kit_file(CELL_LEF, kit),
-                                        placed=placed, lowest=lowest, highest=highest, drc=drc, routed=routed))
+                                        placed=placed, tracks=tracks, lowest=lowest, highest=highest, drc=drc,
+                                        routed=routed))
     try:
         done = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], cwd=folder,
                               capture_output=True, text=True, timeout=OPENROAD_MINUTES * 60)

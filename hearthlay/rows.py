@@ -16,7 +16,7 @@ FILLS = ("sg13g2_fill_8", "sg13g2_fill_4", "sg13g2_fill_2", "sg13g2_fill_1")
 POWER = ("VDD", "VSS")
 # room left and right of the rows for the supply straps, and above them for the pins, nm
 STRAP = 1000
-STRAP_ROOM = 2000
+STRAP_ROOM = 1920  # four Metal2 pitches, so that the die's edge keeps the tracks on the pins' pitch
 PIN_ROOM = 1500
 PIN_LAYER = "Metal2"
 PIN_WIDTH = 200
@@ -82,20 +82,24 @@ def macros(kit=tech.KIT):
 
 def fills(gap, site, cells):
     """Fill cells, widest first, that cover gap nm exactly."""
-    chosen = []
+    if gap % site[0]:
+        raise RowError(f"a gap of {gap} nm is no whole number of {site[0]} nm sites")
+    chosen, left = [], gap
     for name in FILLS:
         width = cells[name].width
-        while gap >= width:
+        while left >= width:
             chosen.append(name)
-            gap -= width
-    if gap:
-        raise RowError(f"a gap of {gap} nm is no whole number of {site[0]} nm sites")
+            left -= width
+    if left:
+        raise RowError(f"a gap of {gap} nm leaves {left} nm that no fill cell covers")
     return chosen
 
 
 def place(instances, width=None, rows=None, kit=tech.KIT):
     """instances: (name, cell) in the order they go along the rows. Give the row width (um) or the row count."""
     cells, site = macros(kit)
+    if not instances:
+        raise RowError("no instances to place")
     for name, cell in instances:
         if cell not in cells:
             raise RowError(f"instance {name} is a {cell}, which the kit's LEF does not hold")
@@ -141,7 +145,11 @@ def die(placement):
     return (-STRAP_ROOM, 0, placement.width + STRAP_ROOM, placement.height + PIN_ROOM)
 
 
-def pin_places(placement, ports, pitch=480):
+# routing pitch of each layer (the kit's technology LEF), tracks laid from the die's corner
+PITCHES = {"Metal1": 420, "Metal2": 480, "Metal3": 420, "Metal4": 480, "Metal5": 420}
+
+
+def pin_places(placement, ports, pitch=PITCHES[PIN_LAYER]):
     """x of each signal port's pin along the top edge, evenly spread on the Metal2 pitch."""
     if not ports:
         return {}
