@@ -3,7 +3,7 @@ BUILD := build
 CELLS := sar8_comparator sar8_cdac
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml sar8/switching.toml
 
-.PHONY: all layouts netlists gallery logic check-rings check-wiring check-dac check-mirror test signoff studies clean sizing
+.PHONY: all layouts netlists gallery logic check-logic check-rings check-wiring check-dac check-mirror test signoff studies clean sizing
 
 all: layouts netlists gallery logic
 
@@ -32,6 +32,11 @@ logic: $(LOGIC)
 
 $(LOGIC): $(SOURCES)
 	$(PYTHON) -m sar8.logic --out $(BUILD)/logic --symbol --gds $@
+
+# the loop at gate level with the kit's cell models: every code, the wake and a common rise, both lists
+check-logic:
+	$(PYTHON) benches/logic/run.py --out $(BUILD)/logic_tb
+	$(PYTHON) benches/logic/run.py --out $(BUILD)/logic_tb_plain --scheme plain
 
 # the library's gallery, signed off by signoff/library.toml
 gallery: $(SOURCES)

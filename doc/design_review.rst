@@ -237,3 +237,28 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Blocks the rebuild
      - None in this landing. The limit stands, and the comparator of run ``sizing-dcf09c9c4d`` stays signed off. A layout that fits needs routing over the devices, or a budget that counts the added nets, which is outside this issue.
      - ``make check-wiring``; open: ``hearthlay:check:comparator_rebuild``
+   * - S25
+     - The loop's latches were set by a bit's token and an output alone. So a common rise of both outputs, which the valid gate rightly ignores, would have set both latches of the bit and moved both halves on both sides. The gate-level bench found it by forcing both outputs high at the third decision.
+     - Blocks sign-off
+     - Every token is gated by valid as well, so a latch is set only while the outputs differ. The loop grew from 596 to 588 transistors with this and the two fixes below, because the tie cell, the clear's buffer, two code buffers and two of the four delay cells went.
+     - ``make check-logic``; the common-rise runs of the logic's timing study
+   * - S26
+     - The first token is high whenever the token flops are cleared. A clear that came while an output was still high (``pd`` rising just after a decision) let the first bit's latch be set against the clear until the comparator reset, so ``d7`` and ``cp1_vdd`` rose for about the comparator's reset time.
+     - Costs margin
+     - The first token is also gated by the clear, which the flops give the others.
+     - ``make check-logic``
+   * - S27
+     - The Verilog written for the loop named 20 instances like the nets they drive, which Icarus refuses. The SPICE netlist was not affected.
+     - Blocks a check
+     - The instances carry a role word (``step_flop3``, ``token_gate3``), and the netlist check refuses an instance named like a net.
+     - ``tests/test_logic.py``
+   * - S28
+     - The plan drives every bottom plate to vss while ``pd`` is high. The loop's clear puts the vdd halves at vdd instead, the sampling state.
+     - Costs nothing measured
+     - None. Gating the 13 vdd-half controls with ``pd`` takes 52 transistors, over the 600 of the loop's budget. The DAC's drivers are static CMOS, so either state draws only leakage in sleep, and the first sample after wake sets the plates again.
+     - ``make check-logic`` (the sampling state under ``pd``)
+   * - S29
+     - OpenROAD laid its Metal2 tracks from the die's corner, 2 um left of the rows, so no track ran through the pins' centres on the 480 nm pitch. The router jogged to every pin.
+     - Costs margin
+     - The room left of the rows is four Metal2 pitches, and the tracks are laid from the corner with the kit's pitches.
+     - ``make logic``; ``tests/test_rows.py``

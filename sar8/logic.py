@@ -12,8 +12,10 @@ NAME = "sar8_logic"
 CELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BITS = 8
 LIMIT = 600  # transistors
-# delay cells between the comparator's reset and its next clock, each one sg13g2_dlygate4sd3_1
-CHAIN = 4
+# delay cells between the comparator's reset and its next clock, each one sg13g2_dlygate4sd3_1: valid falls
+# once the comparator's outputs are low, 1.5 ns after its clock at slow_hot, and the last of its nodes and of the
+# DAC's settle within 0.5 ns after that (Comparator sizing, Reset switches; Capacitor DAC, Drivers)
+CHAIN = 2
 # rows at most, for a block about as high as it is wide
 ROWS = 8
 
@@ -68,58 +70,65 @@ def build(scheme=None):
 
     clk high or pd high clears every register. ck, the comparator's clock, rises when clk falls once the loop is
     armed (clk has risen since pd fell), falls as soon as the comparator's outputs differ (valid), and rises
-    again when valid has been low for the delay chain. Bit k's latches are set by outp or outn while its token is
-    high; the tokens are a thermometer of flops that step on valid's fall, when the comparator has reset.
+    again when valid has been low for the delay chain. Bit k's latches are set by outp or outn while its token and
+    valid are high, so a common rise of both outputs sets nothing; the tokens are a thermometer of flops that step
+    on valid's fall, when the comparator has reset.
     """
     scheme = check_scheme(scheme or switching.load())
     names = [port for port, *_ in controls(scheme)]
     logic = Logic(["clk", "pd", "outp", "outn"], ["ck", *names, *[f"d{k}" for k in range(BITS - 1, -1, -1)], "done"])
 
-    # supplies of the latches and flops
-    logic.add("sg13g2_tiehi", "tie", L_HI="one")
-    logic.add("sg13g2_nor2_1", "clear", A="clk", B="pd", Y="clear_n0")
-    logic.add("sg13g2_buf_2", "clear_buffer", A="clear_n0", X="clear_n")
-    logic.add("sg13g2_inv_1", "awake", A="pd", Y="pd_n")
-    logic.add("sg13g2_dfrbpq_1", "armed", CLK="clk", D="one", RESET_B="pd_n", Q="armed")
+    # clear and arm
+    logic.add("sg13g2_nor2_1", "clear_gate", A="clk", B="pd", Y="clear_n")
+    logic.add("sg13g2_inv_1", "awake_gate", A="pd", Y="pd_n")
+    logic.add("sg13g2_dfrbpq_1", "arm_flop", CLK="clk", D="pd_n", RESET_B="pd_n", Q="armed")
 
     # valid, and the tokens that step on its fall
-    logic.add("sg13g2_xor2_1", "valid", A="outp", B="outn", X="valid")
+    logic.add("sg13g2_xor2_1", "valid_gate", A="outp", B="outn", X="valid")
     logic.add("sg13g2_inv_1", "valid_inverter", A="valid", Y="valid_n")
     for k in range(1, BITS):
-        logic.add("sg13g2_dfrbpq_1", f"step{k}", CLK="valid_n", D="one" if k == 1 else f"step{k - 1}",
+        logic.add("sg13g2_dfrbpq_1", f"step_flop{k}", CLK="valid_n", D="armed" if k == 1 else f"step{k - 1}",
                   RESET_B="clear_n", Q=f"step{k}")
-    logic.add("sg13g2_inv_1", "token1", A="step1", Y="token1")
+    # the first token also waits for the clear, which the flops give the others
+    logic.add("sg13g2_nand2_1", "reach_gate1", A="clear_n", B="valid", Y="reach1_n")
+    logic.add("sg13g2_nor2_1", "token_gate1", A="step1", B="reach1_n", Y="token1")
     for k in range(2, BITS):
-        logic.add("sg13g2_nor2b_1", f"token{k}", A=f"step{k}", B_N=f"step{k - 1}", Y=f"token{k}")
+        logic.add("sg13g2_nand2_1", f"reach_gate{k}", A=f"step{k - 1}", B="valid", Y=f"reach{k}_n")
+        logic.add("sg13g2_nor2_1", f"token_gate{k}", A=f"step{k}", B=f"reach{k}_n", Y=f"token{k}")
+    logic.add("sg13g2_and2_1", f"token_gate{BITS}", A=f"step{BITS - 1}", B="valid", X=f"token{BITS}")
 
-    # each bit's latches: set while its token and an output are high, cleared while clk or pd is high; a latch
-    # output that is a group control carries the control's name (outp won: p's vdd half down, n's vss half up)
+    # each bit's latches, cleared while clk or pd is high; a latch output that is a group control carries the
+    # control's name (outp won: p's vdd half down, n's vss half up), and one that is no control carries the code
     net = {}
     for port, bit, side, level in controls(scheme):
         other = "n" if side == "p" else "p"
         net[f"r{side}{bit}" if level == "vdd" else f"r{other}{bit}_n"] = port
+    coded = {}
     for k in range(1, BITS + 1):
-        token = f"step{BITS - 1}" if k == BITS else f"token{k}"
+        if f"rp{k}" not in net:
+            net[f"rp{k}"] = coded[k] = f"d{BITS - k}"
+    for k in range(1, BITS + 1):
         for side, output in (("p", "outp"), ("n", "outn")):
             high, low = (net.get(name, name) for name in (f"r{side}{k}", f"r{side}{k}_n"))
-            logic.add("sg13g2_nand2_1", f"set{side}{k}", A=token, B=output, Y=f"set{side}{k}_n")
-            logic.add("sg13g2_nand2_1", f"latch{side}{k}", A=f"set{side}{k}_n", B=low, Y=high)
-            logic.add("sg13g2_nand2_1", f"hold{side}{k}", A="clear_n", B=high, Y=low)
-    logic.add("sg13g2_nand2_1", "stored", A=net.get(f"rp{BITS}_n", f"rp{BITS}_n"), B=net.get(f"rn{BITS}_n", f"rn{BITS}_n"),
-              Y="done")
+            logic.add("sg13g2_nand2_1", f"set_gate{side}{k}", A=f"token{k}", B=output, Y=f"set{side}{k}_n")
+            logic.add("sg13g2_nand2_1", f"latch_gate{side}{k}", A=f"set{side}{k}_n", B=low, Y=high)
+            logic.add("sg13g2_nand2_1", f"hold_gate{side}{k}", A="clear_n", B=high, Y=low)
+    logic.add("sg13g2_nand2_1", "stored_gate", A=net.get(f"rp{BITS}_n", f"rp{BITS}_n"),
+              B=net.get(f"rn{BITS}_n", f"rn{BITS}_n"), Y="done")
 
     # the comparator's clock
     previous = "valid_n"
     for k in range(1, CHAIN + 1):
-        logic.add("sg13g2_dlygate4sd3_1", f"wait{k}", A=previous, X=f"wait{k}")
+        logic.add("sg13g2_dlygate4sd3_1", f"delay{k}", A=previous, X=f"wait{k}")
         previous = f"wait{k}"
-    logic.add("sg13g2_nand3_1", "ready", A="armed", B="valid_n", C=previous, Y="ready_n")
-    logic.add("sg13g2_nor3_1", "clock", A="clk", B="done", C="ready_n", Y="ck0")
+    logic.add("sg13g2_nand3_1", "ready_gate", A="armed", B="valid_n", C=previous, Y="ready_n")
+    logic.add("sg13g2_nor3_1", "clock_gate", A="clk", B="done", C="ready_n", Y="ck0")
     logic.add("sg13g2_buf_2", "clock_buffer", A="ck0", X="ck")
 
-    # the code, d7 from the first decision
+    # the code, d7 from the first decision, buffered where the latch output is a control
     for k in range(1, BITS + 1):
-        logic.add("sg13g2_buf_1", f"code{BITS - k}", A=net.get(f"rp{k}", f"rp{k}"), X=f"d{BITS - k}")
+        if k not in coded:
+            logic.add("sg13g2_buf_1", f"code_buffer{BITS - k}", A=net[f"rp{k}"], X=f"d{BITS - k}")
     return logic
 
 
@@ -142,7 +151,10 @@ def check(logic, kit=tech.KIT):
     """Every instance a kit cell with each of its pins tied; every input read and every output driven once."""
     cells = kit_cells(kit)
     drivers, readers = {}, set()
+    nets = {net for instance in logic.instances for net in instance.pins.values()} | set(logic.ports)
     for instance in logic.instances:
+        if instance.name in nets:
+            raise tech.RuleError(f"{NAME}: instance {instance.name} has the name of a net, which Verilog refuses")
         if instance.cell not in cells:
             raise tech.RuleError(f"{NAME}: {instance.name} is a {instance.cell}, which the kit does not hold")
         pins = [pin for pin in cells[instance.cell][0] if pin not in ("VDD", "VSS")]

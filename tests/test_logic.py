@@ -116,7 +116,7 @@ def test_extra_cells_over_the_budget_fail(tmp_path, monkeypatch):
     count = logic.transistors(built)
     extra = 0
     while count + extra <= logic.LIMIT:
-        built.add("sg13g2_inv_1", f"spare{extra // 2}", A="clk", Y=f"spare{extra // 2}")
+        built.add("sg13g2_inv_1", f"spare_gate{extra // 2}", A="clk", Y=f"spare{extra // 2}")
         extra += 2
     logic.check(built)
     monkeypatch.setattr(logic, "build", lambda scheme=None: built)
@@ -227,7 +227,7 @@ def test_the_verilog_declares_every_inner_net_as_a_wire():
     wires = re.findall(r"^  wire (\S+);$", logic.verilog(built), re.M)
     nets = {net for instance in built.instances for net in instance.pins.values()}
     assert set(wires) == nets - set(built.inputs) - set(built.outputs)
-    assert "one" in wires and "clear_n" in wires
+    assert "armed" in wires and "clear_n" in wires
 
 
 def test_the_spice_ports_and_pin_order():
@@ -248,8 +248,8 @@ def test_the_spice_ports_and_pin_order():
 def test_a_nand2_line_by_hand():
     assert logic.kit_cells()["sg13g2_nand2_1"][0] == ["Y", "A", "B", "VDD", "VSS"]
     lines = logic.spice(logic.build()).splitlines()
-    assert "Xsetp1 setp1_n token1 outp vdd vss sg13g2_nand2_1" in lines
-    assert "Xstored done rp8_n rn8_n vdd vss sg13g2_nand2_1" in lines
+    assert "Xset_gatep1 setp1_n token1 outp vdd vss sg13g2_nand2_1" in lines
+    assert "Xstored_gate done rp8_n rn8_n vdd vss sg13g2_nand2_1" in lines
 
 
 # latch nets
@@ -257,11 +257,12 @@ def test_a_nand2_line_by_hand():
 def test_the_split_latch_nets():
     built = logic.build(switching.load("split"))
     named = {instance.name: instance for instance in built.instances}
-    assert named["latchp1"].pins["Y"] == "cp1_vdd"
-    assert named["holdp1"].pins["Y"] == "cn1_vss"
-    assert named["latchp1"].pins["B"] == "cn1_vss" and named["holdp1"].pins["B"] == "cp1_vdd"
-    assert named["holdp7"].pins["Y"] == "cn7_vss"
-    assert named["latchp7"].pins["Y"] == "rp7"
+    assert named["latch_gatep1"].pins["Y"] == "cp1_vdd"
+    assert named["hold_gatep1"].pins["Y"] == "cn1_vss"
+    assert named["latch_gatep1"].pins["B"] == "cn1_vss" and named["hold_gatep1"].pins["B"] == "cp1_vdd"
+    assert named["hold_gatep7"].pins["Y"] == "cn7_vss"
+    assert named["latch_gatep7"].pins["Y"] == "d1"
+    assert named["latch_gatep8"].pins["Y"] == "d0"
 
 
 def test_d7_is_a_buffer_of_the_first_decision():
@@ -269,7 +270,7 @@ def test_d7_is_a_buffer_of_the_first_decision():
     code = driver(built, "d7")
     assert code.cell.startswith("sg13g2_buf_")
     assert code.pins["A"] == "cp1_vdd"
-    assert driver(built, "cp1_vdd").name == "latchp1"
+    assert driver(built, "cp1_vdd").name == "latch_gatep1"
 
 
 def test_done_is_a_nand_of_the_last_bit_inverses():
@@ -277,8 +278,8 @@ def test_done_is_a_nand_of_the_last_bit_inverses():
     stored = driver(built, "done")
     assert stored.cell == "sg13g2_nand2_1"
     assert sorted(stored.pins.values()) == ["done", "rn8_n", "rp8_n"]
-    assert driver(built, "rp8_n").name == "holdp8"
-    assert driver(built, "rn8_n").name == "holdn8"
+    assert driver(built, "rp8_n").name == "hold_gatep8"
+    assert driver(built, "rn8_n").name == "hold_gaten8"
 
 
 # command line

@@ -1,0 +1,86 @@
+Loop logic
+==========
+
+``sar8_logic`` is the ADC's asynchronous loop. It clocks the comparator, stores each decision and drives the bottom-plate drivers of the DAC. It is built only from sg13g2_stdcell cells, and ``sar8.logic`` writes it from the switching list of ``sar8/switching.toml``, so the plain list gives another netlist from the same code. The netlist is written as structural Verilog of kit cells, as the SPICE schematic for LVS, and as an xschem symbol (``python3 -m sar8.logic --out build/logic --symbol``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - the VDD strap on the right, the VSS strap on the left, both on Metal1
+   * - ``clk``
+     - input
+     - sampling while high; the conversion starts on the falling edge
+   * - ``pd``
+     - input
+     - power-down while high
+   * - ``outp``, ``outn``
+     - input
+     - the comparator's outputs, low in reset, the winner's rising
+   * - ``ck``
+     - output
+     - the comparator's clock
+   * - ``cp1_vss`` … ``cn7_vss``
+     - output
+     - the group controls, in the DAC's port order; a control high puts its group's bottom plate at vss
+   * - ``d7`` … ``d0``
+     - output
+     - the code, offset binary, ``d7`` from the first decision, valid while ``done`` is high
+   * - ``done``
+     - output
+     - rises when the eighth decision is stored, falls when the next sample starts
+
+Operation
+---------
+
+While ``clk`` or ``pd`` is high every register is cleared. A cleared register holds its groups in the sampling state: the vss halves at vss, the vdd halves at vdd. ``ck`` is low, so the comparator is in reset.
+
+A flop clocked by ``clk`` and cleared by ``pd``, its input the inverse of ``pd``, arms the loop. After ``pd`` falls, ``ck`` stays low until ``clk`` has risen and fallen once, so no decision and no ``done`` can come before the first sample.
+
+When ``clk`` falls, ``ck`` rises and the comparator decides. The valid gate is an XOR of ``outp`` and ``outn``, so it fires when the outputs differ and never when both rise together. Valid high takes ``ck`` low at once, and the comparator resets. When valid falls again, ``ck`` rises after a chain of two sg13g2_dlygate4sd3_1 cells. Valid falls only once the comparator's outputs are low, 1.5 ns after its clock falls at slow_hot, and the last of its nodes settles 0.43 ns after that (Comparator sizing, Reset switches). The DAC's slowest group settles 2.162 ns after its control moves (Capacitor DAC, Drivers). So the chain only has to cover what is left of both, and the two cells give about 1.1 ns at slow_hot from the kit's slow Liberty. The fall of ``ck`` is not delayed, because it only ends the decision.
+
+Each bit has two latches of cross-coupled NAND gates, one set by ``outp`` and one by ``outn``, each through a NAND with the bit's token. The tokens are a thermometer of seven flops that step on the fall of valid, when both outputs are low, and each token is also gated by valid. A token therefore changes only while the comparator is in reset, no latch can be set by the decision before its own, and a common rise of both outputs sets no latch. The first token is also gated by the clear, which the flops give the others, so that a clear that comes while an output is still high wins over the set. The latch outputs drive the controls directly. When ``outp`` wins bit k, ``cpk_vdd`` goes high (the p side's vdd half goes down) and ``cnk_vss`` goes low (the n side's vss half goes up), and the other way round when ``outn`` wins. The single LSB unit moves on the lower side only. ``done`` is the NAND of the eighth bit's two inverted outputs, and it stops ``ck``.
+
+The loop holds 87 cells and 588 transistors, counted from the kit's cell netlists, against a budget of 600. The plain list gives 81 cells and 564 transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - Use
+   * - sg13g2_nand2_1
+     - 56
+     - the 16 latches (two each), their set gates, six token gates, and ``done``
+   * - sg13g2_nor2_1
+     - 8
+     - the clear and seven token gates
+   * - sg13g2_dfrbpq_1
+     - 8
+     - the seven token flops and the arming flop
+   * - sg13g2_buf_1
+     - 6
+     - the code outputs whose latch output is also a control (``d7`` to ``d2``); ``d1`` and ``d0`` are latch outputs
+   * - sg13g2_dlygate4sd3_1
+     - 2
+     - the wait before the next decision
+   * - sg13g2_inv_1
+     - 2
+     - ``pd`` and valid inverted
+   * - sg13g2_xor2_1, sg13g2_and2_1
+     - 1, 1
+     - the valid gate, the last token
+   * - sg13g2_nand3_1, sg13g2_nor3_1, sg13g2_buf_2
+     - 1, 1, 1
+     - ``ck`` and its buffer
+
+Layout
+------
+
+``hearthlay.rows`` places the cells in the order of the netlist along rows on CoreSite (0.48 by 3.78 um), the odd rows flipped so that neighbouring rows share a rail, and ends each row with the kit's fill cells. It writes a placed DEF with the pins on Metal2 along the top edge. ``hearthlay.route.route_rows`` routes it with OpenROAD's global and detailed router, reading the kit's technology and cell LEFs, on Metal2 to Metal4. A missing tool, LEF or DEF, an OpenROAD error, a missing violation report or any violation fails. KLayout then reads the routed DEF with the kit's cell GDS in place of each macro, through a layer map written from the kit's layer table. It adds the VSS strap on the left and the VDD strap on the right, to which every rail of that net runs on Metal1. ``make logic`` does all of this.
+
+The block is 7 rows of 46.08 um, 1395.5 um2 with the straps and the pin space (``signoff run``). The router's run takes about 20 s. ``signoff run signoff/sar8.toml`` passes drc, lvs and pex on it, with the kit's cells as subcircuits from the kit. The extracted netlist holds 590 devices, because Magic splits the folded devices of the sg13g2_buf_2 cell.
