@@ -240,7 +240,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S25
      - The loop's latches were set by a bit's token and an output alone. So a common rise of both outputs, which the valid gate rightly ignores, would have set both latches of the bit and moved both halves on both sides. The gate-level bench found it by forcing both outputs high at the third decision.
      - Blocks sign-off
-     - Every token is gated by valid as well, so a latch is set only while the outputs differ. The loop grew from 596 to 588 transistors with this and the two fixes below, because the tie cell, the clear's buffer, two code buffers and two of the four delay cells went.
+     - Every token is gated by valid as well, so a latch is set only while the outputs differ. With this and the fix of row S26 the loop went from 596 to 588 transistors, because the tie cell, the clear's buffer, two code buffers and two of the four delay cells went.
      - ``make check-logic``; the common-rise runs of the logic's timing study
    * - S26
      - The first token is high whenever the token flops are cleared. A clear that came while an output was still high (``pd`` rising just after a decision) let the first bit's latch be set against the clear until the comparator reset, so ``d7`` and ``cp1_vdd`` rose for about the comparator's reset time.
