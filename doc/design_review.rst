@@ -240,7 +240,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S25
      - The loop's latches were set by a bit's token and an output alone. So a common rise of both outputs, which the valid gate rightly ignores, would have set both latches of the bit and moved both halves on both sides. The gate-level bench found it by forcing both outputs high at the third decision.
      - Blocks sign-off
-     - Every token is gated by valid as well, so a latch is set only while the outputs differ. With this and the fix of row S26 the loop went from 596 to 588 transistors, because the tie cell, the clear's buffer, two code buffers and two of the four delay cells went.
+     - Every token is gated by valid as well, so a latch is set only while the outputs differ. With this and the fix of row S26 the loop went from 596 to 588 transistors, because the tie cell, the clear's buffer, two code buffers and two of the four delay cells went, and the input buffers of row S30 bring it back to 596.
      - ``make check-logic``; the common-rise runs of the logic's timing study
    * - S26
      - The first token is high whenever the token flops are cleared. A clear that came while an output was still high (``pd`` rising just after a decision) let the first bit's latch be set against the clear until the comparator reset, so ``d7`` and ``cp1_vdd`` rose for about the comparator's reset time.
@@ -262,3 +262,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Costs margin
      - The room left of the rows is four Metal2 pitches, and the tracks are laid from the corner with the kit's pitches.
      - ``make logic``; ``tests/test_rows.py``
+   * - S30
+     - Each comparator output fed the XOR and eight set gates directly, about 27 fF of cell inputs at the kit's slow Liberty before wiring, against the 8 fF on each output that the comparator's sizing assumes. The unbuffered latch's decision time grows with that load.
+     - Blocks sign-off
+     - Each output enters the loop through one sg13g2_buf_2 (2.45 fF of input at the slow Liberty) in the top row beside its pin. The extracted load is measured by the logic's timing study (Loop logic, Timing).
+     - ``make check-logic``; the logic's timing study

@@ -41,11 +41,11 @@ While ``clk`` or ``pd`` is high every register is cleared. A cleared register ho
 
 A flop clocked by ``clk`` and cleared by ``pd``, its input the inverse of ``pd``, arms the loop. After ``pd`` falls, ``ck`` stays low until ``clk`` has risen and fallen once, so no decision and no ``done`` can come before the first sample.
 
-When ``clk`` falls, ``ck`` rises and the comparator decides. The valid gate is an XOR of ``outp`` and ``outn``, so it fires when the outputs differ and never when both rise together. Valid high takes ``ck`` low at once, and the comparator resets. When valid falls again, ``ck`` rises after a chain of two sg13g2_dlygate4sd3_1 cells. Valid falls only once the comparator's outputs are low, 1.5 ns after its clock falls at slow_hot, and the last of its nodes settles 0.43 ns after that (Comparator sizing, Reset switches). The DAC's slowest group settles 2.162 ns after its control moves (Capacitor DAC, Drivers). So the chain only has to cover what is left of both, and the two cells give about 1.1 ns at slow_hot from the kit's slow Liberty. The fall of ``ck`` is not delayed, because it only ends the decision.
+When ``clk`` falls, ``ck`` rises and the comparator decides. Each of ``outp`` and ``outn`` enters through one sg13g2_buf_2, placed in the top row beside the pins, so that the comparator sees one cell input and not the nine behind it. The valid gate is an XOR of the two, so it fires when the outputs differ and never when both rise together. Valid high takes ``ck`` low at once, and the comparator resets. When valid falls again, ``ck`` rises after a chain of two sg13g2_dlygate4sd3_1 cells. Valid falls only once the comparator's outputs are low, 1.5 ns after its clock falls at slow_hot, and the last of its nodes settles 0.43 ns after that (Comparator sizing, Reset switches). The DAC's slowest group settles 2.162 ns after its control moves (Capacitor DAC, Drivers). So the chain only has to cover what is left of both, and the two cells give about 1.1 ns at slow_hot from the kit's slow Liberty. The fall of ``ck`` is not delayed, because it only ends the decision.
 
 Each bit has two latches of cross-coupled NAND gates, one set by ``outp`` and one by ``outn``, each through a NAND with the bit's token. The tokens are a thermometer of seven flops that step on the fall of valid, when both outputs are low, and each token is also gated by valid. A token therefore changes only while the comparator is in reset, no latch can be set by the decision before its own, and a common rise of both outputs sets no latch. The first token is also gated by the clear, which the flops give the others, so that a clear that comes while an output is still high wins over the set. The latch outputs drive the controls directly. When ``outp`` wins bit k, ``cpk_vdd`` goes high (the p side's vdd half goes down) and ``cnk_vss`` goes low (the n side's vss half goes up), and the other way round when ``outn`` wins. The single LSB unit moves on the lower side only. ``done`` is the NAND of the eighth bit's two inverted outputs, and it stops ``ck``.
 
-The loop holds 87 cells and 588 transistors, counted from the kit's cell netlists, against a budget of 600. The plain list gives 81 cells and 564 transistors.
+The loop holds 89 cells and 596 transistors, counted from the kit's cell netlists, against a budget of 600. The plain list gives 83 cells and 572 transistors.
 
 .. list-table::
    :header-rows: 1
@@ -75,12 +75,12 @@ The loop holds 87 cells and 588 transistors, counted from the kit's cell netlist
      - 1, 1
      - the valid gate, the last token
    * - sg13g2_nand3_1, sg13g2_nor3_1, sg13g2_buf_2
-     - 1, 1, 1
-     - ``ck`` and its buffer
+     - 1, 1, 3
+     - ``ck`` and its buffer, and the two input buffers
 
 Layout
 ------
 
 ``hearthlay.rows`` places the cells in the order of the netlist along rows on CoreSite (0.48 by 3.78 um), the odd rows flipped so that neighbouring rows share a rail, and ends each row with the kit's fill cells. It writes a placed DEF with the pins on Metal2 along the top edge. ``hearthlay.route.route_rows`` routes it with OpenROAD's global and detailed router, reading the kit's technology and cell LEFs, on Metal2 to Metal4. A missing tool, LEF or DEF, an OpenROAD error, a missing violation report or any violation fails. KLayout then reads the routed DEF with the kit's cell GDS in place of each macro, through a layer map written from the kit's layer table. It adds the VSS strap on the left and the VDD strap on the right, to which every rail of that net runs on Metal1. ``make logic`` does all of this.
 
-The block is 7 rows of 46.08 um, 1395.5 um2 with the straps and the pin space (``signoff run``). The router's run takes about 20 s. ``signoff run signoff/sar8.toml`` passes drc, lvs and pex on it, with the kit's cells as subcircuits from the kit. The extracted netlist holds 590 devices, because Magic splits the folded devices of the sg13g2_buf_2 cell.
+The block is 7 rows of 46.56 um, 1409 um2 with the straps and the pin space (``signoff run``). The router's run takes about 20 s. ``signoff run signoff/sar8.toml`` passes drc, lvs and pex on it, with the kit's cells as subcircuits from the kit. The extracted netlist holds 602 devices, because Magic splits the folded devices of the three sg13g2_buf_2 cells.

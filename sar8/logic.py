@@ -70,9 +70,9 @@ def build(scheme=None):
 
     clk high or pd high clears every register. ck, the comparator's clock, rises when clk falls once the loop is
     armed (clk has risen since pd fell), falls as soon as the comparator's outputs differ (valid), and rises
-    again when valid has been low for the delay chain. Bit k's latches are set by outp or outn while its token and
-    valid are high, so a common rise of both outputs sets nothing; the tokens are a thermometer of flops that step
-    on valid's fall, when the comparator has reset.
+    again when valid has been low for the delay chain. Bit k's latches are set by outp or outn, each through one
+    buffer, while its token and valid are high, so a common rise of both outputs sets nothing; the tokens are a
+    thermometer of flops that step on valid's fall, when the comparator has reset.
     """
     scheme = check_scheme(scheme or switching.load())
     names = [port for port, *_ in controls(scheme)]
@@ -84,7 +84,7 @@ def build(scheme=None):
     logic.add("sg13g2_dfrbpq_1", "arm_flop", CLK="clk", D="pd_n", RESET_B="pd_n", Q="armed")
 
     # valid, and the tokens that step on its fall
-    logic.add("sg13g2_xor2_1", "valid_gate", A="outp", B="outn", X="valid")
+    logic.add("sg13g2_xor2_1", "valid_gate", A="heldp", B="heldn", X="valid")
     logic.add("sg13g2_inv_1", "valid_inverter", A="valid", Y="valid_n")
     for k in range(1, BITS):
         logic.add("sg13g2_dfrbpq_1", f"step_flop{k}", CLK="valid_n", D="armed" if k == 1 else f"step{k - 1}",
@@ -108,7 +108,7 @@ def build(scheme=None):
         if f"rp{k}" not in net:
             net[f"rp{k}"] = coded[k] = f"d{BITS - k}"
     for k in range(1, BITS + 1):
-        for side, output in (("p", "outp"), ("n", "outn")):
+        for side, output in (("p", "heldp"), ("n", "heldn")):
             high, low = (net.get(name, name) for name in (f"r{side}{k}", f"r{side}{k}_n"))
             logic.add("sg13g2_nand2_1", f"set_gate{side}{k}", A=f"token{k}", B=output, Y=f"set{side}{k}_n")
             logic.add("sg13g2_nand2_1", f"latch_gate{side}{k}", A=f"set{side}{k}_n", B=low, Y=high)
@@ -129,6 +129,11 @@ def build(scheme=None):
     for k in range(1, BITS + 1):
         if k not in coded:
             logic.add("sg13g2_buf_1", f"code_buffer{BITS - k}", A=net[f"rp{k}"], X=f"d{BITS - k}")
+
+    # the comparator sees one buffer a side, not the nine gates behind it; placed last, so in the top row
+    # beside the pins
+    for side in ("p", "n"):
+        logic.add("sg13g2_buf_2", f"input_buffer{side}", A=f"out{side}", X=f"held{side}")
     return logic
 
 

@@ -248,7 +248,7 @@ def test_the_spice_ports_and_pin_order():
 def test_a_nand2_line_by_hand():
     assert logic.kit_cells()["sg13g2_nand2_1"][0] == ["Y", "A", "B", "VDD", "VSS"]
     lines = logic.spice(logic.build()).splitlines()
-    assert "Xset_gatep1 setp1_n token1 outp vdd vss sg13g2_nand2_1" in lines
+    assert "Xset_gatep1 setp1_n token1 heldp vdd vss sg13g2_nand2_1" in lines
     assert "Xstored_gate done rp8_n rn8_n vdd vss sg13g2_nand2_1" in lines
 
 

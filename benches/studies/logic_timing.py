@@ -111,9 +111,11 @@ def comparator(vdd, code):
     lines = [
         "* decision and reset timers",
         "cup up 0 1p", "rup up 0 1e12",
-        f"bup 0 up i = 1e-3 * {high} * min(max(40 - v(up), 0), 1) - (v(down) > {RESET + 0.2:g} ? 0.1 * v(up) : 0)",
+        f"bup 0 up i = 1e-3 * {high} * min(max(40 - v(up), 0), 1) "
+        f"- (v(ck) < {0.45 * vdd:.6g} && v(down) > {RESET + 0.2:g} ? 0.1 * v(up) : 0)",
         "cdown down 0 1p", "rdown down 0 1e12",
-        f"bdown 0 down i = 1e-3 * (1 - {high}) * min(max(40 - v(down), 0), 1) - {high} * 0.1 * v(down)",
+        f"bdown 0 down i = 1e-3 * (1 - {high}) * min(max(40 - v(down), 0), 1) "
+        f"- (v(ck) > {0.55 * vdd:.6g} ? 0.1 * v(down) : 0)",
         f"bdecided decided 0 v = {ramp_up} * (1 - {ramp_down})",
         "* decisions counted on the fall of decided",
     ]
@@ -122,7 +124,7 @@ def comparator(vdd, code):
         lines += [f"cmaster{stage} master{stage} 0 1p", f"rmaster{stage} master{stage} 0 1e12",
                   f"bmaster{stage} 0 master{stage} i = {clock} > 0.5 ? 0.1 * (1 - v(slave{stage}) - v(master{stage})) : 0",
                   f"cslave{stage} slave{stage} 0 1p", f"rslave{stage} slave{stage} 0 1e12",
-                  f"bslave{stage} 0 slave{stage} i = {clock} < 0.5 ? 0.1 * (v(master{stage}) - v(slave{stage})) : 0"]
+                  f"bslave{stage} 0 slave{stage} i = {clock} < 1e-3 ? 0.1 * (v(master{stage}) - v(slave{stage})) : 0"]
         clock = f"v(slave{stage})"
     count = "(v(slave0) + 2 * v(slave1) + 4 * v(slave2))"
     wins = [f"(abs({count} - {k}) < 0.5)" for k in range(BITS) if code >> (BITS - 1 - k) & 1]
