@@ -278,7 +278,6 @@ def test_routing_without_openroad_is_refused(tmp_path, monkeypatch):
         route.route_rows(placed, tmp_path / "route")
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad is not on the path")
 def test_a_tiny_placement_routes_and_merges(tmp_path):
     placement = rows.place(TINY, rows=2)
     placed = tmp_path / "placed.def"
