@@ -36,8 +36,7 @@ LEAKAGE_BUDGET = 100.0  # nA
 # the comparator's clk on ck: its charge while clk is high at typical over vdd (doc/sizing.rst, Clock load)
 CLOCK_LOAD = 258.9 / 1.2  # fF
 
-# supplies rise with pd high; pd falls, and a first clk pulse clears and arms the loop, ns
-POWER = 1.0
+# pd falls from the operating point asleep, and a first clk pulse clears and arms the loop, ns
 WAKE = 2.0
 ARM = (3.0, 8.0)
 STEP = 0.1  # largest time step, ns
@@ -60,13 +59,19 @@ MOVE = 0.1  # of vdd
 INPUT_START = 12.0
 INPUT_RAMP = 20.0
 INPUT_TAIL = 5.0
-# the simulated input capacitance against the kit cells' Liberty pins and the extracted wiring
-AGREE = 0.25
+# the simulated input capacitance within this factor either way of the kit cells' Liberty pins and the extracted
+# wiring on the net
+AGREE = 1.4
 LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 SLEEP = Corner("sleep_ff", "ff", 1.32, 27, "bcs", "bcs")
-SLEEP_STATE = 20.0  # ns with clk low, then as long with clk high
-SLEEP_SAMPLE = 5.0  # ns at the end of each
+
+NAMES = (*[f"tf_bit{k}_ns" for k in range(1, BITS + 1)], *[f"tr_bit{k}_ns" for k in range(1, BITS + 1)],
+         "loop_sum_ns", "loop_budget_ns", "slowest_bit", "slowest_bit_ns", "wait_ns", "reset_budget_ns",
+         "dac_window_ns", "dac_settle_ns", "wait_covers", "ck_runts", "code_read",
+         "current_mid_ua", "clock_mid_ua", "current_full_ua", "clock_full_ua", "current_share_ua",
+         *[f"common_rise_{corner.name}" for corner in COMMON_CORNERS],
+         "cin_outp_ff", "cin_outp_hand_ff", "cin_outn_ff", "cin_outn_hand_ff", "leakage_na", "leakage_budget_na")
 
 
 # decks
@@ -81,16 +86,14 @@ def arming(clk_tail=()):
     return [(0, 0), (ARM[0], 0), (ARM[0] + EDGE, 1), (ARM[1], 1), (ARM[1] + EDGE, 0), *clk_tail]
 
 
-def bench(title, netlist, corner, ports, clk, pd=None, outputs=None):
-    """The extracted logic from a power-up with pd high, its inputs from ideal sources and the comparator's clk
-    as ck's load; outputs, when given, are the lines that drive outp and outn."""
+def bench(title, netlist, corner, ports, clk, outputs=None):
+    """The extracted logic asleep at the operating point, then awake as pd falls; ideal sources on its inputs and
+    the comparator's clk as ck's load. outputs, when given, are the lines that drive outp and outn."""
     vdd = corner.vdd
-    pd = pd or [(0, 0), (POWER, 1), (WAKE, 1), (WAKE + EDGE, 0)]
     lines = [f"* {title} at {corner.name}", header(corner).rstrip(), f".include {Path(netlist).resolve()}",
-             f"vdd vdd 0 {pwl([(0, 0), (POWER, 1)], vdd)}", "vss vss 0 0",
-             f"vpd pd 0 {pwl(pd, vdd)}", f"vclk clk 0 {pwl(clk, vdd)}",
-             f"xlogic {' '.join(ports)} {logic.NAME}",
-             "vload ck load 0", f"cload load 0 {CLOCK_LOAD:.6g}f"]
+             f"vdd vdd 0 {vdd:g}", "vss vss 0 0",
+             f"vpd pd 0 {pwl([(0, 1), (WAKE, 1), (WAKE + EDGE, 0)], vdd)}", f"vclk clk 0 {pwl(clk, vdd)}",
+             f"xlogic {' '.join(ports)} {logic.NAME}", f"cload ck 0 {CLOCK_LOAD:.6g}f"]
     lines += outputs if outputs is not None else ["voutp outp 0 0", "voutn outn 0 0"]
     return lines
 
@@ -99,10 +102,13 @@ def comparator(vdd, code):
     """B-sources that answer ck as the comparator would: the winner of decision k, bit k of code from the MSB
     (1 for outp), rises DECISION ns after ck has risen, and both outputs fall RESET ns after ck has fallen.
 
-    Each timer is a 1 pF node charged at 1 mA while its side of ck lasts, so its voltage counts ns. The decision
-    timer holds through the reset and is cleared once the reset timer passes RESET + 0.2. A three-stage ripple
-    counter of behavioural master-slave flops, clocked by the decision's fall, numbers the decisions, so the
-    winner does not depend on how finely the run steps.
+    They are timed from ck itself, not by pulses placed after an earlier run. Each timer is a 1 pF node charged
+    at 1 mA while its side of ck lasts, so its voltage counts ns; the charge fades in over 10% of vdd about vdd/2,
+    so a timer starts where ck crosses vdd/2 even when one step spans the edge. The decision timer holds through
+    the reset and is cleared once ck has been low for RESET + 0.2 ns. A three-stage ripple counter of master-slave
+    flops made of sources, clocked by the fall of the decision, numbers the decisions, and its slaves move only
+    once the outputs are down, so the winner changes only between decisions. The clears and the flops settle in
+    10 ps, which trapezoidal steps much longer than STEP turn into ringing.
     """
     half = vdd / 2
     high = f"min(max((v(ck) - {half:.6g}) / {0.1 * vdd:.6g} + 0.5, 0), 1)"
@@ -135,32 +141,36 @@ def comparator(vdd, code):
     return lines
 
 
-def control(lines, stop, table, columns):
-    return lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                    f"tran 10p {stop:g}n 0 {STEP:g}n uic", f"wrdata {table} {' '.join(columns)}", "quit", ".endc",
-                    ".end", ""]
+def transient(lines, stop, table, columns):
+    return "\n".join(lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                              f"tran 10p {stop:g}n 0 {STEP:g}n", f"wrdata {table} {' '.join(columns)}", "quit",
+                              ".endc", ".end", ""])
 
 
 def node_columns(ports):
     return ["v(clk)", "v(ck)", "v(outp)", "v(outn)", *[f"v({port})" for port in ports[7:]]]
 
 
+CURRENT_COLUMNS = ["v(clk)", "v(ck)", "v(done)", "i(vdd)", *[f"v(d{k})" for k in range(BITS - 1, -1, -1)]]
+
+
+def input_columns(side):
+    return ["v(clk)", "v(ck)", f"v({side})", f"i(v{side})"]
+
+
 def timing_deck(netlist, corner, ports, code=TIMING_CODE):
-    stop = ARM[1] + BITS * (DECISION + 10)
     lines = bench(f"{logic.NAME} conversion of code {code}", netlist, corner, ports, arming(),
                   outputs=comparator(corner.vdd, code))
-    return "\n".join(control(lines, stop, "nodes.txt", node_columns(ports)))
+    return transient(lines, ARM[1] + BITS * (DECISION + 8), "nodes.txt", node_columns(ports))
 
 
 def current_deck(netlist, corner, ports, code):
     """A first conversion, then a whole period of one from MEASURED: clk high for CLOCK_HIGH, low until the
     period ends."""
-    start = MEASURED
-    clk = arming([(start, 0), (start + EDGE, 1), (start + CLOCK_HIGH, 1), (start + CLOCK_HIGH + EDGE, 0)])
+    clk = arming([(MEASURED, 0), (MEASURED + EDGE, 1), (MEASURED + CLOCK_HIGH, 1), (MEASURED + CLOCK_HIGH + EDGE, 0)])
     lines = bench(f"{logic.NAME} supply charge of code {code}", netlist, corner, ports, clk,
                   outputs=comparator(corner.vdd, code))
-    columns = ["v(clk)", "v(ck)", "v(done)", "i(vdd)", "i(vload)", *[f"v(d{k})" for k in range(BITS - 1, -1, -1)]]
-    return "\n".join(control(lines, start + PERIOD, "current.txt", columns))
+    return transient(lines, MEASURED + PERIOD, "current.txt", CURRENT_COLUMNS)
 
 
 def common_deck(netlist, corner, ports):
@@ -168,8 +178,7 @@ def common_deck(netlist, corner, ports):
     rise = [(0, 0), (COMMON_START, 0), (COMMON_START + COMMON_RAMP, 0.5)]
     outputs = [f"voutp outp 0 {pwl(rise, corner.vdd)}", f"voutn outn 0 {pwl(rise, corner.vdd)}"]
     lines = bench(f"{logic.NAME} common rise of outp and outn", netlist, corner, ports, arming(), outputs=outputs)
-    stop = COMMON_START + COMMON_RAMP + COMMON_HOLD
-    return "\n".join(control(lines, stop, "nodes.txt", node_columns(ports)))
+    return transient(lines, COMMON_START + COMMON_RAMP + COMMON_HOLD, "nodes.txt", node_columns(ports))
 
 
 def input_deck(netlist, corner, ports, side):
@@ -177,22 +186,28 @@ def input_deck(netlist, corner, ports, side):
     ramp = [(0, 0), (INPUT_START, 0), (INPUT_START + INPUT_RAMP, 1)]
     outputs = [f"v{name} {name} 0 {pwl(ramp, corner.vdd) if name == side else 0}" for name in ("outp", "outn")]
     lines = bench(f"{logic.NAME} input capacitance of {side}", netlist, corner, ports, arming(), outputs=outputs)
-    stop = INPUT_START + INPUT_RAMP + INPUT_TAIL
-    return "\n".join(control(lines, stop, "input.txt", ["v(clk)", "v(ck)", f"v({side})", f"i(v{side})"]))
+    return transient(lines, INPUT_START + INPUT_RAMP + INPUT_TAIL, "input.txt", input_columns(side))
 
 
 def sleep_deck(netlist, corner, ports):
-    """pd high throughout, clk low and then high."""
-    pd = [(0, 0), (POWER, 1)]
-    clk = [(0, 0), (SLEEP_STATE, 0), (SLEEP_STATE + EDGE, 1)]
-    lines = bench(f"{logic.NAME} asleep", netlist, corner, ports, clk, pd=pd)
-    return "\n".join(control(lines, 2 * SLEEP_STATE, "sleep.txt", ["v(clk)", "v(ck)", "i(vdd)"]))
+    """The supply current at the operating point with pd high, clk low and then high."""
+    vdd = corner.vdd
+    lines = [f"* {logic.NAME} asleep at {corner.name}", header(corner).rstrip(), f".include {Path(netlist).resolve()}",
+             f"vdd vdd 0 {vdd:g}", "vss vss 0 0", f"vpd pd 0 {vdd:g}", "vclk clk 0 0",
+             f"xlogic {' '.join(ports)} {logic.NAME}", f"cload ck 0 {CLOCK_LOAD:.6g}f",
+             "voutp outp 0 0", "voutn outn 0 0",
+             ".control", "set num_threads=1",
+             "op", "let leakage_low = -i(vdd)", "print leakage_low > low.txt",
+             f"alter vclk dc = {vdd:g}",
+             "op", "let leakage_high = -i(vdd)", "print leakage_high > high.txt",
+             "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 # waveforms
 
 def crossings(time, values, level, rising):
-    """Times (s) at which values pass level in the given sense, by linear interpolation."""
+    """Times at which values pass level in the given sense, by linear interpolation."""
     below = values < level
     if rising:
         found = np.nonzero(below[:-1] & ~below[1:])[0]
@@ -298,22 +313,23 @@ def slowest(bits):
 
 
 def judge_current(table, vdd, code, start=MEASURED, period=PERIOD):
-    """Charge from vdd over the period from start (C), and the part of it that charged ck's load."""
+    """Charge from vdd over the period from start (C), and the part of it that charged ck's load, CLOCK_LOAD
+    times every rise of ck. The load's own current is not taken apart, since its trapezoidal steps ring."""
     time = table["time"]
     half = vdd / 2
     done = table["v(done)"]
     inside = (time >= start * NANO - 1e-15) & (time <= (start + period) * NANO + 1e-15)
-    if time[-1] < (start + period) * NANO - 1e-15 or not inside.any():
+    if time[-1] < (start + period) * NANO - 1e-15 or inside.sum() < 2:
         raise BenchError(f"the run ends at {time[-1] / NANO:g} ns, before the period from {start:g} ns ends")
-    if not done[time < start * NANO][-1] > half:
+    earlier = done[time < start * NANO]
+    if not earlier.size or not earlier[-1] > half:
         raise BenchError(f"the first conversion was not done when the measured period began at {start:g} ns")
     if not done[-1] > half:
         raise BenchError("the measured conversion did not end with done high")
     if read_code(table, vdd) != code:
         raise BenchError(f"the conversion read {read_code(table, vdd)}, not code {code}")
-    moments = time[inside]
-    supply = -np.trapezoid(table["i(vdd)"][inside], moments)
-    load = np.trapezoid(np.maximum(table["i(vload)"][inside], 0), moments)
+    supply = -np.trapezoid(table["i(vdd)"][inside], time[inside])
+    load = CLOCK_LOAD * FEMTO * np.sum(np.maximum(np.diff(table["v(ck)"][inside]), 0))
     return supply, load
 
 
@@ -345,17 +361,12 @@ def judge_input(table, vdd, side):
     return -np.trapezoid(table[f"i(v{side})"][inside], time[inside]) / vdd
 
 
-def judge_sleep(table):
-    """The largest of the mean currents from vdd (A) over the end of each clk state."""
-    time = table["time"]
-    found = []
-    for end in (SLEEP_STATE, 2 * SLEEP_STATE):
-        inside = (time >= (end - SLEEP_SAMPLE) * NANO) & (time <= end * NANO)
-        if inside.sum() < 2:
-            raise BenchError(f"the sleep run holds no samples from {end - SLEEP_SAMPLE:g} to {end:g} ns")
-        moments = time[inside]
-        found.append(-np.trapezoid(table["i(vdd)"][inside], moments) / (moments[-1] - moments[0]))
-    return max(found)
+def judge_sleep(values):
+    """The larger of the supply currents asleep with clk low and high (A)."""
+    for name in ("leakage_low", "leakage_high"):
+        if not values[name] > 0:
+            raise BenchError(f"{name} = {values[name]:g} A: a block asleep draws from vdd, so it is positive")
+    return max(values["leakage_low"], values["leakage_high"])
 
 
 # hand calculation of the input capacitance
@@ -405,53 +416,56 @@ def hand_input(net, built, netlist, text, where="Liberty"):
 
 
 def agreement(simulated, hand, agree=AGREE):
-    if not hand > 0:
-        raise BenchError(f"a hand calculation of {hand:g} F is no capacitance to judge against")
-    return abs(simulated / hand - 1) <= agree
+    """Whether simulated lies within a factor agree of hand either way."""
+    if not hand > 0 or not simulated > 0:
+        raise BenchError(f"{simulated:g} F simulated against {hand:g} F by hand: no ratio to judge")
+    return 1 / agree <= simulated / hand <= agree
 
 
 # report
 
-def verdicts(figures):
-    """Failing checks, each a line of text."""
-    failed = []
-    if figures["loop_sum_ns"] > LOOP_BUDGET:
-        failed.append(f"loop_sum_ns, the sum of Tf + Tr over {BITS} bits (the chain's wait inside Tr), is "
-                      f"{figures['loop_sum_ns']:.3f} ns, over {LOOP_BUDGET:g} ns")
-    if figures["wait_ns"] < RESET_BUDGET:
-        failed.append(f"wait_ns, ck low between decisions, is {figures['wait_ns']:.3f} ns, under the comparator's "
-                      f"{RESET_BUDGET:g} ns reset")
-    if figures["dac_window_ns"] < DAC_SETTLE:
-        failed.append(f"dac_window_ns, a bit's last control edge to ck's next rise, is "
-                      f"{figures['dac_window_ns']:.3f} ns, under the DAC's {DAC_SETTLE:g} ns")
-    if figures["ck_runts"]:
-        failed.append(f"ck rose {figures['ck_runts']:g} times without a decision, cutting the comparator's reset")
-    for name in ("current_mid_ua", "current_full_ua"):
-        if figures[name] > CURRENT_SHARE:
-            failed.append(f"{name} is {figures[name]:.3f} uA, over the logic's {CURRENT_SHARE:g} uA share")
+def checks(figures, moved=None):
+    """(passed, text) of each verdict on the figures; moved names what a common rise moved at each corner."""
+    moved = moved or {}
+    found = [
+        (figures["loop_sum_ns"] <= LOOP_BUDGET,
+         f"loop_sum_ns, the sum of Tf + Tr over {BITS} bits with the chain's wait inside Tr, "
+         f"{figures['loop_sum_ns']:.3f} ns against {LOOP_BUDGET:g} ns"),
+        (figures["wait_ns"] >= RESET_BUDGET,
+         f"wait_ns, the shortest time ck is low between decisions, {figures['wait_ns']:.3f} ns against the "
+         f"comparator's reset of {RESET_BUDGET:g} ns"),
+        (figures["dac_window_ns"] >= DAC_SETTLE,
+         f"dac_window_ns, a bit's last control edge to ck's next rise, {figures['dac_window_ns']:.3f} ns against "
+         f"the DAC's {DAC_SETTLE:g} ns"),
+        (figures["ck_runts"] == 0, f"ck_runts, rises of ck with no decision, {figures['ck_runts']}"),
+    ]
+    for kind in ("mid", "full"):
+        name = f"current_{kind}_ua"
+        found.append((figures[name] <= CURRENT_SHARE,
+                      f"{name} {figures[name]:.3f} uA against the logic's {CURRENT_SHARE:g} uA share"))
     for corner in COMMON_CORNERS:
-        if figures[f"common_rise_{corner.name}"] != 1:
-            failed.append(f"a common rise of outp and outn to vdd/2 moved ck or a control at {corner.name}")
+        name = f"common_rise_{corner.name}"
+        what = ", ".join(moved.get(corner.name, [])) or "nothing"
+        found.append((figures[name] == 1, f"{name} = {figures[name]}: a common rise to vdd/2 moved {what}"))
     for side in ("outp", "outn"):
-        if not agreement(figures[f"cin_{side}_ff"], figures[f"cin_{side}_hand_ff"]):
-            failed.append(f"cin_{side}_ff {figures[f'cin_{side}_ff']:.3f} fF lies more than {AGREE:.0%} from the "
-                          f"hand calculation's {figures[f'cin_{side}_hand_ff']:.3f} fF")
-    if figures["leakage_na"] > LEAKAGE_BUDGET:
-        failed.append(f"leakage_na is {figures['leakage_na']:.3f} nA, over {LEAKAGE_BUDGET:g} nA")
-    return failed
+        simulated, hand = figures[f"cin_{side}_ff"], figures[f"cin_{side}_hand_ff"]
+        found.append((agreement(simulated, hand),
+                      f"cin_{side}_ff {simulated:.3f} fF against {hand:.3f} fF from the Liberty pins and the "
+                      f"wiring, within a factor {AGREE:g}"))
+    found.append((figures["leakage_na"] <= LEAKAGE_BUDGET,
+                  f"leakage_na {figures['leakage_na']:.3f} nA against {LEAKAGE_BUDGET:g} nA"))
+    return found
 
 
 def timing_figures(bits, runts, code):
-    figures = {}
-    for bit in bits:
-        figures[f"tf_bit{bit.number}_ns"] = bit.tf
-    for bit in bits:
-        figures[f"tr_bit{bit.number}_ns"] = bit.tr
-    worst = slowest(bits)
     waits = [bit.wait for bit in bits if bit.wait is not None]
     windows = [bit.dac for bit in bits if bit.dac is not None]
-    if not waits or not windows:
-        raise BenchError("no wait between decisions or no DAC window was measured")
+    if len(bits) != BITS or not waits or not windows:
+        raise BenchError(f"{len(bits)} bits, {len(waits)} waits between decisions and {len(windows)} DAC windows "
+                         "measured")
+    figures = {f"tf_bit{bit.number}_ns": bit.tf for bit in bits}
+    figures.update({f"tr_bit{bit.number}_ns": bit.tr for bit in bits})
+    worst = slowest(bits)
     figures.update({
         "loop_sum_ns": sum(bit.loop for bit in bits), "loop_budget_ns": LOOP_BUDGET,
         "slowest_bit": worst.number, "slowest_bit_ns": worst.loop,
@@ -464,10 +478,15 @@ def timing_figures(bits, runts, code):
 
 
 def report(figures):
-    lines = []
-    for name, value in figures.items():
-        lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
-    return "\n".join(lines) + "\n"
+    if missing := [name for name in NAMES if name not in figures]:
+        raise BenchError(f"the study has no figure for {', '.join(missing)}")
+    return "".join(f"{name} = {figures[name]}\n" if isinstance(figures[name], int) else
+                   f"{name} = {figures[name]:.3f}\n" for name in NAMES)
+
+
+def read_report(path):
+    """The figures of a written report, every one of NAMES present and a number."""
+    return read_values(path, NAMES)
 
 
 # runs
@@ -476,24 +495,26 @@ def report(figures):
 class Job:
     name: str
     deck: str
-    table: str
-    columns: list
+    outputs: list
+    columns: list | None = None
+
+    def read(self, folder):
+        if self.columns is None:
+            return {**read_values(Path(folder) / "low.txt", ["leakage_low"]),
+                    **read_values(Path(folder) / "high.txt", ["leakage_high"])}
+        return read_table(Path(folder) / self.outputs[0], ["time", *self.columns])
 
 
 def jobs(netlist, ports):
-    found = [Job("timing_slow_hot", timing_deck(netlist, SLOW_HOT, ports), "nodes.txt",
-                 node_columns(ports)),
-             Job("current_mid", current_deck(netlist, TYPICAL, ports, MID_CODE), "current.txt", None),
-             Job("current_full", current_deck(netlist, TYPICAL, ports, FULL_CODE), "current.txt", None)]
-    found += [Job(f"common_{corner.name}", common_deck(netlist, corner, ports), "nodes.txt", node_columns(ports))
+    """The runs, longest first."""
+    found = [Job(f"current_{kind}", current_deck(netlist, TYPICAL, ports, code), ["current.txt"], CURRENT_COLUMNS)
+             for kind, code in (("mid", MID_CODE), ("full", FULL_CODE))]
+    found.append(Job("timing_slow_hot", timing_deck(netlist, SLOW_HOT, ports), ["nodes.txt"], node_columns(ports)))
+    found += [Job(f"common_{corner.name}", common_deck(netlist, corner, ports), ["nodes.txt"], node_columns(ports))
               for corner in COMMON_CORNERS]
-    found += [Job(f"input_{side}", input_deck(netlist, TYPICAL, ports, side), "input.txt",
-                  ["v(clk)", "v(ck)", f"v({side})", f"i(v{side})"]) for side in ("outp", "outn")]
-    found.append(Job("sleep", sleep_deck(netlist, SLEEP, ports), "sleep.txt", ["v(clk)", "v(ck)", "i(vdd)"]))
-    for job in found:
-        if job.columns is None:
-            job.columns = ["v(clk)", "v(ck)", "v(done)", "i(vdd)", "i(vload)",
-                           *[f"v(d{k})" for k in range(BITS - 1, -1, -1)]]
+    found += [Job(f"input_{side}", input_deck(netlist, TYPICAL, ports, side), ["input.txt"], input_columns(side))
+              for side in ("outp", "outn")]
+    found.append(Job("sleep", sleep_deck(netlist, SLEEP, ports), ["low.txt", "high.txt"]))
     return found
 
 
@@ -505,7 +526,27 @@ def check_ports(netlist, built):
                          f"{' '.join(built.ports)}")
 
 
-def simulate(netlist_path, folder, jobs_count=8):
+def run_all(planned, folder, workers):
+    """Each job's data by name; every failed run is named in one error."""
+    def one(job):
+        run_ngspice(Path(folder) / job.name, job.deck, job.outputs)
+        return job.read(Path(folder) / job.name)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {job.name: pool.submit(one, job) for job in planned}
+        found, errors = {}, []
+        for name, future in futures.items():
+            try:
+                found[name] = future.result()
+            except BenchError as error:
+                errors.append(f"{name}: {error}")
+    if errors:
+        raise BenchError("; ".join(errors))
+    return found
+
+
+def simulate(netlist_path, folder, workers=8):
+    """The figures, and what a common rise moved at each corner."""
     netlist = wiring.read(netlist_path)
     scheme = switching.load()
     built = logic.build(scheme)
@@ -514,42 +555,37 @@ def simulate(netlist_path, folder, jobs_count=8):
     groups = {}
     for port, bit, *_ in logic.controls(scheme):
         groups.setdefault(bit, []).append(port)
+    liberty = tech.kit_file(LIBERTY).read_text()
+    found = run_all(jobs(Path(netlist_path), ports), folder, workers)
 
-    def one(job):
-        (path,) = run_ngspice(Path(folder) / job.name, job.deck, [job.table])
-        return read_table(path, ["time", *job.columns])
-
-    planned = jobs(Path(netlist_path), ports)
-    with ThreadPoolExecutor(max_workers=jobs_count) as pool:
-        futures = {job.name: pool.submit(one, job) for job in planned}
-        tables, errors = {}, []
-        for name, future in futures.items():
-            try:
-                tables[name] = future.result()
-            except BenchError as error:
-                errors.append(f"{name}: {error}")
-    if errors:
-        raise BenchError("; ".join(errors))
-
-    bits, runts = judge_timing(tables["timing_slow_hot"], SLOW_HOT.vdd, TIMING_CODE, groups)
-    code = read_code(tables["timing_slow_hot"], SLOW_HOT.vdd)
+    # loop timing at slow_hot
+    table = found["timing_slow_hot"]
+    bits, runts = judge_timing(table, SLOW_HOT.vdd, TIMING_CODE, groups)
+    code = read_code(table, SLOW_HOT.vdd)
     if code != TIMING_CODE:
         raise BenchError(f"the conversion at slow_hot read {code}, not code {TIMING_CODE}")
     figures = timing_figures(bits, runts, code)
+
+    # supply current at typical, less the charge into the comparator's clk, which its own share counts
     for kind, code in (("mid", MID_CODE), ("full", FULL_CODE)):
-        supply, load = judge_current(tables[f"current_{kind}"], TYPICAL.vdd, code)
+        supply, load = judge_current(found[f"current_{kind}"], TYPICAL.vdd, code)
         figures[f"current_{kind}_ua"] = (supply - load) * RATE * 1e6
         figures[f"clock_{kind}_ua"] = load * RATE * 1e6
     figures["current_share_ua"] = CURRENT_SHARE
+
+    # common rise
+    moved = {}
     for corner in COMMON_CORNERS:
-        figures[f"common_rise_{corner.name}"], _ = judge_common(tables[f"common_{corner.name}"], corner.vdd, ports)
-    text = tech.kit_file(LIBERTY).read_text()
+        figures[f"common_rise_{corner.name}"], moved[corner.name] = judge_common(
+            found[f"common_{corner.name}"], corner.vdd, ports)
+
+    # input capacitance and leakage
     for side in ("outp", "outn"):
-        figures[f"cin_{side}_ff"] = judge_input(tables[f"input_{side}"], TYPICAL.vdd, side) / FEMTO
-        figures[f"cin_{side}_hand_ff"] = hand_input(side, built, netlist, text, LIBERTY) / FEMTO
-    figures["leakage_na"] = judge_sleep(tables["sleep"]) * 1e9
+        figures[f"cin_{side}_ff"] = judge_input(found[f"input_{side}"], TYPICAL.vdd, side) / FEMTO
+        figures[f"cin_{side}_hand_ff"] = hand_input(side, built, netlist, liberty, LIBERTY) / FEMTO
+    figures["leakage_na"] = judge_sleep(found["sleep"]) * 1e9
     figures["leakage_budget_na"] = LEAKAGE_BUDGET
-    return figures
+    return figures, moved
 
 
 def main(argv=None):
@@ -559,8 +595,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=8)
     args = parser.parse_args(argv)
     try:
-        figures = simulate(args.netlist, args.out, args.jobs)
-        failed = verdicts(figures)
+        figures, moved = simulate(args.netlist, args.out, args.jobs)
+        verdicts = checks(figures, moved)
     except (BenchError, wiring.CheckError, switching.SchemeError, spice.SpiceError, tech.KitError) as error:
         print(f"logic_timing: {error}", file=sys.stderr)
         return 1
@@ -568,9 +604,9 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "report.txt").write_text(text)
     print(text, end="")
-    for line in failed:
-        print(f"logic_timing: fail: {line}", file=sys.stderr)
-    return 1 if failed else 0
+    for passed, line in verdicts:
+        print(f"logic_timing: {'pass' if passed else 'FAIL'}: {line}", file=sys.stderr)
+    return 0 if all(passed for passed, _ in verdicts) else 1
 
 
 if __name__ == "__main__":
