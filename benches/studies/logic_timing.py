@@ -18,17 +18,19 @@ BITS = logic.BITS
 NANO = 1e-9
 FEMTO = 1e-15
 
-# the behavioural comparator, ns: the budget's decision time (60 ns over 8 decisions) and a reset to outputs low
+# the behavioural comparator, ns: the budget's decision time (60 ns over 8 decisions) and its outputs below vdd/2
+# after its clock falls at slow_hot (doc/sizing.rst, Reset switches)
 DECISION = 7.5
-RESET = 0.5
+RESET = 1.5
 EDGE = 0.1
-# a decision or a reset more than this off its time in the run means the comparator's sources misbehaved, ns
-MODEL_TOLERANCE = 0.02
+# a decision or a reset more than this off its time in the run means the comparator's sources misbehaved, ns;
+# an output's edge between two steps is drawn straight across them, which moves it by up to half a step
+MODEL_TOLERANCE = 0.05
 
-# budgets at slow_hot, ns: the loop (doc/sizing.rst, Time budget), the comparator's reset within it (the same
-# section) and the DAC's slowest step to LSB/4 (doc/cdac.rst, Drivers)
+# at slow_hot, ns: the loop's budget (doc/sizing.rst, Time budget), the comparator's last node settled after its
+# clock falls (doc/sizing.rst, Reset switches) and the DAC's slowest step to LSB/4 (doc/cdac.rst, Drivers)
 LOOP_BUDGET = 45.0
-RESET_BUDGET = 3.925
+COMPARATOR_RESET = 1.928
 DAC_SETTLE = 2.162
 CURRENT_SHARE = 25.0  # uA
 LEAKAGE_BUDGET = 100.0  # nA
@@ -67,7 +69,7 @@ LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SLEEP = Corner("sleep_ff", "ff", 1.32, 27, "bcs", "bcs")
 
 NAMES = (*[f"tf_bit{k}_ns" for k in range(1, BITS + 1)], *[f"tr_bit{k}_ns" for k in range(1, BITS + 1)],
-         "loop_sum_ns", "loop_budget_ns", "slowest_bit", "slowest_bit_ns", "wait_ns", "reset_budget_ns",
+         "loop_sum_ns", "loop_budget_ns", "slowest_bit", "slowest_bit_ns", "wait_ns", "comparator_reset_ns",
          "dac_window_ns", "dac_settle_ns", "wait_covers", "ck_runts", "code_read",
          "current_mid_ua", "clock_mid_ua", "current_full_ua", "clock_full_ua", "current_share_ua",
          *[f"common_rise_{corner.name}" for corner in COMMON_CORNERS],
@@ -127,11 +129,12 @@ def comparator(vdd, code):
     ]
     clock = "v(decided)"
     for stage in range(3):
-        lines += [f"cmaster{stage} master{stage} 0 1p", f"rmaster{stage} master{stage} 0 1e12",
-                  f"bmaster{stage} 0 master{stage} i = {clock} > 0.5 ? 0.1 * (1 - v(slave{stage}) - v(master{stage})) : 0",
-                  f"cslave{stage} slave{stage} 0 1p", f"rslave{stage} slave{stage} 0 1e12",
-                  f"bslave{stage} 0 slave{stage} i = {clock} < 1e-3 ? 0.1 * (v(master{stage}) - v(slave{stage})) : 0"]
-        clock = f"v(slave{stage})"
+        master, slave = f"master{stage}", f"slave{stage}"
+        lines += [f"c{master} {master} 0 1p", f"r{master} {master} 0 1e12",
+                  f"b{master} 0 {master} i = {clock} > 0.5 ? 0.1 * (1 - v({slave}) - v({master})) : 0",
+                  f"c{slave} {slave} 0 1p", f"r{slave} {slave} 0 1e12",
+                  f"b{slave} 0 {slave} i = {clock} < 1e-3 ? 0.1 * (v({master}) - v({slave})) : 0"]
+        clock = f"v({slave})"
     count = "(v(slave0) + 2 * v(slave1) + 4 * v(slave2))"
     wins = [f"(abs({count} - {k}) < 0.5)" for k in range(BITS) if code >> (BITS - 1 - k) & 1]
     lines += ["* the winner of each decision",
@@ -313,8 +316,8 @@ def slowest(bits):
 
 
 def judge_current(table, vdd, code, start=MEASURED, period=PERIOD):
-    """Charge from vdd over the period from start (C), and the part of it that charged ck's load, CLOCK_LOAD
-    times every rise of ck. The load's own current is not taken apart, since its trapezoidal steps ring."""
+    """Charge from vdd over the period from start (C), and the part of it that charged ck's load: CLOCK_LOAD
+    times every rise of v(ck), since a capacitor's own current rings under trapezoidal steps."""
     time = table["time"]
     half = vdd / 2
     done = table["v(done)"]
@@ -418,7 +421,7 @@ def hand_input(net, built, netlist, text, where="Liberty"):
 def agreement(simulated, hand, agree=AGREE):
     """Whether simulated lies within a factor agree of hand either way."""
     if not hand > 0 or not simulated > 0:
-        raise BenchError(f"{simulated:g} F simulated against {hand:g} F by hand: no ratio to judge")
+        raise BenchError(f"{simulated:g} F simulated against {hand:g} F from the hand calculation: no ratio to judge")
     return 1 / agree <= simulated / hand <= agree
 
 
@@ -431,9 +434,9 @@ def checks(figures, moved=None):
         (figures["loop_sum_ns"] <= LOOP_BUDGET,
          f"loop_sum_ns, the sum of Tf + Tr over {BITS} bits with the chain's wait inside Tr, "
          f"{figures['loop_sum_ns']:.3f} ns against {LOOP_BUDGET:g} ns"),
-        (figures["wait_ns"] >= RESET_BUDGET,
+        (figures["wait_ns"] >= COMPARATOR_RESET,
          f"wait_ns, the shortest time ck is low between decisions, {figures['wait_ns']:.3f} ns against the "
-         f"comparator's reset of {RESET_BUDGET:g} ns"),
+         f"comparator's reset of {COMPARATOR_RESET:g} ns"),
         (figures["dac_window_ns"] >= DAC_SETTLE,
          f"dac_window_ns, a bit's last control edge to ck's next rise, {figures['dac_window_ns']:.3f} ns against "
          f"the DAC's {DAC_SETTLE:g} ns"),
@@ -469,9 +472,9 @@ def timing_figures(bits, runts, code):
     figures.update({
         "loop_sum_ns": sum(bit.loop for bit in bits), "loop_budget_ns": LOOP_BUDGET,
         "slowest_bit": worst.number, "slowest_bit_ns": worst.loop,
-        "wait_ns": min(waits), "reset_budget_ns": RESET_BUDGET,
+        "wait_ns": min(waits), "comparator_reset_ns": COMPARATOR_RESET,
         "dac_window_ns": min(windows), "dac_settle_ns": DAC_SETTLE,
-        "wait_covers": int(min(waits) >= RESET_BUDGET and min(windows) >= DAC_SETTLE),
+        "wait_covers": int(min(waits) >= COMPARATOR_RESET and min(windows) >= DAC_SETTLE),
         "ck_runts": runts, "code_read": code,
     })
     return figures
