@@ -83,7 +83,7 @@ signoff: all
 studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt \
 	$(BUILD)/studies/wiring.txt $(BUILD)/studies/clock_edge.txt $(BUILD)/studies/dac_wiring.txt \
 	$(BUILD)/studies/dac_settle.txt $(BUILD)/studies/dac_drive.txt $(BUILD)/studies/mirror.txt \
-	$(BUILD)/studies/mirror_wiring.txt
+	$(BUILD)/studies/mirror_wiring.txt $(BUILD)/studies/logic_timing.txt
 
 # needs the offset runs of a signoff run
 OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16
@@ -132,6 +132,16 @@ $(BUILD)/studies/mirror.txt: benches/studies/mirror.py $(MIRROR)
 $(BUILD)/studies/mirror_wiring.txt: benches/studies/wiring.py $(MIRROR)
 	mkdir -p $(BUILD)/studies
 	$(PYTHON) -m benches.studies.wiring table $(MIRROR) --out $(BUILD)/studies/mirror_wiring > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+LOGIC_EXTRACTED := $(BUILD)/logic/extracted/sar8_logic.spice
+
+$(LOGIC_EXTRACTED): $(LOGIC) signoff/sar8.toml
+	signoff extract signoff/sar8.toml sar8_logic --out $(BUILD)/logic/signoff --to $(BUILD)/logic/extracted
+
+$(BUILD)/studies/logic_timing.txt: benches/studies/logic_timing.py $(LOGIC_EXTRACTED)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.logic_timing $(LOGIC_EXTRACTED) --out $(BUILD)/studies/logic_timing > $@ || { rm -f $@; exit 1; }
 	cat $@
 
 $(BUILD)/studies/%.log: benches/studies/%.sp

@@ -9,7 +9,8 @@ from .common import BenchError, Corner, read_values, run_ngspice
 CELL = "sar8_comparator"
 
 # one decision a transient, each from the operating point with clk low
-LOAD = 8e-15
+# the extracted loop's load on the larger of outp and outn, with its wiring (Loop logic, Timing)
+LOAD = 5.64e-15
 CLOCK_DELAY = 0.2e-9
 CLOCK_EDGE = 20e-12
 WINDOW = 30e-9

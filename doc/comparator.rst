@@ -253,7 +253,7 @@ The comparator's switching point at decision k, o_k, is the input difference at 
 Method
 ~~~~~~
 
-The bench runs on the extracted ``sar8_comparator`` with 8 fF on each output, in one ngspice run for each corner and sample. At each distinct common mode it bisects the input difference from -vdd/2 to +vdd/2 in 15 steps. Each step is one transient from the operating point with ``clk`` low: ``clk`` rises after 0.2 ns in 20 ps, and the decision is read 30 ns later as the sign of outp - outn. Neither output has decided if the difference is within vdd/2, and such a step is taken as the switching point itself. The steps are counted in whole grid intervals of vdd/32768, 0.0366 mV at 1.2 V, so that ngspice prints them exactly. The transients take a variable step of at most 100 ps. The bench fails if either end of the span fails to decide, if both ends decide the same way, or if a result is missing or garbled.
+The bench runs on the extracted ``sar8_comparator`` with 5.64 fF on each output, the extracted loop's load (Loop logic, Timing), in one ngspice run for each corner and sample. The figures of this section were measured with the earlier estimate of 8 fF. At each distinct common mode it bisects the input difference from -vdd/2 to +vdd/2 in 15 steps. Each step is one transient from the operating point with ``clk`` low: ``clk`` rises after 0.2 ns in 20 ps, and the decision is read 30 ns later as the sign of outp - outn. Neither output has decided if the difference is within vdd/2, and such a step is taken as the switching point itself. The steps are counted in whole grid intervals of vdd/32768, 0.0366 mV at 1.2 V, so that ngspice prints them exactly. The transients take a variable step of at most 100 ps. The bench fails if either end of the span fails to decide, if both ends decide the same way, or if a result is missing or garbled.
 
 The variable step moves a switching point by a few grid intervals, so the stated resolution is LSB/32 (0.293 mV at 1.2 V). The study ``benches/studies/offset_check.py`` (``make studies``) checks this once against a bisection over the same span and grid in which each step is a separate ngspice run at a fixed 2 ps step. It runs on typical sample 16 of ``signoff run``, at the split and the plain common modes. On the comparator of sizing run ``sizing-dcf09c9c4d`` that sample's switching point is 10.24 mV, and its spread under the split scheme, 0.0039 LSB, is the largest of the 40 samples, which it shares with seven others.
 

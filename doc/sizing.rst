@@ -1,7 +1,7 @@
 Comparator sizing
 =================
 
-This file and the tail's length and width and the reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-dcf09c9c4d`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
+This file and the tail's length and width and the reset1 and reset2 widths in ``sar8/sizes.toml`` are written by ``make sizing`` (``python3 -m sizing``). Every figure below comes from the sizing run ``sizing-ce1846de8f`` at alpha_cmp = 0.4. Each simulation of that run has its own folder under ``build/sizing/runs/``, and a figure that rests on one simulation names its folder.
 
 The comparator is sized by the comparator steps of the systematic sizing method (A Systematic Design Methodology of Asynchronous SAR ADCs, Section III-A2). The input pair and the latch keep their sizes. Every width that the method sets starts at the smallest that the layout generator draws. The reset switches are sized first, because stage two is reset through stage one and both load the decision. The first-stage tail's length is then taken from a ladder and its width from the search, so that the summed decision time at the slowest input approaches the comparator's share of the conversion time. The reset switches are checked again with the new tail, and the rounds go on until the reset widths no longer move.
 
@@ -54,7 +54,7 @@ The reset time is the loop's budget for one bit, 5.625 ns, less an estimate of T
 Benches
 -------
 
-The benches simulate the extracted comparator with 8 fF on each of outp and outn for the logic's valid detection and buffer inputs and their wiring. The inputs are ideal sources at the common mode plus and minus half the difference. Each decision's common mode is that of the split scheme of ``sar8/switching.toml`` (Comparator, Switching scheme). The clock edges take 100 ps, and the clock rises 1 ns after an operating point taken in reset. The models are the kit's corner libraries as ``signoff`` writes them, with one ngspice thread, seed 1, and a 5 ps step.
+The benches simulate the extracted comparator with 5.64 fF on each of outp and outn for the logic's valid detection and buffer inputs and their wiring. The inputs are ideal sources at the common mode plus and minus half the difference. Each decision's common mode is that of the split scheme of ``sar8/switching.toml`` (Comparator, Switching scheme). The clock edges take 100 ps, and the clock rises 1 ns after an operating point taken in reset. The models are the kit's corner libraries as ``signoff`` writes them, with one ngspice thread, seed 1, and a 5 ps step.
 
 The decision time Tcmp runs from the rise of clk through vdd/2 to the first crossing of vdd/2 by either output. The run goes on until the outputs lie a quarter of vdd beyond vdd/2 on either side, and gives up 200 ns after the clock edge. A drawn comparator is not balanced at zero input, and it decides slowest where it is. So at each common mode the input at which the decision changes sides is found first, by bisection from 67.5 mV (vdd/16) on either side down to LSB/256, and every difference below is counted from that balance. A common mode at which the two ends decide the same way is refused as a comparator that decides the wrong way.
 
@@ -97,10 +97,10 @@ The stage-one PMOS switches (reset1) and the stage-two NMOS switches (reset2) st
    * - 1
      - 0.3
      - 0.3
-     - 1.753
-     - 1.928
+     - 1.728
+     - 1.858
 
-The widths kept are 0.3 um for reset1 and 0.3 um for reset2, against a reset time of 3.925 ns. The last step's runs are ``build/sizing/runs/reset-e969df6896ed7fc4`` (slow_hot) and ``build/sizing/runs/reset-3a0893657c051c9a`` (ss_cold). Both outputs lie below vdd/2 1.503 ns after the fall at slow_hot and 1.518 ns after the fall at ss_cold.
+The widths kept are 0.3 um for reset1 and 0.3 um for reset2, against a reset time of 3.925 ns. The last step's runs are ``build/sizing/runs/reset-959017280d5e4fc2`` (slow_hot) and ``build/sizing/runs/reset-6c3048e366bb684f`` (ss_cold). Both outputs lie below vdd/2 1.478 ns after the fall at slow_hot and 1.498 ns after the fall at ss_cold.
 
 Tail length
 -----------
@@ -115,28 +115,28 @@ The tail is drawn as 4 equal fingers, so that a quarter of it is whole fingers. 
      - summed Tcmp at ss_cold (ns)
      - against the budget
    * - 0.5
-     - 5.297
-     - 5.402
+     - 4.858
+     - 5.028
      - meets
    * - 1.0
-     - 6.504
-     - 6.314
+     - 6.122
+     - 5.962
      - meets
    * - 2.0
-     - 9.860
-     - 8.651
+     - 9.512
+     - 8.320
      - meets
    * - 4.0
-     - 18.896
-     - 14.736
+     - 18.531
+     - 14.396
      - meets
    * - 8.0
-     - 46.745
-     - 33.051
+     - 46.300
+     - 32.673
      - meets
    * - 10.0
-     - 65.077
-     - 45.104
+     - 64.593
+     - 44.705
      - misses
 
 Tail width
@@ -153,50 +153,50 @@ At 10.0 um the width is found by the bidirectional search at each corner. It tak
      - slowest input
    * - slow_hot
      - 1.2
-     - 65.077
+     - 64.593
      - 177.7148 mV
    * - slow_hot
      - 3.2
-     - 52.495
+     - 52.049
      - 362.2852 mV
    * - slow_hot
      - 3.0
-     - 53.478
+     - 53.034
      - 362.2852 mV
    * - slow_hot
      - 2.8
-     - 54.475
+     - 54.032
      - 362.2852 mV
    * - slow_hot
      - 2.6
-     - 55.478
+     - 55.036
      - 362.2852 mV
    * - slow_hot
      - 2.4
-     - 56.369
+     - 55.935
      - 362.2852 mV
    * - slow_hot
      - 2.2
-     - 57.443
+     - 57.008
      - 362.2852 mV
    * - slow_hot
      - 2.0
-     - 58.584
+     - 58.137
      - 362.2852 mV
    * - slow_hot
      - 1.8
-     - 59.817
+     - 59.365
      - 177.7148 mV
    * - slow_hot
      - 1.6
-     - 61.242
+     - 60.782
      - 177.7148 mV
    * - ss_cold
      - 1.2
-     - 45.104
+     - 44.705
      - 177.7148 mV
 
-The widths found are 1.8 um at slow_hot and 1.2 um at ss_cold, so the tail is 1.8 um wide and 10.0 um long. slow_hot binds: there the summed decision time at the slowest input is 59.817 ns at 1.8 um and 61.242 ns one fine step narrower, at 1.6 um, against 60 ns. At ss_cold the kept tail sums 40.525 ns.
+The widths found are 1.8 um at slow_hot and 1.2 um at ss_cold, so the tail is 1.8 um wide and 10.0 um long. slow_hot binds: there the summed decision time at the slowest input is 59.365 ns at 1.8 um and 60.782 ns one fine step narrower, at 1.6 um, against 60 ns. At ss_cold the kept tail sums 40.159 ns.
 
 Balances
 --------
@@ -275,27 +275,27 @@ The tail's gate is driven by clk at every decision: 8 decisions a conversion at 
      - 277.4
      - 8.80
      - 258.9
-     - 529.9
-     - 31.55
-     - ``build/sizing/runs/clock-9d07931a4960ae72``, ``build/sizing/runs/clock-d2304b331999e639``
+     - 527.2
+     - 31.44
+     - ``build/sizing/runs/clock-9d07931a4960ae72``, ``build/sizing/runs/clock-001acf415c72b752``
    * - slow_hot
      - 187.2
      - 218.2
      - 277.4
      - 7.49
      - 213.0
-     - 490.9
-     - 28.15
-     - ``build/sizing/runs/clock-eeef4183eb4b50a0``, ``build/sizing/runs/clock-c6bfb44a5b7e61fb``
+     - 488.4
+     - 28.06
+     - ``build/sizing/runs/clock-eeef4183eb4b50a0``, ``build/sizing/runs/clock-46df08a460292279``
    * - fast_cold
      - 261.9
      - 244.4
      - 277.4
      - 10.48
      - 306.1
-     - 581.5
-     - 35.50
-     - ``build/sizing/runs/clock-642df0a09d6867d8``, ``build/sizing/runs/clock-4ca937a475322852``
+     - 578.3
+     - 35.38
+     - ``build/sizing/runs/clock-642df0a09d6867d8``, ``build/sizing/runs/clock-5648aec7064615de``
 
 The comparator draws more than its 10 uA share at typical, slow_hot, fast_cold. The tail's gate is the smaller part: most of the supply charge flows while clk is high and stage two is held reset, through the latch's tail and PMOS into the outputs that the reset switches hold low, until stage one has fallen.
 
@@ -383,51 +383,51 @@ The slowest input at slow_hot is 177.7148 mV (21.0625 LSB) from the balance, the
      - run
    * - 1
      - 177.7148
-     - 6.7850
-     - 6.7909
-     - ``build/sizing/runs/decision-1168bc57f018c17a``
+     - 6.7417
+     - 6.7477
+     - ``build/sizing/runs/decision-2b24c383b27054e1``
    * - 2
      - -362.2852
-     - 6.0563
-     - 6.0625
-     - ``build/sizing/runs/decision-b56478ccca10e088``
+     - 6.0164
+     - 6.0227
+     - ``build/sizing/runs/decision-418ec2c51348bb14``
    * - 3
      - -92.2852
-     - 7.2289
-     - 7.2315
-     - ``build/sizing/runs/decision-d580d2a89bf632ee``
+     - 7.1826
+     - 7.1851
+     - ``build/sizing/runs/decision-4a2e5ba7d3078f3e``
    * - 4
      - 42.7148
-     - 7.5686
-     - 7.5793
-     - ``build/sizing/runs/decision-5c82de373475c03c``
+     - 7.5177
+     - 7.5285
+     - ``build/sizing/runs/decision-b80264243b1acbc3``
    * - 5
      - -24.7852
-     - 7.7496
-     - 7.7558
-     - ``build/sizing/runs/decision-a3b9bc9e7a6c891b``
+     - 7.6952
+     - 7.7015
+     - ``build/sizing/runs/decision-c9433e5a50d8a03b``
    * - 6
      - 8.9648
-     - 7.9905
-     - 7.9963
-     - ``build/sizing/runs/decision-bc2a64c94108a0ab``
+     - 7.9281
+     - 7.9342
+     - ``build/sizing/runs/decision-35f506b99580640c``
    * - 7
      - -7.9102
-     - 8.0176
-     - 8.0210
-     - ``build/sizing/runs/decision-055bfa590454be92``
+     - 7.9545
+     - 7.9577
+     - ``build/sizing/runs/decision-815cc2528e6b20e5``
    * - 8
      - 0.5273
-     - 8.4209
-     - 8.4363
-     - ``build/sizing/runs/decision-50c03c1a02474a64``
+     - 8.3284
+     - 8.3425
+     - ``build/sizing/runs/decision-dea8a02d110da823``
    * - sum
      - 
-     - 59.8173
-     - 59.8736
+     - 59.3647
+     - 59.4200
      - 
 
-The summed decision time at the slowest input at slow_hot is 59.817 ns from the curves and 59.874 ns simulated, against the comparator budget of 60 ns.
+The summed decision time at the slowest input at slow_hot is 59.365 ns from the curves and 59.420 ns simulated, against the comparator budget of 60 ns.
 
 Quarter tail
 ------------
@@ -442,31 +442,31 @@ The ``tail_quarter`` fault as a study, until the ``convert`` bench exists. The t
      - Tcmp, quarter tail (ns)
    * - 1
      - 177.7148
-     - 8.814
+     - 8.757
    * - 2
      - -362.2852
-     - 7.900
+     - 7.847
    * - 3
      - -92.2852
-     - 9.456
+     - 9.394
    * - 4
      - 42.7148
-     - 10.057
+     - 9.986
    * - 5
      - -24.7852
-     - 10.408
+     - 10.332
    * - 6
      - 8.9648
-     - 10.877
+     - 10.788
    * - 7
      - -7.9102
-     - 10.930
+     - 10.840
    * - 8
      - 0.5273
-     - 11.568
+     - 11.445
    * - sum
      - 
-     - 80.011
+     - 79.389
 
 .. list-table::
    :header-rows: 1
@@ -484,22 +484,22 @@ The ``tail_quarter`` fault as a study, until the ``convert`` bench exists. The t
      - 0.316
      - ``build/sizing/runs/cells-71ed77efcd8e79d2``
    * - outputs below vdd/2 after clk falls
-     - 0.903
-     - ``build/sizing/runs/reset-27a866c17787f53f``
+     - 0.878
+     - ``build/sizing/runs/reset-8ca3892241fd9451``
    * - one bit of the loop
-     - 1.264
+     - 1.239
      - 
    * - loop, 8 bits
-     - 10.109
+     - 9.909
      - 
    * - summed Tcmp at the sized comparator's slowest input
-     - 80.011
+     - 79.389
      - 
    * - conversion
-     - 90.120
+     - 89.298
      - 
 
-With a quarter tail the conversion takes 90.120 ns at the sized comparator's slowest input, where its decisions sum 1.34 times the sized comparator's 59.817 ns. At the quarter tail's own slowest input the curves sum 80.011 ns. The conversion stays 59.880 ns (39.9%) under the limit of 150 ns, so the conversion-time row does not catch this fault, which would need the conversion 20% over the limit.
+With a quarter tail the conversion takes 89.298 ns at the sized comparator's slowest input, where its decisions sum 1.34 times the sized comparator's 59.365 ns. At the quarter tail's own slowest input the curves sum 79.389 ns. The conversion stays 60.702 ns (40.5%) under the limit of 150 ns, so the conversion-time row does not catch this fault, which would need the conversion 20% over the limit.
 
 Simulations
 -----------
@@ -516,8 +516,8 @@ Results are cached by deck text, which holds the sizes and the conditions, so a 
      - 4
      - 4
    * - tail length and width, with curves
-     - 4004
-     - 1510
+     - 4012
+     - 1515
    * - slowest input, direct
      - 8
      - 7
@@ -528,7 +528,7 @@ Results are cached by deck text, which holds the sizes and the conditions, so a 
      - 175
      - 74
    * - all
-     - 4377
-     - 1679
+     - 4389
+     - 1684
 
-The run took 2.8 minutes on 8 workers.
+The run took 4.1 minutes on 8 workers.

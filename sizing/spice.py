@@ -14,7 +14,8 @@ from hearthlay.spice import SpiceError, failures, kit_ngspice, run
 
 from .adc import SizingError, WrongSide, common_modes
 
-LOAD = 8e-15
+# the extracted loop's load on the larger of outp and outn, with its wiring (Loop logic, Timing)
+LOAD = 5.64e-15
 EDGE = 100e-12
 START = 1e-9
 STEP = 5e-12

@@ -330,3 +330,11 @@ def test_a_netlist_of_another_cell_fails_before_any_run(tmp_path, capsys):
 def test_a_missing_netlist_fails(tmp_path, capsys):
     assert logic_timing.main([str(tmp_path / "none.spice"), "--out", str(tmp_path / "out")]) == 1
     assert "no netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line, listed", [("current_mid_ua 27.042 uA against the logic's 25 uA share", True),
+                                          ("current_full_ua 27.988 uA against the logic's 25 uA share", True),
+                                          ("loop_sum_ns, the sum of Tf + Tr over 8 bits", False),
+                                          ("common_rise_typical = 0: a common rise to vdd/2 moved ck", False)])
+def test_only_the_listed_misses_are_open(line, listed):
+    assert logic_timing.listed(line) is listed

@@ -2,11 +2,11 @@
 
 hearthlay is a Python library of layout generators for the IHP SG13G2 process. It draws its own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and tap devices with klayout.db, builds guard rings, matched pairs, routed device rows, symmetric blocks, current mirrors, common-centroid capacitor arrays in rings of dummies and inverter banks from them, and writes the xschem symbol and schematic of what it draws. No kit PCell or kit macro is placed or copied.
 
-The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The blocks drawn so far are the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair, and the capacitor DAC, `sar8_cdac`, both sides' arrays of 128 unit MIMs with the bottom-plate drivers of every switched group.
+The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The blocks drawn so far are the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair, the capacitor DAC, `sar8_cdac`, both sides' arrays of 128 unit MIMs with the bottom-plate drivers of every switched group, and the loop logic, `sar8_logic`, from the kit's standard cells, placed in rows by the library and routed by OpenROAD.
 
 ## Setting up
 
-The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, and xschem, ngspice, Magic and KLayout must be on the path. The Python package and its dependencies (klayout, gdstk, numpy, scipy, and pytest for the tests) install with
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, and xschem, ngspice, Magic, KLayout, OpenROAD and Icarus Verilog must be on the path. The Python package and its dependencies (klayout, gdstk, numpy, scipy, and pytest for the tests) install with
 
     python3 -m pip install -e '.[test]'
 
@@ -15,7 +15,7 @@ Then two commands do the work:
     make        # every layout, netlist and view, into build/
     make test   # the tests (pytest)
 
-`make gallery` draws the library's gallery, every primitive at its least legal size, a typical size and a large one, into `build/library/`. `make check-rings` runs the project's guard-ring closure check on every built layout and on the gallery's cells that hold a ring. `make check-wiring` extracts the comparator with `signoff extract` and fails unless its like nets (`dip` and `din`, `outp` and `outn`) carry wiring within 1% of each other and its total wiring is at most 60 fF. `make check-dac` extracts the DAC and fails unless every switched group's capacitance to its top plate lies within 0.1 unit of its count, the two top plates' parasitics lie within 0.4 fF of each other, and every group lies within 30% of its units times the kit model's unit capacitance. `make check-mirror` extracts the gallery's 1:4 current mirror and fails unless the standard deviation of its ratio over 40 mismatch samples lies within a factor of 1.5 of the Pelgrom hand calculation. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
+`make logic` writes the loop's netlist from the switching list, places and routes it, and `make check-logic` runs its gate-level testbench (Icarus Verilog with the kit's cell models) on every code, the wake sequence and a common rise of the comparator's outputs, for both switching lists. `make gallery` draws the library's gallery, every primitive at its least legal size, a typical size and a large one, into `build/library/`. `make check-rings` runs the project's guard-ring closure check on every built layout and on the gallery's cells that hold a ring. `make check-wiring` extracts the comparator with `signoff extract` and fails unless its like nets (`dip` and `din`, `outp` and `outn`) carry wiring within 1% of each other and its total wiring is at most 60 fF. `make check-dac` extracts the DAC and fails unless every switched group's capacitance to its top plate lies within 0.1 unit of its count, the two top plates' parasitics lie within 0.4 fF of each other, and every group lies within 30% of its units times the kit model's unit capacitance. `make check-mirror` extracts the gallery's 1:4 current mirror and fails unless the standard deviation of its ratio over 40 mismatch samples lies within a factor of 1.5 of the Pelgrom hand calculation. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
 
 ## Sign-off
 
@@ -33,12 +33,12 @@ which ends SIGNOFF PARTIAL at best, because its cells have no LEF, Liberty or Ve
 
 | path | holds |
 |---|---|
-| `hearthlay/` | the library: kit layers and rules (`tech.py`), shapes, devices, structures, the row router, the symmetric block (`symmetric.py`), netlists, xschem views, the gallery (`gallery.py`) |
+| `hearthlay/` | the library: kit layers and rules (`tech.py`), shapes, devices, structures, the row router and the OpenROAD call for standard-cell rows (`route.py`), the row placer (`rows.py`), the symmetric block (`symmetric.py`), netlists, xschem views, the gallery (`gallery.py`) |
 | `hearthlay/checks/` | the project's own layout checks |
 | `sar8/` | the block generators, their sizes (`sizes.toml`) and the DAC's switching scheme (`switching.toml`) |
 | `xschem/` | generated symbols and schematics, and the project's `xschemrc` |
 | `sizing/` | the sizing method |
-| `benches/` | the benches (`noise`, `offset`), and the design review's studies |
+| `benches/` | the benches (`noise`, `offset`), the loop's gate-level testbench (`logic/`), and the design review's studies |
 | `signoff/` | the sign-off configurations (`sar8.toml`, the gallery's `library.toml`), the locked limits and the pending list |
-| `doc/` | the library, the design review, the comparator and its sizing, the capacitor DAC |
+| `doc/` | the library, the design review, the comparator and its sizing, the capacitor DAC, the loop logic |
 | `tests/` | pytest, with `cases/`, `fixtures/` and the fault patches in `faults/` |
