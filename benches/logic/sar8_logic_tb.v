@@ -197,15 +197,22 @@ module sar8_logic_tb;
   endtask
 
   // pd rising after some decisions of a conversion
-  task interrupt(input real difference, input integer value, input integer made, input real after);
-    integer decided_before, ck_before, done_before;
-    real start;
-    string label;
+  // the input held for a whole sample
+  task sample(input real difference);
     begin
       vinp = COMMON_MODE + difference / 2;
       vinn = COMMON_MODE - difference / 2;
       clk = 1;
       #HIGH;
+    end
+  endtask
+
+  task interrupt(input real difference, input integer value, input integer made, input real after);
+    integer decided_before, ck_before, done_before;
+    real start;
+    string label;
+    begin
+      sample(difference);
       decided_before = decided;
       start = $realtime;
       clk = 0;
@@ -230,11 +237,8 @@ module sar8_logic_tb;
     integer ck_before;
     real start;
     begin
-      vinp = COMMON_MODE + difference / 2;
-      vinn = COMMON_MODE - difference / 2;
       both_at = at;
-      clk = 1;
-      #HIGH;
+      sample(difference);
       ck_before = ck_rises;
       start = $realtime;
       clk = 0;
