@@ -233,7 +233,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The next ring moves up until the wells lie NW.b apart. The gallery's ``lib_symmetric_wells`` case draws two such rows, and fails NW.b without the fix.
      - ``tests/test_symmetric.py``; ``signoff run signoff/library.toml --only drc,lvs``
    * - S24
-     - The rebuilt comparator does not fit the 60 fF of wiring that ``make check-wiring`` allows. The rebuild puts a 1/0.13 um clock switch over a 2:8 current mirror of 0.15/1 um units (``structures.mirror_side``), a 0.15/8 um PMOS reference on ``pd``, a PMOS bias capacitor, a current-limited latch tail and two inverters a side in the symmetric block. It was drawn DRC- and LVS-clean three ways. With the reference row on top and the capacitor in the latch PMOS row, the total was 117.39 fF, of which 33.54 fF was on ``nb``. With the reference and capacitor in a row under the tail, so that ``nb`` needs no trunk, it was 118.07 fF. Without the reference branch and the capacitor it was still 95.10 fF, and 83.70 fF with one inverter a side. The old comparator took 56.69 fF. The current source's nets alone (``nb``, ``cs``) carry 23.6 fF, which matches the 23.7 fF of the gallery's 1:4 mirror.
+     - The rebuilt comparator does not fit the 60 fF of wiring that ``make check-wiring`` allows. The rebuild puts a 1/0.13 um clock switch over a 2:8 current mirror of 0.15/1 um units (``structures.mirror_side``), a 0.15/8 um PMOS reference on ``pd``, a PMOS bias capacitor, a current-limited latch tail and two inverters a side in the symmetric block. It was drawn three ways, each DRC- and LVS-clean in ``signoff run --only drc,lvs`` and measured by ``make check-wiring``. With the reference row on top and the capacitor in the latch PMOS row, the total was 117.39 fF, of which 33.54 fF was on ``nb``. With the reference and capacitor in a row under the tail, so that ``nb`` needs no trunk, it was 118.07 fF. Without the reference branch and the capacitor it was still 95.10 fF, and 83.70 fF with one inverter a side. The old comparator took 56.69 fF. The current source's nets alone (``nb``, ``cs``) carry 23.6 fF, which matches the 23.7 fF of the gallery's 1:4 mirror.
      - Blocks the rebuild
      - None in this landing. The limit stands, and the comparator of run ``sizing-dcf09c9c4d`` stays signed off. A layout that fits needs routing over the devices, or a budget that counts the added nets, which is outside this issue.
      - ``make check-wiring``; open: ``hearthlay:check:comparator_rebuild``

@@ -83,7 +83,7 @@ Layout
 
 ``hearthlay.rows`` places the cells in the order of the netlist along rows on CoreSite (0.48 by 3.78 um), the odd rows flipped so that neighbouring rows share a rail, and ends each row with the kit's fill cells. It writes a placed DEF with the pins on Metal2 along the top edge. ``hearthlay.route.route_rows`` routes it with OpenROAD's global and detailed router, reading the kit's technology and cell LEFs, on Metal2 to Metal4. A missing tool, LEF or DEF, an OpenROAD error, a missing violation report or any violation fails. KLayout then reads the routed DEF with the kit's cell GDS in place of each macro, through a layer map written from the kit's layer table. It adds the VSS strap on the left and the VDD strap on the right, to which every rail of that net runs on Metal1. ``make logic`` does all of this.
 
-The block is 7 rows of 46.56 um, 1409 um2 with the straps and the pin space (``signoff run``). The router's run takes about 20 s. ``signoff run signoff/sar8.toml`` passes drc, lvs and pex on it, with the kit's cells as subcircuits from the kit. The extracted netlist holds 602 devices, because Magic splits the folded devices of the three sg13g2_buf_2 cells.
+The block is 7 rows of 46.56 um, 1409 um2 with the straps and the pin space (``signoff run``). The router's run takes about 20 s (``make logic`` of this landing). ``signoff run signoff/sar8.toml`` passes drc, lvs and pex on it, with the kit's cells as subcircuits from the kit. The extracted netlist holds 602 devices, because Magic splits the folded devices of the three sg13g2_buf_2 cells.
 
 Timing
 ------
