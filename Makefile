@@ -1,28 +1,37 @@
 PYTHON ?= python3
 BUILD := build
-CELLS := sar8_comparator sar8_cdac
+CELLS := sar8_comparator sar8_cdac sar8_sample
+# the core's sampling cell, as signoff's -D switch= picks it
+SWITCH ?= plain
+CORE := sar8_core-$(SWITCH)
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml sar8/switching.toml
 
-.PHONY: all layouts netlists gallery logic check-logic check-rings check-wiring check-dac check-mirror test signoff studies clean sizing
+.PHONY: all layouts netlists gallery logic check-logic check-rings check-wiring check-dac check-core check-mirror test signoff studies clean sizing
 
 all: layouts netlists gallery logic
 
-layouts: $(CELLS:%=$(BUILD)/gds/%.gds)
+layouts: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(CORE).gds
+
+$(BUILD)/gds/$(CORE).gds: $(SOURCES)
+	$(PYTHON) -m sar8.build sar8_core --switch $(SWITCH) --out $(BUILD)
 
 $(BUILD)/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m sar8.build $* --out $(BUILD)
 
-netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
+netlists: $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/$(CORE).spice
 
 xschem/%.sch: $(SOURCES) hearthlay/xschem.py
-	$(PYTHON) -m hearthlay.xschem write
+	$(PYTHON) -m sar8.views write
 
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
-	$(PYTHON) -m hearthlay.xschem netlist $* $(BUILD)/netlist
+	$(PYTHON) -m sar8.views netlist $* $(BUILD)/netlist
+
+$(BUILD)/netlist/$(CORE).spice: $(BUILD)/netlist/sar8_core.spice
+	cp $< $@
 
 # the gallery's taps have no ring, and its bare rings hold no device, which the check refuses
 check-rings: layouts gallery
-	$(PYTHON) -m hearthlay.checks.rings $(CELLS:%=$(BUILD)/gds/%.gds) \
+	$(PYTHON) -m hearthlay.checks.rings $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(CORE).gds \
 		$$(ls $(BUILD)/library/gds/*.gds | grep -v -e '_[pn]tap_' -e '/lib_ring_')
 
 # the loop logic: netlist and symbol from the switching list, rows placed by the library, routed by OpenROAD
@@ -59,6 +68,16 @@ $(DAC): $(BUILD)/gds/sar8_cdac.gds $(BUILD)/netlist/sar8_cdac.spice signoff/sar8
 check-dac: layouts netlists $(DAC)
 	$(PYTHON) -m sar8.cdac check $(DAC) --weight 0.1 --pair 0.4 --hand 0.3
 
+CORE_EXTRACTED := $(BUILD)/core/extracted/sar8_core.spice
+
+$(CORE_EXTRACTED): $(BUILD)/gds/$(CORE).gds $(BUILD)/netlist/$(CORE).spice $(BUILD)/gds/sar8_cdac.gds \
+	$(BUILD)/gds/sar8_sample.gds $(BUILD)/gds/sar8_comparator.gds signoff/sar8.toml
+	signoff extract signoff/sar8.toml sar8_core --out $(BUILD)/core/signoff --to $(BUILD)/core/extracted
+
+# the DAC's weights and top plates again, with the sampling switches and the comparator's inputs on the plates
+check-core: layouts netlists $(CORE_EXTRACTED)
+	$(PYTHON) -m sar8.core check $(CORE_EXTRACTED) --weight 0.1 --pair 0.4 --hand 0.3
+
 MIRROR := $(BUILD)/mirror/extracted/lib_mirror_typical.spice
 
 $(MIRROR): gallery signoff/library.toml
@@ -73,17 +92,18 @@ test:
 
 sizing:
 	$(PYTHON) -m sizing
-	$(PYTHON) -m hearthlay.xschem write
+	$(PYTHON) -m sar8.views write
 	$(MAKE) all
 
 signoff: all
 	signoff run signoff/sar8.toml
 	signoff run signoff/library.toml --only drc,lvs
 
-studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt \
+studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/sample_gate_settle.log $(BUILD)/studies/latch_release.txt $(BUILD)/studies/offset_check.txt \
 	$(BUILD)/studies/wiring.txt $(BUILD)/studies/clock_edge.txt $(BUILD)/studies/dac_wiring.txt \
 	$(BUILD)/studies/dac_settle.txt $(BUILD)/studies/dac_drive.txt $(BUILD)/studies/mirror.txt \
-	$(BUILD)/studies/mirror_wiring.txt $(BUILD)/studies/logic_timing.txt
+	$(BUILD)/studies/mirror_wiring.txt $(BUILD)/studies/logic_timing.txt $(BUILD)/studies/switch_resistance.txt \
+	$(BUILD)/studies/sample_wiring.txt $(BUILD)/studies/core_wiring.txt $(BUILD)/studies/core_settle.txt
 
 # needs the offset runs of a signoff run
 OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16
@@ -134,6 +154,32 @@ $(BUILD)/studies/mirror_wiring.txt: benches/studies/wiring.py $(MIRROR)
 	$(PYTHON) -m benches.studies.wiring table $(MIRROR) --out $(BUILD)/studies/mirror_wiring > $@ || { rm -f $@; exit 1; }
 	cat $@
 
+$(BUILD)/studies/switch_resistance.txt: benches/studies/switch_resistance.py sar8/sizes.toml
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.switch_resistance --out $(BUILD)/studies/switch_resistance > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/core_settle.txt: benches/studies/core_settle.py benches/common.py sizing/spice.py sar8/switching.toml \
+	$(CORE_EXTRACTED)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.core_settle $(CORE_EXTRACTED) --out $(BUILD)/studies/core_settle > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+SAMPLE_EXTRACTED := $(BUILD)/sample/extracted/sar8_sample.spice
+
+$(SAMPLE_EXTRACTED): $(BUILD)/gds/sar8_sample.gds $(BUILD)/netlist/sar8_sample.spice signoff/sar8.toml
+	signoff extract signoff/sar8.toml sar8_sample --out $(BUILD)/sample/signoff --to $(BUILD)/sample/extracted
+
+$(BUILD)/studies/sample_wiring.txt: benches/studies/wiring.py $(SAMPLE_EXTRACTED)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.wiring table $(SAMPLE_EXTRACTED) --out $(BUILD)/studies/sample_wiring > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+$(BUILD)/studies/core_wiring.txt: benches/studies/wiring.py $(CORE_EXTRACTED)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.wiring table $(CORE_EXTRACTED) --out $(BUILD)/studies/core_wiring > $@ || { rm -f $@; exit 1; }
+	cat $@
+
 LOGIC_EXTRACTED := $(BUILD)/logic/extracted/sar8_logic.spice
 
 $(LOGIC_EXTRACTED): $(LOGIC) signoff/sar8.toml
@@ -148,7 +194,7 @@ $(BUILD)/studies/%.log: benches/studies/%.sp
 	mkdir -p $(BUILD)/studies
 	cp $< $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/
 	cd $(BUILD)/studies && PDK=ihp-sg13g2 ngspice -b $*.sp > $*.log 2>&1
-	grep -E '^(error_lsb|ron_kohm)' $@
+	grep -E "^(error_lsb|ron_kohm|gate_error_lsb)" $@
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from its second round, which measured the extracted comparator of the first landing. Rows S1 onward are failures and costs that the project's own runs, checks and layouts found; rows S13, S14, S17, S18 and S22 are costs that the layouts accept, and row S24 keeps the comparator from being rebuilt. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
+Each row is a way in which the design of sar8 could fail, the severity of that failure, what was done about it, and the test, run or open item that covers it. Rows R1 to R9 come from the design review of the plan, rows C1 to C4 from its second review, and rows R10 to R17 from its second round, which measured the extracted comparator of the first landing. Rows S1 onward are failures and costs that the project's own runs, checks and layouts found; rows S13, S14, S17, S18 and S22 are costs that the layouts accept, row S24 keeps the comparator from being rebuilt, and row S32 is the core's cost of it. A row whose part is not built yet is covered by its row in ``signoff/pending`` until the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R5
      - At ss, -40 C and 1.08 V a 1/0.13 um and 2/0.13 um transmission gate has about 120 kOhm at vdd/2, so a 0.1 V step leaves 6 LSB after 50 ns.
      - Misses a row at a crossing
-     - The sampling switch and the comparator tail are sized at slow_hot and at that crossing. If the plain gate still fails there, ``sar8_sample_boot`` becomes the signed-off switch.
-     - Open: ``hearthlay:study:crossings``, ``hearthlay:study:sizing``
+     - The sampling switch is sized by hand at slow_hot (1.2/0.13 um NMOS, 2.4/0.13 um PMOS, 9.46 kOhm at vdd/2) and run at the crossing on the extracted core. There it leaves -4.6787 LSB after a sample from negative full scale to just above mid-scale, so ``sar8_sample_boot`` becomes the signed-off switch (Sampling switches and core, Settling from opposite full scale).
+     - ``make studies`` (``benches/studies/core_settle.py``, ``benches/studies/switch_resistance.py``); open: ``hearthlay:review:settle_from_full_scale``, ``hearthlay:cell:sar8_sample_boot``, ``hearthlay:study:crossings``
    * - R6
      - ``pd`` falling 149 ns before a rising ``clk`` gives a wake of 304 ns, and the bench tested only the best phase.
      - Misses a row in use
@@ -61,7 +61,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - No bench makes the sampling switch settle from a different voltage. ``convert`` starts with the top plates already near the test input, so a switch that is too slow passes ``wake_code``. At ss, -40 C and 1.08 V the plain gate (1/0.13 um and 2/0.13 um) has 122 kOhm at vdd/2, and with 250 fF a side the top plates are still 3.2 LSB apart (differential) after 50 ns when they start from opposite full scale. The case held, with a smaller error than the 24 LSB of a small-signal estimate, because the gate is far stronger over most of the step.
      - Misses a row at a crossing
      - ``convert`` will hold the inputs at opposite full scale until ``pd`` falls, then apply the test input, and require the top plates to be within LSB/2 of it when sampling ends. It runs at the crossings too.
-     - ``make studies`` (``benches/studies/plain_gate_settle.sp``); the bench rule is open as ``hearthlay:review:settle_from_full_scale``
+     - ``make studies`` (``benches/studies/plain_gate_settle.sp``; on the extracted core ``benches/studies/core_settle.py``, -4.6787 LSB at ss, -40 C, 1.08 V and +0.0654 LSB at slow_hot at the slowest input, row R5); the bench rule is open as ``hearthlay:review:settle_from_full_scale``
    * - C2
      - Releasing ``pd`` while ``clk`` is low leaves the loop in the same state as just after a falling edge of ``clk``, so it can start a conversion of whatever the plates hold and raise ``done`` with a meaningless code before the first sample.
      - Misses a row in use
@@ -105,8 +105,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R15
      - Top-plate or bit-line difference is DNL: at code 128, 1 fF of difference between 64 units and 63 moves the transition by about 0.23 LSB, and the first comparator's like nets differed by 1 to 2 fF.
      - Misses DNL rows
-     - The two sides of ``sar8_cdac`` are one cell placed twice, the second mirrored about the axis, so their arrays, bit lines and drivers are mirror images. Every group of two or more units has its centroid on the array's centre, one TopMetal1 plate covers every unit alike out to a ring of shorted dummies, and the bit lines drop from tabs under the plates. In the extracted cell every weight lies within 0.041 unit of its count (``b1_vdd``), and the two top plates' parasitics are 19.512 fF each, 0.000 fF apart (Capacitor DAC, Extracted weights). The core's routing, with the comparator's inputs and the sampling switches on the top plates, is not drawn yet.
-     - ``make check-dac`` (in CI: weights within 0.1 unit, parasitics within 0.4 fF); ``tests/test_dac_check.py``; open for the core: ``hearthlay:review:dac_symmetry``
+     - The two sides of ``sar8_cdac`` are one cell placed twice, the second mirrored about the axis, so their arrays, bit lines and drivers are mirror images. Every group of two or more units has its centroid on the array's centre, one TopMetal1 plate covers every unit alike out to a ring of shorted dummies, and the bit lines drop from tabs under the plates. In the extracted cell every weight lies within 0.041 unit of its count (``b1_vdd``), and the two top plates' parasitics are 19.512 fF each, 0.000 fF apart (Capacitor DAC, Extracted weights). In ``sar8_core`` the sampling switches, the TopMetal2 risers that take each plate out of its dummy ring and the comparator's inputs are mirror images too. There every weight still lies within 0.041 unit of its count and the top plates' parasitics are 31.251 fF each, 0.000 fF apart (Sampling switches and core, Extracted top plates and weights).
+     - ``make check-dac`` and ``make check-core`` (in CI: weights within 0.1 unit, parasitics within 0.4 fF); ``tests/test_dac_check.py``, ``tests/test_core.py``
    * - R16
      - The cold crossing sets the tail, so the fault's catch is thin: with ss at -40 C 1.13 times slower, a quarter tail would give about 140 ns, plus a shortest loop of 19 ns, a 6% catch.
      - Costs rework
@@ -267,3 +267,23 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Blocks sign-off
      - Each output enters the loop through one sg13g2_buf_2 (2.45 fF of input at the slow Liberty) in the top row beside its pin. The extracted load is measured by the logic's timing study (Loop logic, Timing).
      - ``make check-logic``; the logic's timing study
+   * - S31
+     - A moving input couples onto its held top plate through the sampling cell. With the switch's drain and source columns side by side and the input and plate tracks adjacent, the extracted coupling was 1.89 fF, 0.5% of the plate. A full-scale input near Nyquist moves by up to about 1.4 V between the sample and the last decision, which would move the plates' difference by about 0.9 LSB.
+     - Misses SNDR rows
+     - The input and plate tracks lie at opposite ends of the channel and the switch's gate column lies between its drain and source columns. The coupling is 0.64 fF in the cell and 0.71 fF in the extracted core, about 0.3 LSB in the same case. No bench yet runs a moving input through a conversion.
+     - ``tests/test_core.py``; open: ``hearthlay:review:hold_feedthrough``
+   * - S32
+     - The core is drawn around the comparator of run ``sizing-ce1846de8f``, which has no ``pd`` and no reference branch, so the core takes ``pd`` for its sampling switches only, and the rebuilt comparator will need the core drawn again and its top plates checked again (the plan's review, third round, row R24).
+     - Costs rework
+     - The core's generator places whatever ``sar8.comparator`` draws, so the redraw is a rebuild, and ``make check-core`` runs in CI.
+     - ``make check-core``; open: ``hearthlay:review:core_comparator_pd``, ``hearthlay:check:comparator_rebuild``
+   * - S33
+     - The dummies' TopMetal1 band is a closed ring round each top plate, so the plate cannot leave its array on TopMetal1.
+     - Blocks sign-off
+     - A TopVia2 on each plate takes a TopMetal2 riser across the band, mirrored on the two sides. It adds 11.74 fF of wiring to each plate, most of it to ``vss``, and leaves every weight where the DAC alone had it.
+     - ``make check-core``; ``signoff run`` (drc, lvs, pex of ``sar8_core``)
+   * - S34
+     - The core's cells are placed with their own labels, and the comparator's ``clk`` label names a net that is ``ck`` in the core while the sampling cell's ``clk`` is another net, so a flat extraction would find two nets of one name.
+     - Blocks sign-off
+     - The core strips the labels and pin shapes of the cells it places and labels every port in its own cell.
+     - ``tests/test_core.py``; ``signoff run`` (lvs of ``sar8_core``)

@@ -1,7 +1,7 @@
 Library
 =======
 
-hearthlay draws every device of a block itself with klayout.db. Each value of a shape is read from the kit by ``hearthlay.tech``: the layer map from the KLayout layer properties, the rules from the KLayout rule file, and the one rule that file lacks (the Via4 to MIM space, MIM.i) from the Magic DRC deck. A size that the kit's deck would refuse is refused by the generator with the value, the device and the rule named. Every generator has an xschem symbol and schematic written by ``hearthlay.xschem``, and a SPICE subcircuit in ``hearthlay.netlist`` with the same ports.
+hearthlay draws every device of a block itself with klayout.db. Each value of a shape is read from the kit by ``hearthlay.tech``: the layer map from the KLayout layer properties, the rules from the KLayout rule file, and the one rule that file lacks (the Via4 to MIM space, MIM.i) from the Magic DRC deck. A size that the kit's deck would refuse is refused by the generator with the value, the device and the rule named. Every generator has an xschem symbol and schematic written by ``hearthlay.xschem``, and a SPICE subcircuit in ``hearthlay.netlist`` with the same ports. The library imports no block: ``sar8.views`` hands the library's primitives and the sar8 cells to ``hearthlay.xschem.write_all`` together, and a cell that places other handed cells, such as ``sar8_core``, is drawn with their symbols, so that xschem netlists the whole hierarchy and ``sar8.views netlist`` checks every level against its subcircuit.
 
 Devices
 -------
@@ -93,6 +93,9 @@ Structures
    * - ``structures.inverters``
      - a bank of inverters, NMOS in a p ring below and PMOS in an n ring above
      - inputs on Metal2, outputs on Metal5
+   * - ``structures.switch``
+     - a transmission gate and the inverter that drives its PMOS, NMOS in a p ring below and PMOS in an n ring above, routed by the row router
+     - ``a b en vdd vss``
 
 Current mirror
 ~~~~~~~~~~~~~~
@@ -125,14 +128,55 @@ The order along the row starts from image pairs through the row's centre. A grou
 
 ``structures.mirror_side`` draws the same order inside a symmetric block. It cuts the row at its centre, keeps the side from the axis outward, merges each run of one group's units into one device of as many fingers, and ends the side with a dummy. Every count must be even, so that the other side is the image. For counts 2:8 the side is the diode's unit, then the four units of the source in one device of four fingers, then the dummy.
 
+Transmission gate
+~~~~~~~~~~~~~~~~~
+
+``structures.switch(layout, sizes, name=None)`` draws a transmission gate from ``a`` to ``b`` that conducts while ``en`` is high, with an inverter that drives the PMOS gate from ``en`` on the internal net ``enb``. ``sizes`` gives each of the four roles, ``n`` and ``p`` for the gate and ``driver_n`` and ``driver_p`` for the inverter, its ``w`` (total, in um), ``l`` and ``fingers``. A missing or unknown role, a garbled size, a finger under Act.a, a gate under the kit's least length (Gat.a1, Gat.a2) and a count of fingers under one are refused with the role and the value named. The NMOS row lies in a p ring on ``vss`` below the PMOS row in an n ring on ``vdd``, the driver on the left of each, and the row router joins them. Every device's columns run drain, gate, source, so the gate's column lies between ``b`` and ``a``. ``a`` and ``b`` take the first and the last track of each channel and the innermost and outermost trunks, and each channel's rail lies between the gate lines and ``b``, so the held node of a sampling switch belongs on ``b``. The function returns the canvas, the router's block, the checked sizes and both rows' units.
+
+``netlist.switch_subckt(sizes, name=None)`` lists the same four devices, MNS and MPS for the gate and MND and MPD for the inverter, with the NMOS bodies on ``vss`` and the PMOS bodies on ``vdd``. The default name of both carries every size, for example ``switch_n1200x130_p2400x130f2_dn300x130_dp600x130``, which is the primitive in ``hearthlay.xschem``. Its symbol draws ``b`` as an output, because the port is on drains only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Connects
+   * - ``a``
+     - sources of MNS and MPS
+   * - ``b``
+     - drains of MNS and MPS
+   * - ``en``
+     - gates of MNS, MND and MPD
+   * - ``vdd``
+     - source of MPD, the n ring and the PMOS bodies
+   * - ``vss``
+     - source of MND, the p ring and the NMOS bodies
+
+The typical case (``lib_switch_typical``: n 1.2/0.13 um, p 2.4/0.13 um in 2 fingers, driver 0.3 and 0.6 um) was extracted by ``signoff extract signoff/library.toml lib_switch_typical --out build/switch/signoff --to build/switch/extracted``. Its wiring capacitance from ``b`` to each other net is listed below, and the 0.75 fF to ``a`` is the feedthrough of the open switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - from ``b`` to
+     - wiring (fF)
+   * - ``a``
+     - 0.75
+   * - ``en``
+     - 0.56
+   * - ``enb``
+     - 0.89
+   * - ``vdd``
+     - 1.67
+   * - ``vss``
+     - 2.41
+
 Gallery
 -------
 
-``signoff/library.toml`` signs off every primitive of the library at its least legal size, a typical size and a large one: nmos, pmos, short-gate nmos and pmos, ptap, ntap, both rings, both pair styles, the mirror and the symmetric block. Taps and rings also have a narrow case, a rectangle with one side at its floor, and the mirror a 1:1:2 case. The symmetric block also has a 2:8 mirror split over its two sides, and two PMOS rows stacked in n rings with no track between them. Each case is a cell of its own, written by ``python3 -m hearthlay.gallery build`` (``make gallery``) with its ports labelled and its schematic from ``hearthlay.netlist``. The configuration is written by ``python3 -m hearthlay.gallery config`` and ``make gallery`` fails if the committed one differs. It is of kind ``cells`` with every cell a block (``row = false``), because the analog LVS finds no device in a tap or a bare ring. The cells have no LEF, Liberty or Verilog view, so the gallery is run through drc and lvs alone:
+``signoff/library.toml`` signs off every primitive of the library at its least legal size, a typical size and a large one: nmos, pmos, short-gate nmos and pmos, ptap, ntap, both rings, both pair styles, the mirror, the symmetric block and the transmission gate. Taps and rings also have a narrow case, a rectangle with one side at its floor, and the mirror a 1:1:2 case. The symmetric block also has a 2:8 mirror split over its two sides, and two PMOS rows stacked in n rings with no track between them. Each case is a cell of its own, written by ``python3 -m hearthlay.gallery build`` (``make gallery``) with its ports labelled and its schematic from ``hearthlay.netlist``. The configuration is written by ``python3 -m hearthlay.gallery config`` and ``make gallery`` fails if the committed one differs. It is of kind ``cells`` with every cell a block (``row = false``), because the analog LVS finds no device in a tap or a bare ring. The cells have no LEF, Liberty or Verilog view, so the gallery is run through drc and lvs alone:
 
     signoff run signoff/library.toml --only drc,lvs
 
-In the CI run of this landing, all 43 cases passed drc (8 s) and lvs (86 of 86 items, 3 s). ``make check-rings`` runs the project's ring check on the gallery's cells too, all but the taps, which have no ring, and the bare rings, which hold no device.
+In the run of this landing, all 46 cases passed drc (46 of 46 items, 8 s) and lvs (92 of 92 items, 3 s), and signoff reported the run as PARTIAL because the other checks were not run. ``make check-rings`` runs the project's ring check on the gallery's cells too, all but the taps, which have no ring, and the bare rings, which hold no device.
 
 Mirror figures
 --------------

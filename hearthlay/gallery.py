@@ -74,6 +74,12 @@ CASES = [
          units=2),
     case("symmetric", "mirror", mirror={"w": 0.15, "l": 1.0, "counts": [2, 8]}),
     case("symmetric", "wells", wells={"w": 0.3, "l": 0.13, "fingers": 1}),
+    case("switch", "least", n={"w": 0.15, "l": 0.13}, p={"w": 0.15, "l": 0.13}, driver_n={"w": 0.15, "l": 0.13},
+         driver_p={"w": 0.15, "l": 0.13}),
+    case("switch", "typical", n={"w": 1.2, "l": 0.13}, p={"w": 2.4, "l": 0.13, "fingers": 2},
+         driver_n={"w": 0.3, "l": 0.13}, driver_p={"w": 0.6, "l": 0.13}),
+    case("switch", "large", n={"w": 8.0, "l": 0.13, "fingers": 4}, p={"w": 16.0, "l": 0.13, "fingers": 8},
+         driver_n={"w": 1.0, "l": 0.13, "fingers": 2}, driver_p={"w": 2.0, "l": 0.13, "fingers": 2}),
 ]
 
 SYMMETRIC_PARTNERS = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
@@ -126,6 +132,9 @@ def draw(entry, layout):
         return found.canvas, netlist.mirror_subckt(*args, name=entry.name), ["g", *outputs, "s", "b"]
     if primitive == "symmetric":
         return symmetric(entry, layout)
+    if primitive == "switch":
+        found = structures.switch(layout, size, name=entry.name)
+        return found.canvas, netlist.switch_subckt(size, entry.name), list(found.ports)
     raise tech.RuleError(f"case {entry.name}: unknown primitive {primitive!r}")
 
 

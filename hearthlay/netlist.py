@@ -141,3 +141,17 @@ def mirror_subckt(kind, w, l, counts, fingers=1, name=None):
         cell.add(unit.name, [unit.nets["d"], unit.nets["g"], unit.nets["s"], "b"], MODELS[kind], w=w, l=l,
                  ng=fingers, m=1)
     return cell
+
+
+def switch_subckt(sizes, name=None):
+    """A transmission gate from a to b with the inverter that drives its PMOS, the devices of structures.switch:
+    ports a b en vdd vss, NMOS bodies on vss and PMOS bodies on vdd."""
+    from .devices import MODELS
+    from .structures import SWITCH_NETS, SWITCH_PORTS, switch_name, switch_units
+    n_units, p_units = switch_units(sizes, SWITCH_NETS)
+    cell = Subckt(name or switch_name(sizes), list(SWITCH_PORTS))
+    for units, body in ((n_units, "vss"), (p_units, "vdd")):
+        for unit in units:
+            cell.add(unit.name, [unit.nets[key] for key in "dgs"] + [body], MODELS[unit.kind], w=unit.w, l=unit.l,
+                     ng=unit.fingers, m=1)
+    return cell

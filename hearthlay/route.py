@@ -4,7 +4,6 @@ import klayout.db as db
 
 from . import tech
 from .shapes import via_pad
-from .structures import RING_CLEARANCE, draw_units, ring
 
 PITCH = 540  # nm between routing columns and between tracks
 GAP = 300  # nm between the slots of two devices in a row
@@ -35,8 +34,13 @@ class Block:
     Nets in more than one channel, and ports, are joined by Metal3 trunks left of the rows. order lists the nets
     as their tracks stack up and their trunks step out from the rows; an entry name* is a shield, laid in every
     channel, so that a differential pair placed between two shields sees the same neighbours on both sides.
+
+    A row's units come with their devices drawn. draw_ring(layout, kind, inner, net, name) draws the ring whose
+    inside is the box inner, clearance nm from the devices, and returns it with its canvas, outer box and top side.
     """
     canvas: object
+    draw_ring: object
+    clearance: int
     rows: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
@@ -59,7 +63,8 @@ class Block:
 
     def draw_row(self, index, row, y, half):
         canvas, layout = self.canvas, self.canvas.layout
-        draw_units(layout, row.units)
+        if undrawn := [unit.name for unit in row.units if unit.device is None]:
+            raise tech.RuleError(f"row {row.name}: no drawn device for {', '.join(undrawn)}")
         placed, column = [], 1
         for unit in row.units:
             device = unit.device
@@ -75,7 +80,7 @@ class Block:
         low = min(unit.device.box.bottom for unit in row.units)
         high = max(unit.device.box.top for unit in row.units)
         width = ring_width_nm()
-        base = y + width + RING_CLEARANCE - low
+        base = y + width + self.clearance - low
 
         for unit, shift, left, right, columns in placed:
             instance = canvas.place(unit.device.canvas, shift, base)
@@ -85,10 +90,11 @@ class Block:
                 self.pins.append(Pin(unit.nets[terminal], x, strap.center().y, index))
             unit.instance = instance
 
-        inner = db.Box(min(p[2] for p in placed) - RING_CLEARANCE, base + low - RING_CLEARANCE,
-                       max(p[3] for p in placed) + RING_CLEARANCE, base + high + RING_CLEARANCE)
+        clearance = self.clearance
+        inner = db.Box(min(p[2] for p in placed) - clearance, base + low - clearance,
+                       max(p[3] for p in placed) + clearance, base + high + clearance)
         inner = db.Box(*(snap(value) for value in (inner.left, inner.bottom, inner.right, inner.top)))
-        guard = ring(layout, row.ring_kind, inner, row.ring_net, f"{row.ring_kind}_{row.name}")
+        guard = self.draw_ring(layout, row.ring_kind, inner, row.ring_net, f"{row.ring_kind}_{row.name}")
         canvas.place(guard.canvas)
         self.rings.append(guard)
         top_side = guard.top_side

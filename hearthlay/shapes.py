@@ -2,8 +2,8 @@ import klayout.db as db
 
 from . import tech
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 
 def on_grid(*values):
@@ -75,12 +75,12 @@ class Canvas:
         return columns * rows
 
     def via(self, lower, upper, x, y):
-        """A stack of single cuts centred on (x, y) from metal index lower to upper (1 is Metal1, 6 is TopMetal1).
+        """A stack of single cuts centred on (x, y) from metal index lower to upper (1 is Metal1, 7 is TopMetal2).
 
         lower 0 starts with a Cont on whatever diffusion or poly lies below; the stack draws no diffusion or poly.
         """
         if not 0 <= lower < upper <= len(METALS):
-            raise tech.RuleError(f"via stack from {lower} to {upper}: levels run from 0 (Cont) to {len(METALS)} (TopMetal1)")
+            raise tech.RuleError(f"via stack from {lower} to {upper}: levels run from 0 (Cont) to {len(METALS)} (TopMetal2)")
         for index in range(lower, upper):
             rules = tech.via_rules(index)
             half = rules["size"] // 2
@@ -95,7 +95,7 @@ class Canvas:
 
 def via_pad(index, lower, upper):
     """Half-side of the square metal pad at a stack's level: every cut it touches enclosed by its end rule."""
-    half = tech.metal_rules(index)["width"] // 2 if index < 6 else tech.nm("TM1_a") // 2
+    half = tech.metal_rules(index)["width"] // 2 if index < 6 else tech.nm(f"TM{index - 5}_a") // 2
     if index > lower:
         below = tech.via_rules(index - 1)
         half = max(half, below["size"] // 2 + max(below["above_end"], 50))

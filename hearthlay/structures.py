@@ -5,6 +5,7 @@ import klayout.db as db
 
 from . import tech
 from .devices import check_mos, mos
+from .route import Block
 from .shapes import Canvas, min_area, via_pad
 
 RING_PREFIX = "ring_"
@@ -146,26 +147,22 @@ def draw_units(layout, units):
 
 def single(layout, kind, w, l, fingers=1, short=False, name=None):
     """One device in its own guard ring, routed, with ports d g s b; w is its total width."""
-    from .route import Block
-
     unit = Unit("M1", kind, w, l, fingers, {"d": "d", "g": "g", "s": "s"}, short=short)
     canvas = Canvas(layout, name or f"single_{kind}_w{round(w * 1000)}_l{round(l * 1000)}_f{fingers}"
                     + ("_short" if short else ""))
-    block = Block(canvas, order=["b", "s", "g", "d"])
-    block.add_row("single", [unit], "p" if kind == "nmos" else "n", "b")
+    block = Block(canvas, ring, RING_CLEARANCE, order=["b", "s", "g", "d"])
+    block.add_row("single", draw_units(layout, [unit]), "p" if kind == "nmos" else "n", "b")
     block.build(["d", "g", "s", "b"])
     return canvas, block
 
 
 def pair(layout, kind, w, l, fingers=1, units=2, style="ABBA", name=None):
     """A matched pair in its own guard ring, routed, with ports da db ga gb s b; w is each side's total width."""
-    from .route import Block
-
     units_placed = pair_units(kind, w, l, fingers, units, {"d": "da", "g": "ga", "s": "s"},
                               {"d": "db", "g": "gb", "s": "s"}, style)
     canvas = Canvas(layout, name or f"pair_{kind}_w{round(w * 1000)}_l{round(l * 1000)}")
-    block = Block(canvas, order=["b*", "da", "db", "b*", "ga", "gb", "b*", "s"])
-    block.add_row("pair", units_placed, "p" if kind == "nmos" else "n", "b")
+    block = Block(canvas, ring, RING_CLEARANCE, order=["b*", "da", "db", "b*", "ga", "gb", "b*", "s"])
+    block.add_row("pair", draw_units(layout, units_placed), "p" if kind == "nmos" else "n", "b")
     block.build(["da", "db", "ga", "gb", "s", "b"])
     return canvas, block
 
@@ -382,13 +379,11 @@ def mirror(layout, kind, w, l, counts, fingers=1, name=None):
     counts lists the diode's units first, then each output's, so [1, 4] is a 1:4 mirror and [1, 1, 2] a 1:1:2
     one. Ports are g (the diode's drain and every gate), d1 to dn (the outputs' drains), s and b (the ring).
     """
-    from .route import Block
-
     order, exact, units = mirror_units(kind, w, l, counts, fingers)
     outputs = [f"d{index}" for index in range(1, len(counts))]
     canvas = Canvas(layout, name or mirror_name(kind, w, l, counts))
-    block = Block(canvas, order=["b", "s", "g", *outputs])
-    block.add_row("mirror", units, "p" if kind == "nmos" else "n", "b")
+    block = Block(canvas, ring, RING_CLEARANCE, order=["b", "s", "g", *outputs])
+    block.add_row("mirror", draw_units(layout, units), "p" if kind == "nmos" else "n", "b")
     block.build(["g", *outputs, "s", "b"])
     return Mirror(canvas, block, list(counts), order, exact)
 
@@ -687,7 +682,7 @@ class Bank:
 
 def inverter_size(size, what):
     if not isinstance(size, dict) or set(size) - {"w", "l", "fingers"} or not {"w", "l"} <= set(size):
-        raise tech.RuleError(f"{what} = {size!r}: an inverter's device takes w, l and fingers")
+        raise tech.RuleError(f"{what} = {size!r}: a device takes w, l and fingers")
     return size["w"], size["l"], size.get("fingers", 1)
 
 
@@ -776,3 +771,97 @@ def inverters(layout, sizes, name="inverters"):
         stub = least_length(5)
         bank.outputs.append(canvas.rect("Metal5", x_out - reach, top - reach, x_out + reach, top - reach + stub))
     return bank
+
+
+SWITCH_ROLES = ("n", "p", "driver_n", "driver_p")
+
+
+def switch_sizes(sizes, what="switch"):
+    """(w, l, fingers) of a transmission gate's four devices from {role: {w, l, fingers}}, widths in um."""
+    if not isinstance(sizes, dict) or set(sizes) != set(SWITCH_ROLES):
+        roles = ", ".join(SWITCH_ROLES)
+        if not isinstance(sizes, dict):
+            raise tech.RuleError(f"{what}: sizes {sizes!r} must be exactly {roles}")
+        missing = [role for role in SWITCH_ROLES if role not in sizes]
+        unknown = sorted(str(role) for role in sizes if role not in SWITCH_ROLES)
+        wrong = [f"no {' or '.join(missing)}"] if missing else []
+        wrong += [f"unknown {' and '.join(unknown)}"] if unknown else []
+        found = ", ".join(sorted(str(role) for role in sizes)) or "none"
+        raise tech.RuleError(f"{what}: sizes {found} must be exactly {roles} ({'; '.join(wrong)})")
+    checked = {}
+    for role in SWITCH_ROLES:
+        w, l, fingers = inverter_size(sizes[role], f"{what} {role}")
+        for key, value in (("w", w), ("l", l)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise tech.RuleError(f"{what} {role}: {key} = {value!r} is not a length in um")
+        try:
+            check_mos("nmos" if role.endswith("n") else "pmos", w, l, fingers)
+        except tech.RuleError as error:
+            raise tech.RuleError(f"{what} {role}: {error}") from None
+        checked[role] = (w, l, fingers)
+    return checked
+
+
+def switch_units(sizes, nets, prefix="", what="switch"):
+    """A transmission gate from nets["a"] to nets["b"], on while nets["en"] is high, and the inverter that drives
+    its PMOS from nets["en"] onto nets["enb"]: (NMOS units, PMOS units), the switch first.
+
+    nets["vss"] and nets["vdd"] are the driver's rails; each device's body is its ring's.
+    """
+    missing = [key for key in ("a", "b", "en", "enb", "vss", "vdd") if key not in nets]
+    if missing:
+        raise tech.RuleError(f"{what}: no net for {', '.join(missing)}")
+    checked = switch_sizes(sizes, what)
+    a, b, en, enb = nets["a"], nets["b"], nets["en"], nets["enb"]
+    n_units = [Unit(f"{prefix}MNS", "nmos", *checked["n"], {"d": b, "g": en, "s": a}),
+               Unit(f"{prefix}MND", "nmos", *checked["driver_n"], {"d": enb, "g": en, "s": nets["vss"]})]
+    p_units = [Unit(f"{prefix}MPS", "pmos", *checked["p"], {"d": b, "g": enb, "s": a}),
+               Unit(f"{prefix}MPD", "pmos", *checked["driver_p"], {"d": enb, "g": en, "s": nets["vdd"]})]
+    return n_units, p_units
+
+
+SWITCH_PORTS = ["a", "b", "en", "vdd", "vss"]
+SWITCH_NETS = {"a": "a", "b": "b", "en": "en", "enb": "enb", "vss": "vss", "vdd": "vdd"}
+# tracks bottom up and trunks outward. a and b go to opposite ends, since what couples them is feedthrough while
+# the gate is open, and each channel's rail lies between the gate lines and b, which is the side to hold a charge.
+SWITCH_ORDER = ["a", "en", "enb", "vss", "vdd", "b"]
+SWITCH_SHORT = {"n": "n", "p": "p", "driver_n": "dn", "driver_p": "dp"}
+
+
+@dataclass
+class Switch:
+    """A transmission gate with its driver, the NMOS row in a p ring on vss below the PMOS row in an n ring on vdd.
+    sizes holds each role's (w, l, fingers); n_units and p_units are the rows' units as placed, left to right."""
+    canvas: Canvas
+    block: object
+    sizes: dict
+    n_units: list
+    p_units: list
+    ports: list = field(default_factory=lambda: list(SWITCH_PORTS))
+
+
+def switch_name(sizes):
+    parts = []
+    for role, (w, l, fingers) in switch_sizes(sizes).items():
+        parts.append(f"{SWITCH_SHORT[role]}{round(w * 1000)}x{round(l * 1000)}" + (f"f{fingers}" if fingers > 1 else ""))
+    return "switch_" + "_".join(parts)
+
+
+def switch(layout, sizes, name=None):
+    """A transmission gate from a to b, on while en is high, its PMOS gate driven by an inverter from en, routed by
+    the row router, with ports a b en vdd vss. sizes gives each role of SWITCH_ROLES its {w, l, fingers}, widths
+    in um.
+
+    Each device's columns run drain, gate, source, so the gate's column lies between a and b.
+    """
+    checked = switch_sizes(sizes)
+    n_units, p_units = switch_units(sizes, SWITCH_NETS)
+    canvas = Canvas(layout, name or switch_name(sizes))
+
+    # the driver on the left, so that its rail's column rather than its output lies beside the switch's drain
+    rows = [("switch_n", n_units[::-1], "p", "vss"), ("switch_p", p_units[::-1], "n", "vdd")]
+    block = Block(canvas, ring, RING_CLEARANCE, order=SWITCH_ORDER)
+    for row, units, kind, net in rows:
+        block.add_row(row, draw_units(layout, units), kind, net)
+    block.build(SWITCH_PORTS)
+    return Switch(canvas, block, checked, rows[0][1], rows[1][1])

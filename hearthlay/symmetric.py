@@ -20,7 +20,8 @@ class SymmetricRow:
     units are one side's devices from the axis outward, with the left side's nets; the right side is their mirror
     image with each net replaced by its partner. centre devices are stacked on the axis, bottom up, every second
     one mirrored where alternate is set. A flipped row has its drains at the bottom. routes overrides a
-    terminal's direction: {unit name: {terminal: direction}}.
+    terminal's direction: {unit name: {terminal: direction}}; columns a unit's column order outward, such as
+    "dgs" to keep the gate's column between drain and source.
     """
     name: str
     ring_kind: str
@@ -30,6 +31,7 @@ class SymmetricRow:
     flipped: bool = False
     alternate: bool = False
     routes: dict = field(default_factory=dict)
+    columns: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -111,7 +113,11 @@ class SymmetricBlock:
         for unit in row.units:
             device = unit.device
             box = device.box
-            terminals = sorted(device.terminals, key=UNIT_ORDER.index)
+            order = row.columns.get(unit.name, UNIT_ORDER)
+            if sorted(order) != sorted(UNIT_ORDER):
+                raise tech.RuleError(f"row {row.name}: column order {order!r} of {unit.name} is not an order of "
+                                     f"{UNIT_ORDER}")
+            terminals = sorted(device.terminals, key=order.index)
             left = column * PITCH - half
             columns = [(column + offset) * PITCH for offset in range(len(terminals))]
             right = max(left + box.width(), columns[-1] + half)

@@ -145,13 +145,14 @@ def metal_rules(index, kit=KIT):
 
 
 def via_rules(index, kit=KIT):
-    """Via<index> joins Metal<index> to Metal<index + 1>; index 0 is Cont, index 5 is TopVia1 to TopMetal1."""
+    """Via<index> joins Metal<index> to Metal<index + 1>; index 0 is Cont, 5 is TopVia1 and 6 is TopVia2."""
     if index == 0:
         return {"size": nm("Cnt_a", kit), "space": nm("Cnt_b", kit), "below": nm("Cnt_c", kit), "above": nm("M1_c", kit),
                 "above_end": nm("M1_c1", kit)}
-    if index == 5:
-        return {"size": nm("TV1_a", kit), "space": nm("TV1_b", kit), "below": nm("TV1_c", kit),
-                "below_end": nm("TV1_c", kit), "above": nm("TV1_d", kit), "above_end": nm("TV1_d", kit)}
+    if index in (5, 6):
+        name = f"TV{index - 4}"
+        return {"size": nm(f"{name}_a", kit), "space": nm(f"{name}_b", kit), "below": nm(f"{name}_c", kit),
+                "below_end": nm(f"{name}_c", kit), "above": nm(f"{name}_d", kit), "above_end": nm(f"{name}_d", kit)}
     values = rules(kit)
     name = "V1" if index == 1 else "Vn"
     size, space = values.get(f"V{index}_a", values.get(f"{name}_a")), values.get(f"V{index}_b", values.get(f"{name}_b"))

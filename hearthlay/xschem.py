@@ -39,6 +39,8 @@ PITCH_Y = 220
 LEAD = 30
 BULK_LEAD = 110
 PIN_STEP = 30
+LABEL_CHARACTER = 10  # room that a label's letter takes
+PLACED_GAP = 60
 
 # symbol box
 BOX_HALF_WIDTH = 80
@@ -54,6 +56,33 @@ class NetlistError(RuntimeError):
 
 
 # checks
+
+def handed(cells):
+    """The handed cells by name; two different cells of one name, or a cell named as a kit device, are refused."""
+    found = {}
+    for cell in cells:
+        if cell.name in SYMBOLS:
+            raise tech.RuleError(f"cell {cell.name} has the name of a kit device")
+        if found.get(cell.name, cell) != cell:
+            raise tech.RuleError(f"two different cells named {cell.name} are handed")
+        found[cell.name] = cell
+    return found
+
+
+def placed_cell(instance, known):
+    """The handed cell that an instance places, its nets counted and its parameters refused."""
+    if instance.model not in known:
+        raise tech.RuleError(f"instance {instance.name}: unknown model {instance.model!r}, neither a kit device "
+                             f"({', '.join(SYMBOLS)}) nor a handed cell")
+    cell = known[instance.model]
+    if len(instance.nets) != len(cell.ports):
+        raise tech.RuleError(f"instance {instance.name}: {len(instance.nets)} nets for {cell.name}, "
+                             f"which has {len(cell.ports)} ports")
+    if instance.params:
+        raise tech.RuleError(f"instance {instance.name}: parameter {next(iter(instance.params))!r} on subcircuit "
+                             f"{cell.name}, which takes none")
+    return cell
+
 
 def device_params(instance):
     model = instance.model
@@ -80,7 +109,28 @@ def device_params(instance):
     return params
 
 
-def check_cell(cell):
+def hierarchy(cell, cells=()):
+    """The handed cells that cell places, directly or further down, each once in the order first placed."""
+    known = handed(cells)
+    found = {}
+
+    def descend(parent, path):
+        for instance in parent.instances:
+            if instance.model in SYMBOLS:
+                continue
+            child = placed_cell(instance, known)
+            if child.name in path:
+                raise tech.RuleError(f"cell {path[0]} places itself: {' > '.join(path + [child.name])}")
+            if child.name not in found:
+                found[child.name] = child
+                descend(child, path + [child.name])
+
+    descend(cell, [cell.name])
+    return list(found.values())
+
+
+def check_cell(cell, cells=()):
+    known = handed(cells)
     if not netlist.NAME.match(cell.name or ""):
         raise tech.RuleError(f"cell name {cell.name!r} is not a plain SPICE name")
     if not cell.instances:
@@ -90,7 +140,10 @@ def check_cell(cell):
     if len(set(cell.ports)) != len(cell.ports):
         raise tech.RuleError(f"cell {cell.name}: a port is listed twice in {' '.join(cell.ports)}")
     for instance in cell.instances:
-        device_params(instance)
+        if instance.model in SYMBOLS:
+            device_params(instance)
+        else:
+            placed_cell(instance, known)
         for net in instance.nets:
             if not netlist.NAME.match(net):
                 raise tech.RuleError(f"instance {instance.name}: net {net!r} is not a plain SPICE name")
@@ -100,13 +153,26 @@ def check_cell(cell):
             raise tech.RuleError(f"cell {cell.name}: port {port!r} is not a plain SPICE name")
         if port not in used:
             raise tech.RuleError(f"cell {cell.name}: port {port!r} is on no device")
+    hierarchy(cell, cells)
 
 
-def directions(cell):
+# a placed cell's pins count as a device's gate, drain or bulk by their direction
+PLACED_PINS = {"ipin": "G", "opin": "D", "iopin": "B"}
+
+
+def pin_names(instance, cells):
+    if instance.model in SYMBOLS:
+        return [pin for pin, _, _ in SYMBOLS[instance.model][1]]
+    child = placed_cell(instance, handed(cells))
+    kinds = directions(child, cells)
+    return [PLACED_PINS[kinds[port]] for port in child.ports]
+
+
+def directions(cell, cells=()):
     """ipin for a port on gates only, opin for one on drains without sources or bulks, iopin otherwise."""
     roles = {port: set() for port in cell.ports}
     for instance in cell.instances:
-        for (pin, _, _), net in zip(SYMBOLS[instance.model][1], instance.nets):
+        for pin, net in zip(pin_names(instance, cells), instance.nets):
             if net in roles:
                 roles[net].add(pin)
     found = {}
@@ -126,9 +192,24 @@ def length(microns, metres):
     return f"{microns * 1e-6:.10g}" if metres else f"{microns:.10g}u"
 
 
-def symbol_text(cell):
-    check_cell(cell)
-    return port_symbol(cell.ports, directions(cell))
+def symbol_text(cell, cells=()):
+    check_cell(cell, cells)
+    return port_symbol(cell.ports, directions(cell, cells))
+
+
+def pin_places(ports, kinds):
+    """Where a box symbol puts each pin, {port: (side, y)} with side -1 on the left and 1 on the right, and the
+    box's top and bottom."""
+    left = [port for port in ports if kinds[port] != "opin"]
+    right = [port for port in ports if kinds[port] == "opin"]
+    rows = max(len(left), len(right))
+    top = -SYMBOL_STEP * (rows + 1) // 2
+    bottom = top + SYMBOL_STEP * (rows + 1)
+    place = {}
+    for side, group in ((-1, left), (1, right)):
+        for index, port in enumerate(group):
+            place[port] = (side, top + SYMBOL_STEP * (index + 1))
+    return place, top, bottom
 
 
 def port_symbol(ports, kinds, note=NOTE):
@@ -136,11 +217,7 @@ def port_symbol(ports, kinds, note=NOTE):
     port to ipin, opin or iopin."""
     if unknown := [port for port in ports if kinds.get(port) not in ("ipin", "opin", "iopin")]:
         raise tech.RuleError(f"port {unknown[0]} has no direction among ipin, opin and iopin")
-    left = [port for port in ports if kinds[port] != "opin"]
-    right = [port for port in ports if kinds[port] == "opin"]
-    rows = max(len(left), len(right))
-    top = -SYMBOL_STEP * (rows + 1) // 2
-    bottom = top + SYMBOL_STEP * (rows + 1)
+    place, top, bottom = pin_places(ports, kinds)
     edge = BOX_HALF_WIDTH
     end = edge + PIN_LENGTH
     dirs = {"ipin": "in", "opin": "out", "iopin": "inout"}
@@ -152,10 +229,6 @@ def port_symbol(ports, kinds, note=NOTE):
               f"L 4 {edge} {bottom} {-edge} {bottom} {{}}", f"L 4 {-edge} {bottom} {-edge} {top} {{}}"]
 
     # pins in port order, which sets the netlist order
-    place = {}
-    for side, group in ((-1, left), (1, right)):
-        for index, port in enumerate(group):
-            place[port] = (side, top + SYMBOL_STEP * (index + 1))
     for port in ports:
         side, y = place[port]
         x = side * end
@@ -205,31 +278,70 @@ def pin_lead(pin, x, y, dx, dy):
     return x + dx, y + dy + (LEAD if dy > 0 else -LEAD), 1
 
 
-def schematic_text(cell):
-    check_cell(cell)
-    kinds = directions(cell)
-    drawing = Drawing(instance.name for instance in cell.instances)
+def draw_device(drawing, instance, x, y):
+    symbol, pins, metres, _ = SYMBOLS[instance.model]
+    params = device_params(instance)
+    for (pin, dx, dy), net in zip(pins, instance.nets):
+        lx, ly, flip = pin_lead(pin, x, y, dx, dy)
+        drawing.wire(x + dx, y + dy, lx, ly, net)
+        drawing.label(lx, ly, net, flip)
+    values = [f"name={instance.name}"]
+    values += [f"{key}={length(params[key], metres)}" for key in ("w", "l")]
+    values += [f"{key}={netlist.format_value(key, params[key])}" for key in ("ng", "m") if key in params]
+    values += [f"model={instance.model}", "spiceprefix=X"]
+    drawing.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{" + "\n".join(values) + "\n}")
+
+
+def draw_placed(drawing, instance, child, place, x, y):
+    """A handed cell's own symbol with a label on each pin. Its format takes no spiceprefix, so the X of the
+    netlist's instance line is part of the name."""
+    end = BOX_HALF_WIDTH + PIN_LENGTH
+    for port, net in zip(child.ports, instance.nets):
+        side, dy = place[port]
+        x1, x2 = x + side * end, x + side * (end + LEAD)
+        drawing.wire(x1, y + dy, x2, y + dy, net)
+        drawing.label(x2, y + dy, net, 0 if side < 0 else 1)
+    drawing.lines.append(f"C {{{child.name}.sym}} {x} {y} 0 0 {{name=X{instance.name}}}")
+
+
+def schematic_text(cell, cells=()):
+    check_cell(cell, cells)
+    known = handed(cells)
+    kinds = directions(cell, cells)
+    devices = [instance for instance in cell.instances if instance.model in SYMBOLS]
+    placed = [instance for instance in cell.instances if instance.model not in SYMBOLS]
+    drawing = Drawing([instance.name for instance in devices] + [f"X{instance.name}" for instance in placed])
 
     # ports
     for order, port in enumerate(cell.ports, start=1):
         drawing.port(kinds[port], -200 if kinds[port] != "opin" else -160, PIN_STEP * (order - 1), port, order)
 
-    # devices
-    columns = math.ceil(math.sqrt(len(cell.instances)))
-    for index, instance in enumerate(cell.instances):
-        symbol, pins, metres, _ = SYMBOLS[instance.model]
-        params = device_params(instance)
-        x = 100 + PITCH_X * (index % columns)
-        y = PITCH_Y * (index // columns)
-        for (pin, dx, dy), net in zip(pins, instance.nets):
-            lx, ly, flip = pin_lead(pin, x, y, dx, dy)
-            drawing.wire(x + dx, y + dy, lx, ly, net)
-            drawing.label(lx, ly, net, flip)
-        values = [f"name={instance.name}"]
-        values += [f"{key}={length(params[key], metres)}" for key in ("w", "l")]
-        values += [f"{key}={netlist.format_value(key, params[key])}" for key in ("ng", "m") if key in params]
-        values += [f"model={instance.model}", "spiceprefix=X"]
-        drawing.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{" + "\n".join(values) + "\n}")
+    # devices on a square grid
+    origins = {}
+    columns = math.ceil(math.sqrt(len(devices)))
+    for index, instance in enumerate(devices):
+        origins[instance.name] = (100 + PITCH_X * (index % columns), PITCH_Y * (index // columns))
+
+    # handed cells in a row below, each clear of its neighbours' labels
+    row = PITCH_Y * math.ceil(len(devices) / columns) if devices else 0
+    places, cursor = {}, 0
+    end = BOX_HALF_WIDTH + PIN_LENGTH + LEAD
+    for instance in placed:
+        child = known[instance.model]
+        place, top, _ = pin_places(child.ports, directions(child, cells))
+        room = {side: LABEL_CHARACTER * max((len(net) for port, net in zip(child.ports, instance.nets)
+                                              if place[port][0] == side), default=0) for side in (-1, 1)}
+        x = cursor + room[-1] + end
+        cursor = x + end + room[1] + PLACED_GAP
+        origins[instance.name] = (x, row - top)
+        places[instance.name] = (child, place)
+
+    for instance in cell.instances:
+        x, y = origins[instance.name]
+        if instance.name in places:
+            draw_placed(drawing, instance, *places[instance.name], x, y)
+        else:
+            draw_device(drawing, instance, x, y)
 
     header = [VERSION, "G {}", "K {}", "V {}", "S {}", "E {}",
               f"T {{{NOTE}}} -200 -120 0 0 0.4 0.4 {{}}",
@@ -237,20 +349,28 @@ def schematic_text(cell):
     return "\n".join(header + drawing.lines) + "\n"
 
 
-def write_views(cell, folder):
+def write_views(cell, folder, cells=()):
+    """The symbol and schematic of cell; a handed cell that it places needs its own views in the same folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    symbol, schematic = symbol_text(cell), schematic_text(cell)
+    symbol, schematic = symbol_text(cell, cells), schematic_text(cell, cells)
     (folder / f"{cell.name}.sym").write_text(symbol)
     (folder / f"{cell.name}.sch").write_text(schematic)
     return [folder / f"{cell.name}.sym", folder / f"{cell.name}.sch"]
 
 
-def write_all(folder):
-    """Views of every cell, and the removal of views this module wrote for cells that are gone."""
+def write_all(cells, folder):
+    """Views of every handed cell, and the removal of views this module wrote for cells no longer handed.
+
+    A cell may place other handed cells as instances, by model name and with nets in their port order. Every
+    cell is checked before any file is written.
+    """
+    cells = list(cells)
+    for cell in cells:
+        check_cell(cell, cells)
     written = []
-    for cell in cells():
-        written += write_views(cell, folder)
+    for cell in cells:
+        written += write_views(cell, folder, cells)
     for path in sorted(Path(folder).glob("*.sch")) + sorted(Path(folder).glob("*.sym")):
         if path not in written and written_here(path):
             path.unlink()
@@ -262,10 +382,9 @@ def written_here(path):
     return len(lines) > 1 and lines[1] == f"* {NOTE}"
 
 
-# cells
+# the library's own cells
 
-def cells():
-    from sar8 import cdac, comparator
+def primitives():
     return [
         netlist.mos_subckt("nmos", 1.0, 0.13, 2),
         netlist.mos_subckt("pmos", 2.0, 0.13, 2),
@@ -279,8 +398,8 @@ def cells():
         netlist.cap_array_subckt([2, 1, 1]),
         netlist.inverters_subckt([{"n": {"w": 0.3, "l": 0.13}, "p": {"w": 0.6, "l": 0.13}},
                                   {"n": {"w": 1.0, "l": 0.13, "fingers": 2}, "p": {"w": 2.4, "l": 0.13, "fingers": 2}}]),
-        comparator.subckt(comparator.load_sizes()),
-        cdac.subckt(cdac.load_sizes()),
+        netlist.switch_subckt({"n": {"w": 1.2, "l": 0.13}, "p": {"w": 2.4, "l": 0.13, "fingers": 2},
+                               "driver_n": {"w": 0.3, "l": 0.13}, "driver_p": {"w": 0.6, "l": 0.13}}),
     ]
 
 
@@ -293,8 +412,8 @@ def spice_number(text, where):
     return value
 
 
-def read_netlist(text, source):
-    """The one .subckt of a SPICE text: (name, ports, {instance: (model, nets, sizes)})."""
+def read_subckts(text, source):
+    """Every .subckt of a SPICE text in file order: [(name, ports, {instance: (model, nets, sizes)})]."""
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
@@ -305,7 +424,7 @@ def read_netlist(text, source):
         else:
             lines.append((number, line))
 
-    name, ports, devices, inside, closed = None, None, {}, False, False
+    found, current = [], None
     for number, line in lines:
         where = f"{source}:{number}"
         if not line or line.startswith("*"):
@@ -313,18 +432,23 @@ def read_netlist(text, source):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if name is not None:
-                raise NetlistError(f"{where}: a second .subckt {' '.join(words[1:2])}; one cell is expected")
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt {' '.join(words[1:2])} inside .subckt {current[0]}")
             if len(words) < 2:
                 raise NetlistError(f"{where}: .subckt with no name")
-            name, ports, inside = words[1], words[2:], True
+            if any(entry[0] == words[1] for entry in found):
+                raise NetlistError(f"{where}: a second .subckt {words[1]}")
+            current = (words[1], words[2:], {})
         elif keyword == ".ends":
-            if not inside:
+            if current is None:
                 raise NetlistError(f"{where}: .ends with no .subckt")
-            inside, closed = False, True
-        elif keyword == ".end" and not inside:
+            if len(words) > 1 and words[1] != current[0]:
+                raise NetlistError(f"{where}: .ends {words[1]} closes .subckt {current[0]}")
+            found.append(current)
+            current = None
+        elif keyword == ".end" and current is None:
             continue
-        elif keyword.startswith("x") and not inside:
+        elif keyword.startswith("x") and current is None:
             raise NetlistError(f"{where}: instance {words[0]} outside any .subckt")
         elif keyword.startswith("x"):
             nets, params = [], []
@@ -343,18 +467,25 @@ def read_netlist(text, source):
                 key, _, value = word.partition("=")
                 if key.lower() in SIZE_KEYS:
                     sizes[key.lower()] = spice_number(value, f"{where} {key}")
+            devices = current[2]
             if words[0] in devices:
                 raise NetlistError(f"{where}: instance {words[0]} appears twice")
             devices[words[0]] = (model, nets, sizes)
         else:
             raise NetlistError(f"{where}: unexpected line {line!r}")
-    if name is None:
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current[0]} has no .ends")
+    if not found:
         raise NetlistError(f"{source}: no .subckt line")
-    if not closed:
-        raise NetlistError(f"{source}: .subckt {name} has no .ends")
-    if not devices:
-        raise NetlistError(f"{source}: .subckt {name} has no instances")
-    return name, ports, devices
+    for name, _, devices in found:
+        if not devices:
+            raise NetlistError(f"{source}: .subckt {name} has no instances")
+    return found
+
+
+def read_netlist(text, source):
+    """The top cell of a SPICE text, its first .subckt, after every .subckt is read."""
+    return read_subckts(text, source)[0]
 
 
 def same_size(first, second):
@@ -407,14 +538,26 @@ def differences(expected, found):
     return problems
 
 
-def check_netlist(cell, text, source):
-    """Raise NetlistError unless the SPICE text at source describes cell."""
-    problems = differences(read_netlist(cell.text(), f"subckt {cell.name}"), read_netlist(text, source))
+def check_netlist(cell, text, source, cells=()):
+    """Raise NetlistError unless the SPICE text at source describes cell in its first .subckt, and each handed
+    cell that cell places, directly or further down, in a .subckt of its own after it, with no other .subckt."""
+    below = hierarchy(cell, cells)
+    found = read_subckts(text, source)
+    problems = differences(read_netlist(cell.text(), f"subckt {cell.name}"), found[0])
+    definitions = {entry[0]: entry for entry in found[1:]}
+    for child in below:
+        if child.name not in definitions:
+            problems.append(f".subckt {child.name} is missing")
+            continue
+        expected = read_netlist(child.text(), f"subckt {child.name}")
+        problems += [f".subckt {child.name}: {problem}" for problem in differences(expected, definitions[child.name])]
+    wanted = {child.name for child in below}
+    problems += [f".subckt {name} is not expected" for name in definitions if name not in wanted]
     if problems:
         raise NetlistError(f"{source} does not match {cell.name}: " + "; ".join(problems))
 
 
-def check_netlist_file(cell, path):
+def check_netlist_file(cell, path, cells=()):
     path = Path(path)
     try:
         text = path.read_text()
@@ -422,7 +565,7 @@ def check_netlist_file(cell, path):
         raise NetlistError(f"no netlist {path}") from None
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"{path}: unreadable netlist ({error})") from None
-    check_netlist(cell, text, str(path))
+    check_netlist(cell, text, str(path), cells)
 
 
 # xschem runs
@@ -521,19 +664,13 @@ def check_run(result, schematic, output, cell_name):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m hearthlay.xschem")
     steps = parser.add_subparsers(dest="step", required=True)
-    write = steps.add_parser("write", help="write the symbol and schematic of every primitive and of the sar8 cells")
-    write.add_argument("outdir", nargs="?", default=str(FOLDER))
     spice = steps.add_parser("netlist", help="netlist one cell's schematic with xschem")
     spice.add_argument("cell")
     spice.add_argument("outdir")
     options = parser.parse_args(arguments)
 
     try:
-        if options.step == "write":
-            for path in write_all(options.outdir):
-                print(path)
-        else:
-            print(run_netlist(options.cell, options.outdir))
+        print(run_netlist(options.cell, options.outdir))
     except (tech.RuleError, tech.KitError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

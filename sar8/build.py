@@ -5,27 +5,33 @@ from pathlib import Path
 import klayout.db as db
 
 from hearthlay import tech
-from sar8 import cdac, comparator
+from sar8 import cdac, comparator, core, sample
 
-CELLS = {"sar8_comparator": comparator, "sar8_cdac": cdac}
+CELLS = {"sar8_comparator": comparator, "sar8_cdac": cdac, "sar8_sample": sample, "sar8_core": core}
 
 
 def write(module, sizes, gds, subckt):
-    """A cell's layout and subcircuit at the given sizes."""
+    """A cell's layout and subcircuit at the given sizes; a cell that places others writes theirs too."""
     layout = db.Layout()
     layout.dbu = tech.DBU
     module.layout(sizes, layout)
     for path in (gds, subckt):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
-    Path(subckt).write_text(module.subckt(sizes).text())
+    cells = module.cells(sizes) if hasattr(module, "cells") else [module.subckt(sizes)]
+    Path(subckt).write_text("".join(cell.text() for cell in cells))
     return gds, subckt
 
 
-def build(name, folder, sizes_path=comparator.SIZES):
+def build(name, folder, sizes_path=comparator.SIZES, switch="plain"):
     module = CELLS[name]
-    sizes = module.load_sizes(sizes_path)
-    return write(module, sizes, Path(folder) / "gds" / f"{name}.gds", Path(folder) / "subckt" / f"{name}.spice")
+    if module is core:
+        sizes = core.load_sizes(sizes_path, switch=switch)
+        stem = f"{name}-{switch}"
+    else:
+        sizes = module.load_sizes(sizes_path)
+        stem = name
+    return write(module, sizes, Path(folder) / "gds" / f"{stem}.gds", Path(folder) / "subckt" / f"{stem}.spice")
 
 
 def main(argv=None):
@@ -33,12 +39,13 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=sorted(CELLS))
     parser.add_argument("--out", default="build")
     parser.add_argument("--sizes", default=str(comparator.SIZES))
+    parser.add_argument("--switch", default="plain", help="the core's sampling cell: plain or boot")
     args = parser.parse_args(argv)
     for name in args.cells:
         if name not in CELLS:
             parser.error(f"unknown cell {name!r}; cells with a generator are {', '.join(sorted(CELLS))}")
         try:
-            gds, _ = build(name, args.out, args.sizes)
+            gds, _ = build(name, args.out, args.sizes, args.switch)
         except (tech.RuleError, tech.KitError) as error:
             print(f"{name}: {error}", file=sys.stderr)
             return 1

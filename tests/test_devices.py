@@ -264,8 +264,16 @@ def test_via_stack_from_cont_to_top_metal_keeps_the_kit_rules():
     assert db.Region(canvas.cell.shapes(canvas.index("Cont"))).bbox().width() == tech.nm("Cnt_a")
     with pytest.raises(tech.RuleError, match=r"via stack from 3 to 2"):
         canvas.via(3, 2, 0, 0)
-    with pytest.raises(tech.RuleError, match=r"via stack from 0 to 7"):
-        canvas.via(0, 7, 0, 0)
+    canvas.via(5, 7, 0, 5000)
+    upper = db.Region(canvas.cell.shapes(canvas.index("TopMetal2"))).bbox()
+    via = db.Region(canvas.cell.shapes(canvas.index("TopVia2"))).bbox()
+    assert via.width() == tech.nm("TV2_a")
+    assert upper.width() >= tech.nm("TM2_a")
+    assert (upper.width() - via.width()) // 2 >= tech.nm("TV2_d")
+    assert db.Region(canvas.cell.shapes(canvas.index("TopMetal1"))).bbox().top - 5000 >= (
+        via.width() // 2 + tech.nm("TV2_c"))
+    with pytest.raises(tech.RuleError, match=r"via stack from 0 to 8"):
+        canvas.via(0, 8, 0, 0)
 
 
 def test_device_shorthands_match_mos():

@@ -8,7 +8,7 @@ import pytest
 from hearthlay import gallery, tech
 
 PRIMITIVES = ["nmos", "pmos", "short_nmos", "short_pmos", "ptap", "ntap", "ring_p", "ring_n", "pair_abba",
-              "pair_abab", "mirror", "symmetric"]
+              "pair_abab", "mirror", "symmetric", "switch"]
 
 # case, its size, the values stepped down by one grid step, and the rule that refuses the smaller size
 FLOORS = [

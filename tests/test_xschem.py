@@ -6,11 +6,11 @@ from pathlib import Path
 import pytest
 
 from hearthlay import netlist, tech, xschem
-from sar8 import logic
-from sar8 import comparator
+from sar8 import comparator, logic, views
 
 CASES = Path(__file__).parent / "cases"
-CELLS = {cell.name: cell for cell in xschem.cells()}
+HANDED = views.handed()
+CELLS = {cell.name: cell for cell in HANDED}
 
 
 def comparator_cell():
@@ -37,7 +37,8 @@ def changed(cell, instance_name, **changes):
 # written views
 
 def test_every_primitive_and_the_comparator_has_views():
-    kinds = {"nmos", "pmos", "ptap", "ntap", "cap_cmim", "ring_p", "ring_n", "pair", "cap_array", "inverters"}
+    kinds = {"nmos", "pmos", "ptap", "ntap", "cap_cmim", "ring_p", "ring_n", "pair", "cap_array", "inverters",
+             "switch"}
     assert all(any(name.startswith(kind) for name in CELLS) for kind in kinds)
     assert comparator.NAME in CELLS
 
@@ -51,15 +52,15 @@ def test_logic_symbol_is_current_and_survives_a_rewrite(tmp_path):
     assert logic.SYMBOL.read_text() == logic.symbol(logic.build())
     copy = tmp_path / logic.SYMBOL.name
     copy.write_text(logic.SYMBOL.read_text())
-    xschem.write_all(tmp_path)
+    views.write(tmp_path)
     assert copy.exists()
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_written_views_are_current(name):
     cell = CELLS[name]
-    assert (xschem.FOLDER / f"{name}.sym").read_text() == xschem.symbol_text(cell)
-    assert (xschem.FOLDER / f"{name}.sch").read_text() == xschem.schematic_text(cell)
+    assert (xschem.FOLDER / f"{name}.sym").read_text() == xschem.symbol_text(cell, HANDED)
+    assert (xschem.FOLDER / f"{name}.sch").read_text() == xschem.schematic_text(cell, HANDED)
 
 
 @pytest.mark.parametrize("suffix", ["sym", "sch"])
@@ -112,14 +113,14 @@ def test_write_removes_its_own_stale_views_only(tmp_path):
     xschem.write_views(stale, tmp_path)
     other = tmp_path / "other.sch"
     other.write_text("v {xschem version=3.4.7 file_version=1.2\n}\nG {}\n")
-    xschem.write_all(tmp_path)
+    xschem.write_all(xschem.primitives(), tmp_path)
     assert not (tmp_path / f"{stale.name}.sch").exists()
     assert not (tmp_path / f"{stale.name}.sym").exists()
     assert other.exists()
 
 
 def test_write_command_writes_every_view(tmp_path, capsys):
-    assert xschem.main(["write", str(tmp_path)]) == 0
+    assert views.main(["write", str(tmp_path)]) == 0
     assert {path.name for path in tmp_path.iterdir()} == {f"{name}.{suffix}" for name in CELLS for suffix in ("sym", "sch")}
     assert len(capsys.readouterr().out.split()) == 2 * len(CELLS)
 
@@ -214,7 +215,7 @@ def test_port_directions():
 def test_xschem_netlist_describes_the_subckt(name, tmp_path):
     path = xschem.run_netlist(name, tmp_path)
     assert path == tmp_path / f"{name}.spice"
-    xschem.check_netlist_file(CELLS[name], path)
+    xschem.check_netlist_file(CELLS[name], path, HANDED)
 
 
 def test_xschem_netlist_of_a_switch_and_mim_array(tmp_path):

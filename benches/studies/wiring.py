@@ -68,8 +68,30 @@ def mirror_bias(vdd):
     return {"g": 0.327, "d1": vdd / 2, "s": 0.0, "b": 0.0}
 
 
+def sample_bias(vdd):
+    """The sampling switches on, inputs and top plates at mid-supply."""
+    return {"vdd": vdd, "vss": 0.0, "clk": vdd, "pd": 0.0, "vinp": vdd / 2, "vinn": vdd / 2, "topp": vdd / 2,
+            "topn": vdd / 2}
+
+
+def sample_nets():
+    return ("vinp", "vinn", "topp", "topn", "clk", "pd", "gatep", "gaten", "gatebp", "gatebn", "clkbp", "clkbn")
+
+
+def core_bias(vdd):
+    """The core sampling mid-supply: switches on, comparator in reset, every group in its sampling state."""
+    sources = {key: value for key, value in dac_bias(vdd).items() if key not in ("topp", "topn")}
+    sources.update({"vinp": vdd / 2, "vinn": vdd / 2, "clk": vdd, "pd": 0.0, "ck": 0.0})
+    return sources
+
+
+def core_nets():
+    return ("topp", "topn", "vinp", "vinn", "clk", "pd", "ck", "outp", "outn")
+
+
 # cell: (bias, nets of its table)
 CELLS = {"sar8_comparator": (bias, lambda: NETS), "sar8_cdac": (dac_bias, dac_nets),
+         "sar8_sample": (sample_bias, sample_nets), "sar8_core": (core_bias, core_nets),
          "lib_mirror_typical": (mirror_bias, lambda: ("g", "d1", "s"))}
 
 
@@ -170,8 +192,11 @@ def measure(netlist, nets, folder, vdd=TYPICAL.vdd):
         raise BenchError(f"{netlist.path}: no net {', '.join(missing)} in {netlist.name}")
     devices = devices_of(netlist)
     (path,) = run_ngspice(folder, deck(netlist, devices, vdd), ["op.txt"])
-    mos = own_capacitance(devices, read_op(path, devices), [net for net in nets if net not in ("topp", "topn")])
+    terminals = {net for device in devices for net in (device.drain, device.gate, device.source)}
+    mos = own_capacitance(devices, read_op(path, devices), [net for net in nets if net in terminals])
     mims = mim_capacitance(netlist, nets)
+    if bare := [net for net in nets if net not in terminals and not mims[net]]:
+        raise BenchError(f"no device terminal on {', '.join(bare)}")
     return {net: mos.get(net, 0.0) + mims[net] for net in nets}
 
 

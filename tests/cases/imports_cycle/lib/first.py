@@ -1,0 +1,6 @@
+from . import base
+
+
+def late():
+    from .inner.second import value
+    return value + base.VALUE

@@ -2,7 +2,7 @@
 
 hearthlay is a Python library of layout generators for the IHP SG13G2 process. It draws its own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and tap devices with klayout.db, builds guard rings, matched pairs, routed device rows, symmetric blocks, current mirrors, common-centroid capacitor arrays in rings of dummies and inverter banks from them, and writes the xschem symbol and schematic of what it draws. No kit PCell or kit macro is placed or copied.
 
-The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The blocks drawn so far are the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair, the capacitor DAC, `sar8_cdac`, both sides' arrays of 128 unit MIMs with the bottom-plate drivers of every switched group, and the loop logic, `sar8_logic`, from the kit's standard cells, placed in rows by the library and routed by OpenROAD.
+The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The blocks drawn so far are the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair, the capacitor DAC, `sar8_cdac`, both sides' arrays of 128 unit MIMs with the bottom-plate drivers of every switched group, the plain sampling switches, `sar8_sample`, a transmission gate a side, the analog core, `sar8_core`, which places the DAC, the switches and the comparator with their wiring, and the loop logic, `sar8_logic`, from the kit's standard cells, placed in rows by the library and routed by OpenROAD.
 
 ## Setting up
 
@@ -15,7 +15,7 @@ Then two commands do the work:
     make        # every layout, netlist and view, into build/
     make test   # the tests (pytest)
 
-`make logic` writes the loop's netlist from the switching list, places and routes it, and `make check-logic` runs its gate-level testbench (Icarus Verilog with the kit's cell models) on every code, the wake sequence and a common rise of the comparator's outputs, for both switching lists. `make gallery` draws the library's gallery, every primitive at its least legal size, a typical size and a large one, into `build/library/`. `make check-rings` runs the project's guard-ring closure check on every built layout and on the gallery's cells that hold a ring. `make check-wiring` extracts the comparator with `signoff extract` and fails unless its like nets (`dip` and `din`, `outp` and `outn`) carry wiring within 1% of each other and its total wiring is at most 60 fF. `make check-dac` extracts the DAC and fails unless every switched group's capacitance to its top plate lies within 0.1 unit of its count, the two top plates' parasitics lie within 0.4 fF of each other, and every group lies within 30% of its units times the kit model's unit capacitance. `make check-mirror` extracts the gallery's 1:4 current mirror and fails unless the standard deviation of its ratio over 40 mismatch samples lies within a factor of 1.5 of the Pelgrom hand calculation. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
+`make logic` writes the loop's netlist from the switching list, places and routes it, and `make check-logic` runs its gate-level testbench (Icarus Verilog with the kit's cell models) on every code, the wake sequence and a common rise of the comparator's outputs, for both switching lists. `make gallery` draws the library's gallery, every primitive at its least legal size, a typical size and a large one, into `build/library/`. `make check-rings` runs the project's guard-ring closure check on every built layout and on the gallery's cells that hold a ring. `make check-wiring` extracts the comparator with `signoff extract` and fails unless its like nets (`dip` and `din`, `outp` and `outn`) carry wiring within 1% of each other and its total wiring is at most 60 fF. `make check-dac` extracts the DAC and fails unless every switched group's capacitance to its top plate lies within 0.1 unit of its count, the two top plates' parasitics lie within 0.4 fF of each other, and every group lies within 30% of its units times the kit model's unit capacitance. `make check-core` makes the same checks of the weights and top plates on the extracted core, with the sampling switches and the comparator's inputs on the plates. `make check-mirror` extracts the gallery's 1:4 current mirror and fails unless the standard deviation of its ratio over 40 mismatch samples lies within a factor of 1.5 of the Pelgrom hand calculation. `make sizing` runs the comparator steps of the sizing method on the extracted comparator (each size tried is drawn and extracted by `signoff extract`), rewrites the tail's length and width and the reset widths in `sar8/sizes.toml`, writes `doc/sizing.rst`, and then rewrites the schematics and rebuilds the layout and netlist from the new sizes. `make studies` runs the short studies of the design review under `benches/studies/`. The offset check among them reads the offset bench's runs of a finished `signoff run`, so it comes after one.
 
 ## Sign-off
 
