@@ -58,7 +58,7 @@ Sampling switches
 Sizing
 ~~~~~~
 
-The switch is sized by hand until the sizing method's sampling step exists. A top plate must settle within LSB/2 of the input in the 50 ns sample at slow_hot, starting from the opposite full scale. The differential error left after a time t is 2 vdd g e^(-t/tau) against LSB/2 = vdd g / 256, so the plate needs ln 512 = 6.24 time constants. Half of the sample is given to it, to leave room for the gate's edges and the large step, so tau must be at most 4.0 ns. Each plate carries 380 fF at slow_hot: the MIMs 10% up at wcs (302.7 fF), their wiring and the plate's parasitic (71.2 fF) and the devices on the plate (6.6 fF), figures of the extracted core below. The gate may therefore have at most 10.5 kOhm.
+The switch's size comes from the calculation below until the sizing method's sampling step exists. A top plate must settle within LSB/2 of the input in the 50 ns sample at slow_hot, starting from the opposite full scale. The differential error left after a time t is 2 vdd g e^(-t/tau) against LSB/2 = vdd g / 256, so the plate needs ln 512 = 6.24 time constants. Half of the sample is given to it, to leave room for the gate's edges and the large step, so tau must be at most 4.0 ns. Each plate carries 380 fF at slow_hot: the MIMs 10% up at wcs (302.7 fF), their wiring and the plate's parasitic (71.2 fF) and the devices on the plate (6.6 fF), figures of the extracted core below. The gate may therefore have at most 10.5 kOhm.
 
 A transmission gate is weakest with both ends at mid-supply. There the kit's model gives a 1 um wide, 0.13 um long NMOS 26.60 kOhm um and a PMOS 39.60 kOhm um at slow_hot (``make studies``, ``benches/studies/switch_resistance.py``). A 1.2 um NMOS beside a 2.4 um PMOS gives 9.46 kOhm, tau = 3.59 ns, and LSB/2 after 22.4 ns. The driver, the nor gate and the clock inverter are of the least width, with the nor's series PMOS at four times the NMOS.
 

@@ -35,7 +35,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R5
      - At ss, -40 C and 1.08 V a 1/0.13 um and 2/0.13 um transmission gate has about 120 kOhm at vdd/2, so a 0.1 V step leaves 6 LSB after 50 ns.
      - Misses a row at a crossing
-     - The sampling switch is sized by hand at slow_hot (1.2/0.13 um NMOS, 2.4/0.13 um PMOS, 9.46 kOhm at vdd/2) and run at the crossing on the extracted core. There it leaves -4.6787 LSB after a sample from negative full scale to just above mid-scale, so ``sar8_sample_boot`` becomes the signed-off switch (Sampling switches and core, Settling from opposite full scale).
+     - The sampling switch is sized by a calculation at slow_hot (1.2/0.13 um NMOS, 2.4/0.13 um PMOS, 9.46 kOhm at vdd/2) and run at the crossing on the extracted core. There it leaves -4.6787 LSB after a sample from negative full scale to just above mid-scale, so ``sar8_sample_boot`` becomes the signed-off switch (Sampling switches and core, Settling from opposite full scale).
      - ``make studies`` (``benches/studies/core_settle.py``, ``benches/studies/switch_resistance.py``); open: ``hearthlay:review:settle_from_full_scale``, ``hearthlay:cell:sar8_sample_boot``, ``hearthlay:study:crossings``
    * - R6
      - ``pd`` falling 149 ns before a rising ``clk`` gives a wake of 304 ns, and the bench tested only the best phase.

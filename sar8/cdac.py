@@ -195,23 +195,24 @@ def layout(sizes, layout=None):
     return canvas, array, bank
 
 
-def sides(scheme):
-    """--side arguments of the DAC check: each top plate with its switched groups' bit lines and units."""
-    return [f"top{side}=" + ",".join(f"{bottom(side, name)}:{units}" for name, _, _, units in switched(scheme))
+def sides(scheme, prefix=""):
+    """--side arguments of the DAC check: each top plate with its switched groups' bit lines and units; prefix is
+    how a netlist that places the DAC names its nets."""
+    return [f"top{side}=" + ",".join(f"{prefix}{bottom(side, name)}:{units}" for name, _, _, units in switched(scheme))
             for side in SIDES]
 
 
-def main(argv=None):
+def main(argv=None, prog="python3 -m sar8.cdac", prefix=""):
     import argparse
 
     from hearthlay.checks import dac
 
-    parser = argparse.ArgumentParser(prog="python3 -m sar8.cdac")
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("command", choices=["check"])
     parser.add_argument("netlist")
     args, rest = parser.parse_known_args(argv)
     scheme = switching.load()
-    return dac.main([args.netlist] + [f"--side={side}" for side in sides(scheme)] + rest)
+    return dac.main([args.netlist] + [f"--side={side}" for side in sides(scheme, prefix)] + rest)
 
 
 if __name__ == "__main__":

@@ -164,24 +164,14 @@ def layout(sizes, layout=None):
     return canvas
 
 
+
 def sides(scheme):
     """--side arguments of the DAC check on the extracted core."""
-    return [f"top{side}=" + ",".join(f"{DAC_PREFIX}{cdac.bottom(side, name)}:{units}"
-                                     for name, _, _, units in cdac.switched(scheme))
-            for side in cdac.SIDES]
+    return cdac.sides(scheme, DAC_PREFIX)
 
 
 def main(argv=None):
-    import argparse
-
-    from hearthlay.checks import dac
-
-    parser = argparse.ArgumentParser(prog="python3 -m sar8.core")
-    parser.add_argument("command", choices=["check"])
-    parser.add_argument("netlist")
-    args, rest = parser.parse_known_args(argv)
-    scheme = switching.load()
-    return dac.main([args.netlist] + [f"--side={side}" for side in sides(scheme)] + rest)
+    return cdac.main(argv, "python3 -m sar8.core", DAC_PREFIX)
 
 
 if __name__ == "__main__":
