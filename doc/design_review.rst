@@ -115,8 +115,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R17
      - The DAC's weights cannot be read by a linear analysis: in .ac an inverter at its rail has no gain, and in .op released top plates float.
      - Costs rework
-     - Not built yet. Short transients of the extracted core, the comparator in reset, each bit toggled.
-     - Open: ``hearthlay:review:weights_by_transient``
+     - ``benches/loop_weights.py`` samples mid-supply onto the extracted core's plates with the comparator in reset, then moves each group out of its sampling state in the direction a conversion moves it and back, one at a time, and reads each step. At typical every weight agrees with the extracted capacitance ratio within 0.48% (the devices on the plate, which the ratio leaves out, are 1.88%), and each step back cancels its step within LSB/8. One run takes about 2.5 CPU-s of ngspice at typical. The ``loop`` bench that uses it is not written yet.
+     - ``tests/test_loop_weights.py`` (one transient at typical against the DAC check); open: ``hearthlay:review:weights_by_transient``, ``hearthlay:bench:loop``
    * - S1
      - With a 2.4 um latch tail the latch left reset 54 ps to 115 ps after ``clk`` rose, before stage one had any gain (0.57 at slow_hot and vdd/2), so the latch's noise and offset were hardly divided down at all.
      - Misses a row in use
@@ -287,3 +287,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Blocks sign-off
      - The core strips the labels and pin shapes of the cells it places and labels every port in its own cell.
      - ``tests/test_core.py``; ``signoff run`` (lvs of ``sar8_core``)
+   * - S35
+     - The ``loop`` bench cannot fit its cost with the comparator's offsets and noise measured inside the extracted core. A 21 ns decision transient of the extracted core at typical, from its operating point, takes 1.4 CPU-s, so a bisection of the switching point at the split scheme's two common modes (about 34 transients) would take 30 to 47 CPU-s a run, the lower figure if one ngspice session shares the setup, against the 10 CPU-s that the plan gives the whole bench. The ``noise`` bench took 40.4 CPU-s a run at typical on the comparator alone (about 8 s of it the static check), against 5 CPU-s.
+     - Blocks sign-off
+     - None yet. The weights and the numpy loop are written and tested (``benches/loop_weights.py``, ``benches/loop_model.py``). The offsets and the noise need a cheaper method before the bench is entered, and the noise bench's static check is to run once at typical (the comparator rebuild's own item).
+     - Open: ``hearthlay:bench:loop``, ``hearthlay:study:cost``
