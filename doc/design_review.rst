@@ -288,7 +288,12 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The core strips the labels and pin shapes of the cells it places and labels every port in its own cell.
      - ``tests/test_core.py``; ``signoff run`` (lvs of ``sar8_core``)
    * - S35
-     - The ``loop`` bench cannot fit its cost with the comparator's offsets and noise measured inside the extracted core. A 21 ns decision transient of the extracted core at typical, from its operating point, takes 1.4 CPU-s, so a bisection of the switching point at the split scheme's two common modes (about 34 transients) would take 30 to 47 CPU-s a run, the lower figure if one ngspice session shares the setup, against the 10 CPU-s that the plan gives the whole bench. The ``noise`` bench took 40.4 CPU-s a run at typical on the comparator alone (about 8 s of it the static check), against 5 CPU-s.
+     - The ``loop`` bench must measure the comparator's offsets and noise inside the extracted core within about 10 CPU-s a run. A 21 ns decision transient of the extracted core at typical, from its operating point, takes 1.4 CPU-s, so the ``offset`` bench's bisection (about 34 transients of a 30 ns window) would take 30 to 47 CPU-s a run. The ``noise`` bench took 40.4 CPU-s a run at typical on the comparator alone (about 8 s of it the static check), against 5 CPU-s.
      - Blocks sign-off
-     - None yet. The weights and the numpy loop are written and tested (``benches/loop_weights.py``, ``benches/loop_model.py``). The offsets and the noise need a cheaper method before the bench is entered, and the noise bench's static check is to run once at typical (the comparator rebuild's own item).
-     - Open: ``hearthlay:bench:loop``, ``hearthlay:study:cost``
+     - ``benches/loop_offsets.py`` bisects in one ngspice session, stops each trial once the outputs have parted, spans 8 LSB either side on the 1/32 LSB grid, and starts the second common mode from the first one's interval. One run takes 2.8 to 3.4 CPU-s at typical, and the weights 2.5 CPU-s of ngspice. At typical without mismatch it agrees with the ``offset`` bench on the comparator alone within one 4.6 uV grid step. The noise inside the core has no method within the budget yet, and the noise bench's static check is to run once at typical (the comparator rebuild's own item).
+     - ``tests/test_loop_offsets.py``, ``tests/test_loop_weights.py``; open: ``hearthlay:bench:loop``, ``hearthlay:study:cost``
+   * - S36
+     - Signoff's mismatch draws each device's parameters in netlist order from the run's seed, so sample k of a bench on the extracted core is another random sample of the comparator than sample k of the ``offset`` bench on the comparator alone. Sample 6 gives the comparator alone +30.52 mV and the comparator inside the core -11.74 mV.
+     - Misleads a comparison
+     - None needed. A sample's figures are compared only within one netlist, and the statistics agree: over the 40 samples the switching point's standard deviation is 11.03 mV inside the core against 11.05 mV alone, and the two common modes' points differ by at most 0.031 LSB.
+     - ``python3 -m benches.loop_offsets`` with each of the 40 typical samples' headers of the last ``signoff run``, run once outside CI
