@@ -108,3 +108,26 @@ def read_table(path, names):
         raise BenchError(f"{path} holds {len(rows)} rows, too few for a sweep")
     table = np.array(rows)
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# the extracted core
+
+def check_core_netlist(path, scheme):
+    """The netlist's one subcircuit must be sar8_core with the scheme's ports and both top plates."""
+    from hearthlay.checks import wiring
+    from sar8 import core
+
+    try:
+        netlist = wiring.read(path)
+    except wiring.CheckError as error:
+        raise BenchError(str(error)) from None
+    if netlist.name != core.NAME:
+        raise BenchError(f"{path}: the subcircuit is {netlist.name}, not {core.NAME}")
+    expected = core.ports(scheme)
+    if netlist.ports != expected:
+        raise BenchError(f"{path}: {netlist.name} has the ports {' '.join(netlist.ports)}, not those of the "
+                         f"{scheme.name} scheme, {' '.join(expected)}")
+    if missing := [net for net in ("topp", "topn") if net not in netlist.nets]:
+        raise BenchError(f"{path}: no net {', '.join(missing)} in {netlist.name}, so the top plates cannot be read")
+    return netlist
+

@@ -7,7 +7,7 @@ from pathlib import Path
 from sar8 import core, switching
 
 from . import loop_weights, offset
-from .common import BenchError, Corner, read_values, run_ngspice
+from .common import BenchError, Corner, check_core_netlist, read_values, run_ngspice
 
 RESULTS = "offsets.txt"
 
@@ -225,7 +225,7 @@ def switching_points(values, levels, vdd, steps=STEPS):
 def measure(header, netlist, vdd, folder, scheme, steps=STEPS):
     """The comparator's switching point at each decision's common mode on the extracted core, from one ngspice run
     in folder/offsets, as Measured."""
-    loop_weights.check_netlist(netlist, scheme)
+    check_core_netlist(netlist, scheme)
     levels = scheme.common_modes(vdd)
     unique = offset.distinct(levels)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -7,7 +7,7 @@ from pathlib import Path
 from hearthlay.checks import dac, wiring
 from sar8 import cdac, core, switching
 
-from .common import BenchError, Corner, read_values, run_ngspice
+from .common import BenchError, Corner, check_core_netlist, read_values, run_ngspice
 
 RESULTS = "weights.txt"
 PLATES = {side: f"top{side}" for side in cdac.SIDES}
@@ -97,21 +97,6 @@ def names(scheme):
     return found
 
 
-def check_netlist(path, scheme):
-    try:
-        netlist = wiring.read(path)
-    except wiring.CheckError as error:
-        raise BenchError(str(error)) from None
-    if netlist.name != core.NAME:
-        raise BenchError(f"{path}: the subcircuit is {netlist.name}, not {core.NAME}")
-    expected = core.ports(scheme)
-    if netlist.ports != expected:
-        raise BenchError(f"{path}: {netlist.name} has the ports {' '.join(netlist.ports)}, not those of the "
-                         f"{scheme.name} scheme, {' '.join(expected)}")
-    if missing := [net for net in PLATES.values() if net not in netlist.nets]:
-        raise BenchError(f"{path}: no net {', '.join(missing)} in {netlist.name}, so the top plates cannot be read")
-
-
 def deck(header, netlist, vdd, scheme):
     ports = core.ports(scheme)
     every = groups(scheme)
@@ -188,7 +173,7 @@ def parse(path, scheme, vdd):
 def measure(header, netlist, vdd, folder, scheme):
     """Each switched group's top-plate step on the extracted core at the header's corner, from one transient in
     folder/weights, as Measured."""
-    check_netlist(netlist, scheme)
+    check_core_netlist(netlist, scheme)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     (path,) = run_ngspice(Path(folder) / "weights", deck(header, netlist, vdd, scheme), [RESULTS])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -3,16 +3,16 @@ from pathlib import Path
 
 import pytest
 
-from benches.common import BenchError
+from benches.common import BenchError, check_core_netlist
 from benches.studies import core_settle
 from benches.studies.core_settle import EDGE, HOLD, READ, SAMPLE, SLOWEST, TRACK, Result
 from sar8 import core, switching
 from sizing.adc import COLD, SLOW_HOT
 from sizing.spice import header
+from deck_text import NANO, points, sources, statements
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "core_settle_core.spice"
-NANO = 1e-9
 
 
 @pytest.fixture(scope="module")
@@ -97,28 +97,10 @@ def test_verdict_turns_at_half_an_lsb(tmp_path, scheme, margin, verdict, sign):
 
 # deck
 
-def statements(text):
-    """Element lines of a deck, the control block and comments left out."""
-    found, inside = [], False
-    for line in text.splitlines():
-        stripped = line.strip().lower()
-        if stripped == ".control":
-            inside = True
-        elif stripped == ".endc":
-            inside = False
-        elif stripped and not inside and not stripped.startswith(("*", ".")):
-            found.append(stripped)
-    return found
 
 
-def sources(text):
-    return {fields[1]: " ".join(fields[3:]) for fields in map(str.split, statements(text)) if fields[0][0] == "v"}
 
 
-def points(source):
-    match = re.fullmatch(r"pwl\((.*)\)", source)
-    assert match, source
-    return [float(field[:-1]) * NANO if field.endswith("n") else float(field) for field in match.group(1).split()]
 
 
 @pytest.mark.parametrize("corner", [SLOW_HOT, COLD], ids=lambda corner: corner.name)
@@ -183,4 +165,4 @@ def test_bad_input_fails_before_any_run(monkeypatch, capsys, value, message):
 def test_netlist_without_a_core_port_fails(scheme):
     with pytest.raises(BenchError, match=r"core_settle_no_ck.spice: sar8_core has the ports .*, not those of the "
                                          r"split scheme"):
-        core_settle.check_netlist(CASES / "core_settle_no_ck.spice", scheme)
+        check_core_netlist(CASES / "core_settle_no_ck.spice", scheme)

@@ -1,4 +1,3 @@
-import re
 import subprocess
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from benches.loop_offsets import EDGE, FALL, OPEN, RISE, STEPS
 from sar8 import core, switching
 from sizing.adc import TYPICAL
 from sizing.spice import header
+from deck_text import points, sources, statements
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -189,28 +189,10 @@ def test_point_that_leaves_the_span_at_a_later_common_mode_fails(tmp_path, schem
 
 # the deck
 
-def statements(text):
-    """Element lines of a deck, the control block and comments left out."""
-    found, inside = [], False
-    for line in text.splitlines():
-        stripped = line.strip().lower()
-        if stripped == ".control":
-            inside = True
-        elif stripped == ".endc":
-            inside = False
-        elif stripped and not inside and not stripped.startswith(("*", ".")):
-            found.append(stripped)
-    return found
 
 
-def sources(text):
-    return {fields[1]: " ".join(fields[3:]) for fields in map(str.split, statements(text)) if fields[0][0] == "v"}
 
 
-def points(source):
-    match = re.fullmatch(r"pwl\((.*)\)", source)
-    assert match, source
-    return [float(field) for field in match.group(1).split()]
 
 
 @pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])

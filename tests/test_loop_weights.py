@@ -6,12 +6,13 @@ from pathlib import Path
 import pytest
 
 from benches import loop_weights
-from benches.common import BenchError
+from benches.common import BenchError, check_core_netlist
 from hearthlay.checks import dac
 from benches.loop_weights import EDGE, FALL, START, WINDOW, Row
 from sar8 import cdac, core, switching
 from sizing.adc import TYPICAL
 from sizing.spice import header
+from deck_text import NANO, points, sources, statements
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -19,7 +20,6 @@ VALUES = CASES / "loop_weights_values.txt"
 NETLIST = CASES / "loop_weights_core.spice"
 HEADER = CASES / "offset_header.sp"
 EXTRACTED = Path("build/core/extracted/sar8_core.spice")
-NANO = 1e-9
 
 
 @pytest.fixture(scope="module")
@@ -108,28 +108,10 @@ def test_step_back_turns_at_an_eighth_of_an_lsb(tmp_path, scheme, margin, fails,
 
 # the deck
 
-def statements(text):
-    """Element lines of a deck, the control block and comments left out."""
-    found, inside = [], False
-    for line in text.splitlines():
-        stripped = line.strip().lower()
-        if stripped == ".control":
-            inside = True
-        elif stripped == ".endc":
-            inside = False
-        elif stripped and not inside and not stripped.startswith(("*", ".")):
-            found.append(stripped)
-    return found
 
 
-def sources(text):
-    return {fields[1]: " ".join(fields[3:]) for fields in map(str.split, statements(text)) if fields[0][0] == "v"}
 
 
-def points(source):
-    match = re.fullmatch(r"pwl\((.*)\)", source)
-    assert match, source
-    return [float(field[:-1]) * NANO if field.endswith("n") else float(field) for field in match.group(1).split()]
 
 
 @pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
@@ -191,14 +173,14 @@ def test_netlist_without_a_core_port_fails(tmp_path, scheme):
     path = tmp_path / "sar8_core.spice"
     path.write_text(NETLIST.read_text().replace(" ck ", " "))
     with pytest.raises(BenchError, match=r"sar8_core.spice: sar8_core has the ports .*, not those of the split scheme"):
-        loop_weights.check_netlist(path, scheme)
+        check_core_netlist(path, scheme)
 
 
 def test_netlist_of_another_cell_fails(tmp_path, scheme):
     path = tmp_path / "sar8_cdac.spice"
     path.write_text(NETLIST.read_text().replace(".subckt sar8_core", ".subckt sar8_cdac"))
     with pytest.raises(BenchError, match=r"sar8_cdac.spice: the subcircuit is sar8_cdac, not sar8_core"):
-        loop_weights.check_netlist(path, scheme)
+        check_core_netlist(path, scheme)
 
 
 # the worst row

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches.common import BenchError, read_values, run_ngspice
+from benches.common import BenchError, check_core_netlist, read_values, run_ngspice
 from hearthlay.checks import wiring
 from sar8 import core, switching
 from sizing.adc import COLD, SLOW_HOT, SizingError
@@ -12,7 +12,6 @@ from sizing.spice import header
 
 CORNERS = (SLOW_HOT, COLD)
 NAMES = ("plate_p", "plate_n", "input_p", "input_n")
-PLATES = ("topp", "topn")
 RESULTS = "plates.txt"
 
 # differential V: the slowest input of the sizing run sizing-ce1846de8f at slow_hot, and one just above mid-scale,
@@ -91,18 +90,6 @@ def deck(netlist, corner, scheme, difference):
     return "\n".join(lines)
 
 
-def check_netlist(path, scheme):
-    netlist = wiring.read(path)
-    if netlist.name != core.NAME:
-        raise BenchError(f"{path}: the subcircuit is {netlist.name}, not {core.NAME}")
-    expected = core.ports(scheme)
-    if netlist.ports != expected:
-        raise BenchError(f"{path}: {netlist.name} has the ports {' '.join(netlist.ports)}, not those of the "
-                         f"{scheme.name} scheme, {' '.join(expected)}")
-    if missing := [net for net in PLATES if net not in netlist.nets]:
-        raise BenchError(f"{path}: no net {', '.join(missing)} in {netlist.name}, so the top plates cannot be read")
-
-
 def measure(path, corner, gain):
     values = read_values(path, NAMES)
     error_p = values["plate_p"] - values["input_p"]
@@ -131,7 +118,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         scheme = switching.load()
-        check_netlist(args.netlist, scheme)
+        check_core_netlist(args.netlist, scheme)
         inputs = args.input or [SLOWEST, MID]
         for corner in CORNERS:
             for difference in inputs:
