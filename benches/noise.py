@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from dataclasses import dataclass
 
@@ -27,7 +28,8 @@ START_FREQUENCY = 1e3
 POINTS_PER_DECADE = 20
 HOLD_INDUCTANCE = 1e6
 
-# static case
+# static case, once: it compares two methods and no corner or sample bears on that
+STATIC_CORNER = "typical"
 STATIC_LOAD = 2e3
 POLE_RATIO = 20
 CORRELATION_TIMES = 700
@@ -252,6 +254,7 @@ def transient_deck(corner, decision, device, difference=DIFFERENTIAL):
             "op",
             "let threshold = @n.xreference.nsg13_lv_nmos[vth]",
             "print threshold > threshold.txt",
+            *offset.stop_lines(corner.vdd),
             f"tran {TIME_STEP} {CLOCK_DELAY + DECISION_WINDOW} 0 {TIME_STEP}",
             "wrdata decision.txt v(clk) v(xcomp.dip) v(xcomp.din) v(outp) v(outn)",
         ),
@@ -404,9 +407,17 @@ def static_case(corner, decision):
     return static_agreement(spectrum, wave, decision.density, decision.bandwidth, settle)
 
 
+def static_run(environment=os.environ):
+    """Whether this run holds the static case: the typical corner without mismatch."""
+    if not environment.get("SIGNOFF_CORNER"):
+        raise BenchError("SIGNOFF_CORNER is not set, so the run that holds the static case is unknown")
+    return environment["SIGNOFF_CORNER"] == STATIC_CORNER and not environment.get("SIGNOFF_SEED")
+
+
 def main():
     try:
         corner = Corner.from_environment()
+        static = static_run()
         levels = switching.load().common_modes(corner.vdd)
         ends = [levels[0], levels[-1]]
         decisions = []
@@ -422,6 +433,8 @@ def main():
             print(f"stage_one_gain_{name} = {decision.gain:.3f}")
         worst = larger(*decisions)
         print(f"vn_rms_mv = {worst.vn * 1e3:.4f}")
+        if not static:
+            return 0
         agreement, spread = static_case(corner, worst)
         print(f"noise_agreement = {agreement:.4f}")
         print(f"noise_agreement_sigma = {spread:.4f}")

@@ -21,6 +21,9 @@ LONGEST_STEP = 100e-12
 SPAN = 1 / 2
 STEPS = 15
 DECIDED = 0.5
+# a trial stops once one output has passed STOP of vdd and the other is below 1 - STOP, so only a trial that does not
+# decide runs the whole window
+STOP = 0.9
 
 # stated resolution, in LSB: the grid is finer, but the variable step moves a point by a few grid steps
 # against separate runs at a fixed 2 ps step (benches.studies.offset_check)
@@ -63,10 +66,12 @@ def deck(corner, levels):
         f"cloadn outn 0 {LOAD}",
         ".control",
         "set num_threads=1",
-        f"compose levels values {' '.join(f'{level:.9g}' for level in levels)}",
+        *stop_lines(corner.vdd),
+        # the last level once more, since ngspice cannot index a vector of one
+        f"compose levels values {' '.join(f'{level:.9g}' for level in [*levels, levels[-1]])}",
         "let index = 0",
         "echo > offsets.txt",
-        "while index < length(levels)",
+        f"while index < {len(levels)}",
         "  let level = levels[index]",
         *decision_lines(f"-{span}", "below"),
         *decision_lines(f"{span}", "above"),
@@ -98,6 +103,11 @@ def deck(corner, levels):
         "",
     ]
     return "\n".join(lines)
+
+
+def stop_lines(vdd):
+    return [f"stop when v(outp) > {STOP * vdd:.6g} when v(outn) < {(1 - STOP) * vdd:.6g}",
+            f"stop when v(outn) > {STOP * vdd:.6g} when v(outp) < {(1 - STOP) * vdd:.6g}"]
 
 
 def decision_lines(difference, name):

@@ -9,6 +9,7 @@ SIZES = Path(__file__).with_name("sizes.toml")
 SWITCHES = {"plain": sample}
 # the DAC's nets in the flat extracted core, as signoff names an instance's nets
 DAC_PREFIX = "xdac_"
+COMPARATOR_PREFIX = "xcomparator_"
 
 # nm: between the DAC, the sampling switches and the comparator; supply straps beside the cells; risers beyond them
 CELL_GAP = 1500

@@ -302,6 +302,8 @@ def signoff_environment(tmp_path, monkeypatch, balanced=True):
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "noise_header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_latch_cell.sp"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
     if balanced:
         monkeypatch.setattr(noise, "balances", lambda corner, levels: [0.0] * len(levels))
 
@@ -358,6 +360,45 @@ def test_bench_prints_the_larger_total(tmp_path, monkeypatch, capsys, first, las
     assert values["vn_stage_one_first_mv"] == f"{first[0] * 1e3:.4f}"
     assert values["vn_latch_last_mv"] == f"{last[1] * 1e3:.4f}"
     assert float(values["vn_first_mv"]) == pytest.approx(math.hypot(*first) * 1e3, abs=1e-4)
+
+
+# the static case, once
+
+@pytest.mark.parametrize("corner, seed, static", [("typical", "", True), ("typical", "7", False),
+                                                  ("slow_hot", "", False), ("fast_cold", "", False)])
+def test_static_case_runs_at_typical_without_mismatch_alone(corner, seed, static):
+    assert noise.static_run({"SIGNOFF_CORNER": corner, "SIGNOFF_SEED": seed}) is static
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(noise.BenchError, match="SIGNOFF_CORNER is not set"):
+        noise.static_run({"SIGNOFF_SEED": ""})
+
+
+def test_bench_in_a_sample_leaves_the_static_case_out(tmp_path, monkeypatch, capsys):
+    def decide(corner, name, common_mode, balance):
+        return noise.Decision(name, common_mode, balance, t_int=4e-9, gain=3.5, stage_one=0.15e-3, latch=0.25e-3,
+                              t_2=0.7e-9)
+
+    def static_case(corner, decision):
+        raise AssertionError("the static case ran in a sample")
+
+    signoff_environment(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_SEED", "12")
+    monkeypatch.setattr(noise, "decide", decide)
+    monkeypatch.setattr(noise, "static_case", static_case)
+    assert noise.main() == 0
+    out = capsys.readouterr().out
+    assert "vn_rms_mv = 0.2915" in out
+    assert "noise_agreement" not in out
+
+
+def test_decision_transient_stops_once_decided():
+    corner = noise.Corner(1.2, Path("header.sp"), Path("cell.sp"), Path("."))
+    deck = noise.transient_deck(corner, noise.Decision("first", 0.6), (4.0, 0.15, 4))
+    assert "stop when v(outp) > 1.08 when v(outn) < 0.12" in deck
+    assert "stop when v(outn) > 1.08 when v(outp) < 0.12" in deck
+    assert deck.index("stop when") < deck.index("tran ")
 
 
 # the transients at the switching point

@@ -151,3 +151,15 @@ def test_bench_prints_eight_points_and_the_spread(tmp_path, monkeypatch, capsys)
 def test_bench_takes_the_chosen_scheme_by_name(tmp_path, monkeypatch, capsys):
     values = run_bench(tmp_path, monkeypatch, capsys, "chosen")
     assert values["common_mode_2_v"] == "0.60000"
+
+
+def test_each_trial_stops_once_decided(tmp_path):
+    deck = offset.deck(corner(tmp_path, "offset_comparator.sp", vdd=1.08), [0.54])
+    assert "stop when v(outp) > 0.972 when v(outn) < 0.108" in deck
+    assert "stop when v(outn) > 0.972 when v(outp) < 0.108" in deck
+    assert deck.index("stop when") < deck.index("tran ")
+
+
+def test_one_common_mode_is_bisected_alone(tmp_path):
+    points = offset.bisect(corner(tmp_path, "offset_comparator.sp"), [0.6], tmp_path / "one")
+    assert points == pytest.approx([3e-3], abs=offset.resolution(1.2))
