@@ -69,12 +69,14 @@ def held(vdd):
     return ["vclk clk 0 0", f"vck ck 0 {vdd:g}"]
 
 
-def transient_deck(header, netlist, vdd, scheme, decision, device):
-    """Both decision transients, the difference above the switching point and below it, from one session."""
+def transient_deck(header, netlist, vdd, scheme, decisions, device):
+    """Both decision transients of each decision, the difference above its switching point and below it, from one
+    session; decision.txt and reversed.txt of each under its name."""
     width, length, fingers = device
     window = loop_offsets.RISE + noise.DECISION_WINDOW
-    lines = top(f"decisions at {decision.common_mode:.4f} V", header, netlist, vdd, scheme, decision.common_mode,
-                decision.balance + noise.DIFFERENTIAL, sampling(vdd))
+    first = decisions[0]
+    lines = top(f"decisions at {', '.join(f'{one.common_mode:.4f}' for one in decisions)} V", header, netlist, vdd,
+                scheme, first.common_mode, first.balance + noise.DIFFERENTIAL, sampling(vdd))
     lines += [f"vreference reference 0 {vdd / 2:g}",
               f"xreference reference reference 0 0 sg13_lv_nmos w={width}u l={length}u ng={fingers}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -82,13 +84,14 @@ def transient_deck(header, netlist, vdd, scheme, decision, device):
               "op",
               "let threshold = @n.xreference.nsg13_lv_nmos[vth]",
               "print threshold > threshold.txt"]
-    for name, difference in (("decision", noise.DIFFERENTIAL), ("reversed", -noise.DIFFERENTIAL)):
-        plus = decision.common_mode + (decision.balance + difference) / 2
-        minus = decision.common_mode - (decision.balance + difference) / 2
-        lines += [f"alter vvinp dc = {plus:.9g}", f"alter vvinn dc = {minus:.9g}",
-                  f"tran {TIME_STEP!r} {window!r} 0 {TIME_STEP!r}",
-                  f"wrdata {name}.txt {' '.join(WAVE[1:])}",
-                  "destroy"]
+    for decision in decisions:
+        for name, difference in (("decision", noise.DIFFERENTIAL), ("reversed", -noise.DIFFERENTIAL)):
+            plus = decision.common_mode + (decision.balance + difference) / 2
+            minus = decision.common_mode - (decision.balance + difference) / 2
+            lines += [f"alter vvinp dc = {plus:.9g}", f"alter vvinn dc = {minus:.9g}",
+                      f"tran {TIME_STEP!r} {window!r} 0 {TIME_STEP!r}",
+                      f"wrdata {decision.name}_{name}.txt {' '.join(WAVE[1:])}",
+                      "destroy"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -161,19 +164,25 @@ def referred(output, split):
     return frequency, density / gain
 
 
-def stage_one(header, netlist, vdd, scheme, one, folder):
+def transients(header, netlist, vdd, scheme, ones, folder):
+    """{name: (wave, reversed wave)} of each decision, and the threshold of an input device (V)."""
+    decisions = [one.decision for one in ones]
+    names = ["threshold.txt"] + [f"{one.name}_{kind}.txt" for one in decisions for kind in ("decision", "reversed")]
+    paths = run_ngspice(folder / "decisions", transient_deck(header, netlist, vdd, scheme, decisions,
+                                                             noise.input_device()), names)
+    threshold = read_values(paths[0], ["threshold"])["threshold"]
+    waves = {one.name: (read_wave(paths[1 + 2 * k]), read_wave(paths[2 + 2 * k])) for k, one in enumerate(decisions)}
+    return waves, threshold
+
+
+def stage_one(header, netlist, vdd, scheme, one, waves, threshold, folder):
     decision = one.decision
-    threshold_path, path, reversed_path = run_ngspice(
-        folder / f"{decision.name}_decisions", transient_deck(header, netlist, vdd, scheme, decision,
-                                                             noise.input_device()),
-        ["threshold.txt", "decision.txt", "reversed.txt"])
-    threshold = read_values(threshold_path, ["threshold"])["threshold"]
-    wave = read_wave(path)
+    wave, reversed_wave = waves
     start, end = noise.integration_window(wave["time"], wave["v(clk)"], wave["v(xcomp.dip)"], wave["v(xcomp.din)"],
                                           wave["v(outp)"], wave["v(outn)"], vdd, threshold)
     middle = (start + end) / 2
     decision.t_int = end - start
-    decision.gain = noise.stage_one_gain(wave, read_wave(reversed_path), end)
+    decision.gain = noise.stage_one_gain(wave, reversed_wave, end)
     decision.hold_p, decision.hold_n = (float(np.interp(middle, wave["time"], wave[key]))
                                         for key in ("v(xcomp.dip)", "v(xcomp.din)"))
     one.plates = {side: float(np.interp(middle, wave["time"], wave[f"top{side}"])) for side in ("p", "n")}
@@ -212,12 +221,13 @@ def measure(header, netlist, vdd, folder, scheme, points):
         raise BenchError(f"{len(points)} switching points for the {len(levels)} decisions of scheme {scheme.name}")
     folder = Path(folder) / "noise"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = []
-    for name, index in (("first", 0), ("last", len(levels) - 1)):
-        one = Held(noise.Decision(name, levels[index], points[index]))
-        wave, release = stage_one(header, netlist, vdd, scheme, one, folder)
+    ones = [Held(noise.Decision(name, levels[index], points[index])) for name, index in (("first", 0),
+                                                                                        ("last", len(levels) - 1))]
+    waves, threshold = transients(header, netlist, vdd, scheme, ones, folder)
+    for one in ones:
+        wave, release = stage_one(header, netlist, vdd, scheme, one, waves[one.decision.name], threshold, folder)
         stage_two(header, netlist, vdd, scheme, one, wave, release, folder)
-        found.append(one.decision)
+    found = [one.decision for one in ones]
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return Measured(found, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
 

@@ -18,7 +18,9 @@ DIFFERENTIAL = 1e-3
 CLOCK_DELAY = 0.2e-9
 CLOCK_EDGE = 20e-12
 DECISION_WINDOW = 30e-9
-TIME_STEP = 2e-12
+# the decision transients' longest step; at 2 ps the figures at typical were the same within 0.05 % (vn_rms_mv
+# 0.2868 against 0.2869) at 1.2 times the cost
+TIME_STEP = 10e-12
 RELEASE_LEVEL = 0.2
 DECISION_LEVEL = 0.5
 WAVE = ["time", "v(clk)", "v(xcomp.dip)", "v(xcomp.din)", "v(outp)", "v(outn)"]
@@ -243,11 +245,13 @@ def noise_sweep(bandwidth):
     return f"noise v(xcomp.dip,xcomp.din) vinp dec {POINTS_PER_DECADE} {START_FREQUENCY} {2 * bandwidth}"
 
 
-def transient_deck(corner, decision, device, difference=DIFFERENTIAL):
+def transient_deck(corner, decision, device):
+    """The decision transient at DIFFERENTIAL above the switching point, then the same below it, in one session."""
     width, length, fingers = device
     clk = f"vclk clk 0 pulse(0 {corner.vdd} {CLOCK_DELAY} {CLOCK_EDGE} {CLOCK_EDGE} 1 2)"
+    below = decision.balance - DIFFERENTIAL
     return "\n".join([
-        deck_top(f"decision at {decision.common_mode:.4f} V", corner, decision, clk, difference=difference),
+        deck_top(f"decision at {decision.common_mode:.4f} V", corner, decision, clk),
         f"vreference reference 0 {corner.vdd / 2}",
         f"xreference reference reference 0 0 sg13_lv_nmos w={width}u l={length}u ng={fingers}",
         control(
@@ -257,6 +261,11 @@ def transient_deck(corner, decision, device, difference=DIFFERENTIAL):
             *offset.stop_lines(corner.vdd),
             f"tran {TIME_STEP} {CLOCK_DELAY + DECISION_WINDOW} 0 {TIME_STEP}",
             "wrdata decision.txt v(clk) v(xcomp.dip) v(xcomp.din) v(outp) v(outn)",
+            "destroy",
+            f"alter vinp dc = {decision.common_mode + below / 2}",
+            f"alter vinn dc = {decision.common_mode - below / 2}",
+            f"tran {TIME_STEP} {CLOCK_DELAY + DECISION_WINDOW} 0 {TIME_STEP}",
+            "wrdata reversed.txt v(clk) v(xcomp.dip) v(xcomp.din) v(outp) v(outn)",
         ),
     ])
 
@@ -340,20 +349,16 @@ def input_device():
 
 
 def stage_one(corner, decision):
-    threshold_path, path = run_ngspice(corner.folder / f"{decision.name}_decision",
-                                       transient_deck(corner, decision, input_device()),
-                                       ["threshold.txt", "decision.txt"])
+    threshold_path, path, reversed_path = run_ngspice(corner.folder / f"{decision.name}_decisions",
+                                                      transient_deck(corner, decision, input_device()),
+                                                      ["threshold.txt", "decision.txt", "reversed.txt"])
     threshold = read_values(threshold_path, ["threshold"])["threshold"]
     wave = read_table(path, WAVE)
     start, end = integration_window(wave["time"], wave["v(clk)"], wave["v(xcomp.dip)"], wave["v(xcomp.din)"],
                                     wave["v(outp)"], wave["v(outn)"], corner.vdd, threshold)
     middle = (start + end) / 2
     decision.t_int = end - start
-
-    _, path = run_ngspice(corner.folder / f"{decision.name}_reversed",
-                          transient_deck(corner, decision, input_device(), -DIFFERENTIAL),
-                          ["threshold.txt", "decision.txt"])
-    decision.gain = stage_one_gain(wave, read_table(path, WAVE), end)
+    decision.gain = stage_one_gain(wave, read_table(reversed_path, WAVE), end)
     decision.hold_p = float(np.interp(middle, wave["time"], wave["v(xcomp.dip)"]))
     decision.hold_n = float(np.interp(middle, wave["time"], wave["v(xcomp.din)"]))
 

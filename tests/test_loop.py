@@ -180,4 +180,5 @@ def test_bench_names_the_missing_code_of_a_deleted_msb_unit(tmp_path, monkeypatc
     found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(found["dnl_lsb"]) >= 1 - 1e-6
     assert found["missing_codes"] == "1"
-    assert int(found["dnl_code"]) in (127, 128, 129)
+    # the code below 128 has no width (tests/test_loop_model.py, the hand calculation)
+    assert found["dnl_code"] == "127"

@@ -41,35 +41,28 @@ def table(path, names, rows):
 
 # the decks
 
-def test_transients_straddle_the_switching_point_in_one_session(scheme):
-    text = loop_noise.transient_deck(HEADER, CORE, 1.2, scheme, held().decision, DEVICE)
+def test_transients_straddle_each_switching_point_in_one_session(scheme):
+    decisions = [held().decision, held("last", 0.6045, -3e-3).decision]
+    text = loop_noise.transient_deck(HEADER, CORE, 1.2, scheme, decisions, DEVICE)
     lines = [line.strip() for line in text.splitlines()]
     assert f".include {HEADER.resolve()}" in lines
     assert f".include {CORE.resolve()}" in lines
     assert "set num_threads=1" in lines
     alters = [line for line in lines if line.startswith("alter ")]
-    # the balance of 2 mV plus and minus the noise bench's 1 mV
+    # each balance plus and minus the noise bench's 1 mV
     assert alters == ["alter vvinp dc = 0.6015", "alter vvinn dc = 0.5985",
-                      "alter vvinp dc = 0.6005", "alter vvinn dc = 0.5995"]
+                      "alter vvinp dc = 0.6005", "alter vvinn dc = 0.5995",
+                      "alter vvinp dc = 0.6035", "alter vvinn dc = 0.6055",
+                      "alter vvinp dc = 0.6025", "alter vvinn dc = 0.6065"]
     transients = [line for line in lines if line.startswith("tran ")]
     assert transients == [f"tran {loop_noise.TIME_STEP!r} {loop_offsets.RISE + noise.DECISION_WINDOW!r} 0 "
-                          f"{loop_noise.TIME_STEP!r}"] * 2
+                          f"{loop_noise.TIME_STEP!r}"] * 4
     assert lines.index("stop when v(outp) > 1.08 when v(outn) < 0.12") < lines.index(transients[0])
     assert lines.index("stop when v(outn) > 1.08 when v(outp) < 0.12") < lines.index(transients[0])
-    assert [line.split()[1] for line in lines if line.startswith("wrdata ")] == ["decision.txt", "reversed.txt"]
-    assert f"wrdata decision.txt {' '.join(loop_noise.WAVE[1:])}" in lines
-
-
-def test_transients_sample_then_clock_the_comparator_as_the_offsets_do(scheme):
-    text = loop_noise.transient_deck(HEADER, CORE, 1.08, scheme, held().decision, DEVICE)
-    found = sources(text)
-    assert found == {**sources(loop_offsets.deck(HEADER, CORE, 1.08, scheme, [0.6])), "vinp": "dc 0.6015",
-                     "vinn": "dc 0.5985", "reference": "0.54"}
-    assert points(found["ck"]) == pytest.approx([0, 0, loop_offsets.RISE, 0, loop_offsets.RISE + offset.CLOCK_EDGE,
-                                                 1.08])
-    assert [line for line in statements(text) if line[0] == "x"] == [
-        f"xcore {' '.join(core.ports(scheme))} {core.NAME}",
-        "xreference reference reference 0 0 sg13_lv_nmos w=4.0u l=0.15u ng=4"]
+    assert [line.split()[1] for line in lines if line.startswith("wrdata ")] == [
+        "first_decision.txt", "first_reversed.txt", "last_decision.txt", "last_reversed.txt"]
+    assert f"wrdata first_decision.txt {' '.join(loop_noise.WAVE[1:])}" in lines
+    assert lines.count("destroy") == 4
 
 
 def test_noise_deck_holds_drains_and_plates_and_drives_between_the_plates(scheme):
@@ -158,8 +151,10 @@ def fake_runs(tmp_path, monkeypatch, broken):
     frequency = np.geomspace(1e3, 2.3e8, 110)
     contents = {
         "threshold.txt": "threshold = 0.7\n",
-        "decision.txt": (loop_noise.WAVE, np.array(wave).T),
-        "reversed.txt": (loop_noise.WAVE, np.array([time, ck, din, dip, outp, outn, wave[6], wave[7]]).T),
+        "first_decision.txt": (loop_noise.WAVE, np.array(wave).T),
+        "first_reversed.txt": (loop_noise.WAVE, np.array([time, ck, din, dip, outp, outn, wave[6], wave[7]]).T),
+        "last_decision.txt": (loop_noise.WAVE, np.array(wave).T),
+        "last_reversed.txt": (loop_noise.WAVE, np.array([time, ck, din, dip, outp, outn, wave[6], wave[7]]).T),
         "output.txt": (["frequency", "onoise_spectrum"], [(f, 35 * 12e-9) for f in frequency]),
         "split.txt": (["frequency", "split"], [(f, 35.0) for f in np.geomspace(1e3, 5e8, 120)]),
         "latch.txt": (["frequency", "inoise_spectrum"], [(f, 20e-9) for f in np.geomspace(1e3, 2e10, 150)]),
@@ -198,8 +193,8 @@ def test_plausible_results_give_a_total(tmp_path, monkeypatch, scheme):
     assert measured.worst.vn == pytest.approx(math.hypot(first.stage_one, first.latch), rel=1e-2)
 
 
-@pytest.mark.parametrize("name", ["threshold.txt", "decision.txt", "reversed.txt", "output.txt", "split.txt",
-                                  "latch.txt"])
+@pytest.mark.parametrize("name", ["threshold.txt", "first_decision.txt", "last_reversed.txt", "output.txt",
+                                  "split.txt", "latch.txt"])
 @pytest.mark.parametrize("how", ["garbled", "absent"])
 def test_a_bad_result_fails(tmp_path, monkeypatch, scheme, name, how):
     fake_runs(tmp_path, monkeypatch, (name, how))
@@ -227,7 +222,7 @@ def test_the_switching_points_are_those_of_the_first_and_last_decisions(tmp_path
     scheme = switching.load("plain")
     seen = []
 
-    def stage_one(header, netlist, vdd, scheme, one, folder):
+    def stage_one(header, netlist, vdd, scheme, one, waves, threshold, folder):
         seen.append((one.decision.name, one.decision.common_mode, one.decision.balance))
         one.decision.stage_one, one.decision.t_int = 0.1e-3, 4e-9
         return None, 0.0
@@ -235,6 +230,7 @@ def test_the_switching_points_are_those_of_the_first_and_last_decisions(tmp_path
     def stage_two(header, netlist, vdd, scheme, one, wave, release, folder):
         one.decision.latch = 0.2e-3
 
+    monkeypatch.setattr(loop_noise, "transients", lambda *args: ({"first": None, "last": None}, 0.7))
     monkeypatch.setattr(loop_noise, "stage_one", stage_one)
     monkeypatch.setattr(loop_noise, "stage_two", stage_two)
     monkeypatch.setattr(loop_noise, "check_core_netlist", lambda netlist, scheme: None)

@@ -410,10 +410,14 @@ def test_decision_decks_straddle_the_switching_point():
         return [float(re.search(rf"^{name} {node} 0 dc (\S+)", deck, re.M)[1]) for name, node in
                 (("vinp", "inp"), ("vinn", "inn"))]
 
-    above = inputs(noise.transient_deck(corner, decision, (4.0, 0.15, 4)))
-    below = inputs(noise.transient_deck(corner, decision, (4.0, 0.15, 4), -noise.DIFFERENTIAL))
-    assert above == pytest.approx([0.6155, 0.5845], abs=1e-12)
-    assert below == pytest.approx([0.6145, 0.5855], abs=1e-12)
+    text = noise.transient_deck(corner, decision, (4.0, 0.15, 4))
+    assert inputs(text) == pytest.approx([0.6155, 0.5845], abs=1e-12)
+    alters = [line.split() for line in text.splitlines() if line.startswith("alter ")]
+    assert [fields[1] for fields in alters] == ["vinp", "vinn"]
+    assert [float(fields[-1]) for fields in alters] == pytest.approx([0.6145, 0.5855], abs=1e-12)
+    lines = text.splitlines()
+    assert [line.split()[1] for line in lines if line.startswith("wrdata ")] == ["decision.txt", "reversed.txt"]
+    assert lines.index("destroy") < lines.index(next(line for line in lines if line.startswith("alter ")))
 
 
 def test_balances_come_from_one_bisection_per_distinct_common_mode(tmp_path, monkeypatch):

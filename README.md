@@ -38,7 +38,7 @@ which ends SIGNOFF PARTIAL at best, because its cells have no LEF, Liberty or Ve
 | `sar8/` | the block generators, their sizes (`sizes.toml`) and the DAC's switching scheme (`switching.toml`) |
 | `xschem/` | generated symbols and schematics, and the project's `xschemrc` |
 | `sizing/` | the sizing method |
-| `benches/` | the benches (`noise`, `offset`), the loop's gate-level testbench (`logic/`), and the design review's studies |
+| `benches/` | the benches (`noise`, `offset`, and `loop` with its parts `loop_weights`, `loop_offsets`, `loop_noise` and `loop_model`), the loop logic's gate-level testbench (`logic/`), and the design review's studies |
 | `signoff/` | the sign-off configurations (`sar8.toml`, the gallery's `library.toml`), the locked limits and the pending list |
-| `doc/` | the library, the design review, the comparator and its sizing, the capacitor DAC, the loop logic |
+| `doc/` | the library, the design review, the comparator and its sizing, the capacitor DAC, the sampling switches and core, the loop logic, the loop bench, the crossings |
 | `tests/` | pytest, with `cases/`, `fixtures/` and the fault patches in `faults/` |
