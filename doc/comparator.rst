@@ -253,7 +253,7 @@ The comparator's switching point at decision k, o_k, is the input difference at 
 Method
 ~~~~~~
 
-The bench runs on the extracted ``sar8_comparator`` with 5.64 fF on each output, the extracted loop's load (Loop logic, Timing), in one ngspice run for each corner and sample. The figures of this section were measured with the earlier estimate of 8 fF. At each distinct common mode it bisects the input difference from -vdd/2 to +vdd/2 in 15 steps. Each step is one transient from the operating point with ``clk`` low: ``clk`` rises after 0.2 ns in 20 ps, and the decision is read 30 ns later as the sign of outp - outn. Neither output has decided if the difference is within vdd/2, and such a step is taken as the switching point itself. The steps are counted in whole grid intervals of vdd/32768, 0.0366 mV at 1.2 V, so that ngspice prints them exactly. The transients take a variable step of at most 100 ps. The bench fails if either end of the span fails to decide, if both ends decide the same way, or if a result is missing or garbled.
+The bench runs on the extracted ``sar8_comparator`` with 5.64 fF on each output, the extracted loop's load (Loop logic, Timing), in one ngspice run for each corner and sample. The figures of this section were measured with the earlier estimate of 8 fF. At each distinct common mode it bisects the input difference from -vdd/2 to +vdd/2 in 15 steps. Each step is one transient from the operating point with ``clk`` low: ``clk`` rises after 0.2 ns in 20 ps, and the decision is read as the sign of outp - outn once one output has passed 0.9 vdd and the other is below 0.1 vdd, or 30 ns later. Neither output has decided if the difference is within vdd/2, and such a step is taken as the switching point itself. The steps are counted in whole grid intervals of vdd/32768, 0.0366 mV at 1.2 V, so that ngspice prints them exactly. The transients take a variable step of at most 100 ps. The bench fails if either end of the span fails to decide, if both ends decide the same way, or if a result is missing or garbled.
 
 The variable step moves a switching point by a few grid intervals, so the stated resolution is LSB/32 (0.293 mV at 1.2 V). The study ``benches/studies/offset_check.py`` (``make studies``) checks this once against a bisection over the same span and grid in which each step is a separate ngspice run at a fixed 2 ps step. It runs on typical sample 16 of ``signoff run``, at the split and the plain common modes. On the comparator of sizing run ``sizing-dcf09c9c4d`` that sample's switching point is 10.24 mV, and its spread under the split scheme, 0.0039 LSB, is the largest of the 40 samples, which it shares with seven others.
 
@@ -301,7 +301,7 @@ The variable step moves a switching point by a few grid intervals, so the stated
      - 14.0442
      - +0.1099
 
-The largest difference is 0.1465 mV, within LSB/32. At the split scheme's common modes the two differ by one grid interval at the eighth decision, so this sample's spread of 0.0039 LSB comes from the bench's step and not from the comparator. A run of the bench takes 3.7 to 4.2 CPU-s at the three corners under the split scheme (two distinct common modes) and 12.2 to 12.8 CPU-s under the plain one (eight), measured by ``/usr/bin/time`` on ``python3 -m benches.offset`` with the three corners' extracted comparator and model header of that ``signoff run``, three runs side by side on 8 cores.
+The largest difference is 0.1465 mV, within LSB/32. At the split scheme's common modes the two differ by one grid interval at the eighth decision, so this sample's spread of 0.0039 LSB comes from the bench's step and not from the comparator. A run of the bench took 3.7 to 4.2 CPU-s at the three corners under the split scheme (two distinct common modes) and 12.2 to 12.8 CPU-s under the plain one (eight), measured by ``/usr/bin/time`` on ``python3 -m benches.offset`` with the three corners' extracted comparator and model header of that ``signoff run``, three runs side by side on 8 cores. Since each trial stops at its decision, a run at typical under the split scheme takes 2.61 CPU-s against 8.15 CPU-s without the stop, run one after the other, with the same switching points (Loop bench, Cost).
 
 Results
 ~~~~~~~
@@ -342,13 +342,13 @@ The comparator's input-referred noise is the rms input difference that moves its
 Method
 ~~~~~~
 
-The bench runs on the extracted ``sar8_comparator`` without an output load, at the common modes of the first and the last decision of the switching scheme. Noise moves a decision only where the input lies near the switching point, so at each common mode the bench first finds the switching point by the ``offset`` bench's bisection (with that bench's 8 fF loads), and its transients straddle it. The first is a decision transient 1 mV above the switching point: from the operating point with ``clk`` low, ``clk`` rises after 0.2 ns in 20 ps, and the transient lasts 30 ns in steps of at most 2 ps. A second transient 1 mV below gives stage one's gain at the release, A_1, as the change of din - dip between the two over 2 mV. A mismatch sample whose switching point lies 30 mV away would otherwise be measured far from balance, with one output already pulled down at the held point of stage two, where the latch's share came out ten times too large (3.47 mV in typical sample 6 of a ``signoff run`` with the transients at +1 mV and -1 mV, against 0.27 mV with the bisection, sizes of run ``sizing-dcf09c9c4d``).
+The bench runs on the extracted ``sar8_comparator`` without an output load, at the common modes of the first and the last decision of the switching scheme. Noise moves a decision only where the input lies near the switching point, so at each common mode the bench first finds the switching point by the ``offset`` bench's bisection (with that bench's 8 fF loads), and its transients straddle it. The first is a decision transient 1 mV above the switching point: from the operating point with ``clk`` low, ``clk`` rises after 0.2 ns in 20 ps, and the transient lasts until one output has passed 0.9 vdd and the other is below 0.1 vdd, or 30 ns, in steps of at most 10 ps. At 2 ps the figures at typical were the same within 0.05%. A second transient 1 mV below gives stage one's gain at the release, A_1, as the change of din - dip between the two over 2 mV. A mismatch sample whose switching point lies 30 mV away would otherwise be measured far from balance, with one output already pulled down at the held point of stage two, where the latch's share came out ten times too large (3.47 mV in typical sample 6 of a ``signoff run`` with the transients at +1 mV and -1 mV, against 0.27 mV with the bisection, sizes of run ``sizing-dcf09c9c4d``).
 
 Stage one integrates over T_int, from ``clk`` rising through vdd/2 to the earlier of two events: the first of ``outp`` and ``outn`` rising through vdd/5, which is the latch's release, and the first of ``dip`` and ``din`` falling a threshold voltage below vdd, past which the pair leaves saturation. The threshold is that of an input device of the cell's size at the corner, at vgs = vds = vdd/2. The outputs are held in reset at up to 0.11 vdd and the clock edge kicks them about as high again, so an output at or above vdd/5 at the clock edge fails the bench. For the noise run ``clk`` is held high and ``dip`` and ``din`` are held at their voltages at the middle of T_int through 1 MH inductors, which fix the operating point and leave the drains open in the noise band, so that they integrate as in the decision. The density of v(dip, din) referred to ``inp`` is swept from 1 kHz to 1/T_int at 20 points a decade and its square is integrated from 0 to 1/(2 T_int), the noise bandwidth of an integration of length T_int. The density is taken as flat below 1 kHz, and the integration runs in trapezoids over ln f.
 
 Stage two regenerates over T_2, from the release to the first of ``outp`` and ``outn`` rising through vdd/2. For its noise run ``clk`` is held high, ``dip`` and ``din`` are held by plain voltage sources and ``outp`` and ``outn`` through 1 MH inductors, all four at their voltages at the middle of T_2 in the +1 mV transient. The sources short stage one's noise out. The source on ``dip`` is the noise input. The output v(outp, outn) takes only the differential part of MSP's and MSN's signal current, and a signal on ``dip`` alone gives the same differential current as the same signal split between ``dip`` and ``din``, so the density referred to ``dip`` is the density referred to dip - din. The density is swept from 1 kHz to 1/T_2 and integrated from 0 to 1/(2 T_2) as in stage one, and the rms over A_1 is the latch's share. At the held point the cross-coupled pair gives the outputs a negative differential conductance. The input-referred density is the noise current over the signal transconductance whatever the node impedance, so the negative conductance does not enter it. The bench's deck is checked against the formula of the section Hand calculation on a linear cell whose loads give a known noise current and whose cross-coupling outweighs them (``test_latch_share_of_a_linear_stage_two_by_hand``).
 
-A static case checks the band integration and the held circuit once at each corner, on the decision with the larger total. The held stage one gets noiseless 2 kohm loads and capacitors that put a pole 20 times below 1/(2 T_int), with current sources for the hold's DC current, and a ``trnoise`` source at ``inp`` with stage one's density. The output rms of a transient 720 correlation times long, the first 20 left out, over the ``.noise`` prediction is ``noise_agreement``, and its expected spread for Gaussian noise is ``noise_agreement_sigma``. ``trnoise`` interpolates linearly between its points, so its density falls as sinc^4 towards the bandwidth and the expected ratio is 0.97 to 0.99.
+A static case checks the band integration and the held circuit once, at typical without mismatch, on the decision with the larger total. No corner or sample bears on a comparison of two methods, so the other runs leave it out. The held stage one gets noiseless 2 kohm loads and capacitors that put a pole 20 times below 1/(2 T_int), with current sources for the hold's DC current, and a ``trnoise`` source at ``inp`` with stage one's density. The output rms of a transient 720 correlation times long, the first 20 left out, over the ``.noise`` prediction is ``noise_agreement``, and its expected spread for Gaussian noise is ``noise_agreement_sigma``. ``trnoise`` interpolates linearly between its points, so its density falls as sinc^4 towards the bandwidth and the expected ratio is 0.97 to 0.99.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +383,7 @@ An even weighting over T_2 understates the latch's share. The latch amplifies ea
 Results
 ~~~~~~~
 
-The figures are those that ``signoff run signoff/sar8.toml`` printed on the comparator of sizing run ``sizing-dcf09c9c4d``.
+The figures are those that ``signoff run signoff/sar8.toml`` printed in ``.ci/run`` on a clean clone of commit 5c36af2, on the comparator of sizing run ``sizing-dcf09c9c4d``.
 
 .. list-table::
    :header-rows: 1
@@ -401,62 +401,62 @@ The figures are those that ``signoff run signoff/sar8.toml`` printed on the comp
      - first
      - 0.0549
      - 0.1452
-     - 0.2471
-     - 0.2866
-     - 4471.99
-     - 214.47
-     - 5.849
+     - 0.2472
+     - 0.2867
+     - 4471.67
+     - 214.49
+     - 5.848
    * - typical, 1.2 V
      - last
      - 0.0549
      - 0.1450
-     - 0.2474
-     - 0.2868
-     - 4440.00
-     - 214.35
-     - 5.873
+     - 0.2475
+     - 0.2869
+     - 4439.65
+     - 214.41
+     - 5.871
    * - slow_hot, 1.08 V
      - first
      - 0.0494
      - 0.1776
-     - 0.3845
-     - 0.4235
-     - 7759.37
-     - 335.38
-     - 4.115
+     - 0.3848
+     - 0.4238
+     - 7759.29
+     - 335.35
+     - 4.113
    * - slow_hot, 1.08 V
      - last
      - 0.0494
      - 0.1772
-     - 0.3837
-     - 0.4227
-     - 7708.56
-     - 335.11
-     - 4.145
+     - 0.3840
+     - 0.4229
+     - 7708.50
+     - 335.06
+     - 4.143
    * - fast_cold, 1.32 V
      - first
      - 0.0604
      - 0.1357
      - 0.2201
      - 0.2586
-     - 2724.44
-     - 163.46
-     - 6.072
+     - 2723.99
+     - 163.24
+     - 6.074
    * - fast_cold, 1.32 V
      - last
      - 0.0604
      - 0.1359
-     - 0.2204
+     - 0.2203
      - 0.2589
-     - 2705.54
-     - 163.36
+     - 2705.06
+     - 163.16
      - 6.080
 
-``vn_rms_mv`` is 0.2868 mV at typical and 0.2589 mV at fast_cold, from the last decision, and 0.4235 mV at slow_hot, from the first. Without the latch the larger decision gives 0.1452, 0.1776 and 0.1359 mV. The latch's share is 1.6 to 2.2 times stage one's. A stage-one gain of 4.1 to 6.1 divides it more than the 2.8 to 3.7 of the previous layout, but it still makes up most of the total. The row ``comparator_noise`` is met with a margin of 2.4 times at slow_hot. On the previous layout (sizes of run ``sizing-40375872f9``) the bench, run outside ``signoff`` on that layout's extracted comparator and model headers, gave 0.3334, 0.4098 and 0.3018 mV.
+``vn_rms_mv`` is 0.2869 mV at typical and 0.2589 mV at fast_cold, from the last decision, and 0.4238 mV at slow_hot, from the first. Stage one alone gives 0.1450, 0.1776 and 0.1359 mV at the decision with the larger total. The latch's share is 1.6 to 2.2 times stage one's. A stage-one gain of 4.1 to 6.1 divides it more than the 2.8 to 3.7 of the previous layout, but it still makes up most of the total. The row ``comparator_noise`` is met with a margin of 2.4 times at slow_hot. On the previous layout (sizes of run ``sizing-40375872f9``) the bench, run outside ``signoff`` on that layout's extracted comparator and model headers, gave 0.3334, 0.4098 and 0.3018 mV.
 
-Over the 40 typical samples (``comparator_noise_mc``) the largest total is 0.3578 mV, in sample 12, whose A_1 is the least of the samples (4.791) and whose latch's share is 0.3263 mV. Stage one alone gives at most 0.1520 mV (sample 25), and A_1 lies between 4.791 and 6.376.
+Over the 40 typical samples (``comparator_noise_mc``) the largest total is 0.3497 mV, in sample 12, whose A_1 is the least of the samples (4.897) and whose latch's share is 0.3175 mV. Stage one alone gives at most 0.1520 mV (sample 25), and A_1 lies between 4.897 and 6.358.
 
-The static case gave 0.9758, 1.0042 and 0.9424 with a spread of 0.027. A run takes 26 to 27 CPU-s at each corner, the two bisections of the switching point included (``/usr/bin/time``, three corners side by side).
+The static case, run once at typical, gave 0.9893 with an expected spread of 0.0271. A run at typical without the static case takes 4.80 CPU-s, the bisection of the switching point included (``/usr/bin/time`` on ``python3 -m benches.noise`` with a sample's seed set, beside another ``signoff run``). Before each transient stopped at the decision and took steps of 10 ps, a run took 35 CPU-s (Loop bench, Cost).
 
 Hand calculation
 ~~~~~~~~~~~~~~~~

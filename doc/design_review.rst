@@ -25,8 +25,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R3
      - One deleted unit of 64 gives a DNL of 0.504 LSB without mismatch, so a catch at three corners rests on a margin of 0.004 LSB.
      - Blocks sign-off
-     - The DNL entry of ``msb_unit_deleted`` names ``spec:dnl_mc``, where mismatch adds to the systematic error. Transitions are taken noise-free from linear-analysis weights.
-     - Open: ``hearthlay:fault:msb_unit_deleted``
+     - The second entry, ``msb_unit_deleted_dnl``, names ``spec:dnl_mc``. Under the split scheme the deleted unit leaves code 127 without width, so the catch no longer rests on mismatch, and the ``loop`` bench takes the weights by transient from the extracted core (row R17). In the ``signoff run`` of commit 5c36af2 the entry fails ``dnl_mc`` in every sample, from 0.7548 to 1 LSB (Loop bench, Checks against a second method).
+     - ``signoff run`` faults ``msb_unit_deleted`` and ``msb_unit_deleted_dnl``; ``tests/test_loop_model.py::test_split_msb_unit_deleted``, ``tests/test_loop.py::test_bench_names_the_missing_code_of_a_deleted_msb_unit``
    * - R4
      - A 1.14 um square MIM has 1.2996 um2, under the 1.30 um2 of MIM.f, so every unit and dummy would fail DRC.
      - Blocks sign-off
@@ -115,8 +115,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R17
      - The DAC's weights cannot be read by a linear analysis: in .ac an inverter at its rail has no gain, and in .op released top plates float.
      - Costs rework
-     - ``benches/loop_weights.py`` samples mid-supply onto the extracted core's plates with the comparator in reset, then moves each group out of its sampling state in the direction a conversion moves it and back, one at a time, and reads each step. At typical every weight agrees with the extracted capacitance ratio within 0.48% (the devices on the plate, which the ratio leaves out, are 1.88%), and each step back cancels its step within LSB/8. One run takes about 2.5 CPU-s of ngspice at typical. The ``loop`` bench that uses it is not written yet.
-     - ``tests/test_loop_weights.py`` (one transient at typical against the DAC check); open: ``hearthlay:review:weights_by_transient``, ``hearthlay:bench:loop``
+     - ``benches/loop_weights.py`` samples mid-supply onto the extracted core's plates with the comparator in reset, then moves each group out of its sampling state in the direction a conversion moves it and back, one at a time, and reads each step. At typical every weight agrees with the extracted capacitance ratio within 0.48% (the devices on the plate, which the ratio leaves out, are 1.88%), and each step back cancels its step within LSB/8. One run takes about 2.5 CPU-s of ngspice at typical. The ``loop`` bench runs it at every corner and in every sample (Loop bench).
+     - ``tests/test_loop_weights.py`` (one transient at typical against the DAC check); ``signoff run`` rows ``sndr``, ``dnl``, ``inl`` and their ``_mc`` rows
    * - S1
      - With a 2.4 um latch tail the latch left reset 54 ps to 115 ps after ``clk`` rose, before stage one had any gain (0.57 at slow_hot and vdd/2), so the latch's noise and offset were hardly divided down at all.
      - Misses a row in use
@@ -165,8 +165,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S10
      - The comparator's switching point is large. Over the 40 typical samples the first decision's is 0.31 mV on average with a standard deviation of 11.1 mV, and reaches 30.45 mV (3.2 LSB) in sample 6 (``signoff run``, sizes of run ``sizing-dcf09c9c4d``; 6.81 mV, 24.5 mV and 57.4 mV on the previous layout). It is the same at every decision under the split scheme, so it costs no DNL, but it shifts the transfer curve. A -1 dBFS sine leaves 130 mV at each end of the input range without offset, and 100 mV at one end in sample 6.
      - Costs margin
-     - None in this landing. The ``loop`` bench will carry each sample's switching points into SNDR, DNL and INL. The shares of the input pair and the latch were not separated.
-     - ``signoff run`` (``offset`` bench, ``offset_1_mv``; Comparator, Offset across the common mode); open: ``hearthlay:review:comparator_offset``
+     - None needed. The ``loop`` bench carries each sample's switching points, found inside the extracted core, into SNDR, DNL and INL. In the ``signoff run`` of commit 5c36af2 they lie between -26.22 mV and +24.76 mV, the -1 dBFS sine keeps about 14 LSB of the range at each end, and over the 40 samples SNDR is at least 48.296 dB and DNL at most 0.2253 LSB (Loop bench, Results). The shares of the input pair and the latch were not separated.
+     - ``signoff run`` (``offset`` bench, ``offset_1_mv``; ``loop`` bench, ``offset_1_mv`` to ``offset_8_mv``); rows ``sndr_mc``, ``dnl_mc`` and ``inl_mc``
    * - S11
      - The ``noise`` bench measured a mismatch sample far from its switching point. In the first ``signoff run`` on the symmetric layout, with the transients at 1 mV either side of zero, ``comparator_noise_mc`` failed in 9 of the 40 samples, up to 3.4756 mV in sample 6. That sample's switching point is +30.45 mV, so the +1 mV transient was far from balance, and at the held point of stage two one output was already pulled down (``outp`` at 0.04 V, ``outn`` at 0.37 V). The latch's share rose to 3.47 mV, against 0.27 mV once the transients were centred.
      - Blocks sign-off
@@ -200,8 +200,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S17
      - The switching list assumes an array gain of 0.95, and the DAC alone gives 0.942 at typical (19.512 fF of top-plate parasitic on 315.11 fF of array); the core will add the comparator's inputs and the sampling switches.
      - Costs margin
-     - None. The gain sets only the common modes of the sizing and the benches, and 0.942 against 0.95 moves the eighth decision's common mode by 0.04 mV. The ``loop`` bench will take the gain from the extracted core.
-     - ``make check-dac``; open: ``hearthlay:bench:loop``
+     - None. The gain sets only the common modes of the sizing and the benches, and 0.942 against 0.95 moves the eighth decision's common mode by 0.04 mV. The ``loop`` bench takes the gain from the extracted core's weights, 0.8976 at typical, 0.9045 at slow_hot and 0.8897 at fast_cold (Loop bench, Results).
+     - ``make check-dac``; ``signoff run`` (``loop`` bench, ``gain_p`` and ``gain_n``)
    * - S18
      - The common-centroid placement balances each group's centroid but not its share of the array's edge. Of the 44 units on the edge of the 8 by 16 array, ``b3_vss`` has all 8 of its own and ``b3_vdd`` 2 of 8; an edge unit that differed from an inner one would weigh ``b3_vss`` against ``b3_vdd``.
      - Costs margin
@@ -288,12 +288,22 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The core strips the labels and pin shapes of the cells it places and labels every port in its own cell.
      - ``tests/test_core.py``; ``signoff run`` (lvs of ``sar8_core``)
    * - S35
-     - The ``loop`` bench must measure the comparator's offsets and noise inside the extracted core within about 10 CPU-s a run. A 21 ns decision transient of the extracted core at typical, from its operating point, takes 1.4 CPU-s, so the ``offset`` bench's bisection (about 34 transients of a 30 ns window) would take 30 to 47 CPU-s a run. The ``noise`` bench took 40.4 CPU-s a run at typical on the comparator alone (about 8 s of it the static check), against 5 CPU-s.
+     - The ``loop`` bench must measure the comparator's offsets and noise inside the extracted core within about 10 CPU-s a run. A 21 ns decision transient of the extracted core at typical, from its operating point, takes 1.4 CPU-s, so the ``offset`` bench's bisection (about 34 transients of a 30 ns window) would take 30 to 47 CPU-s a run. The ``noise`` bench took 35 to 40 CPU-s a run on the comparator alone, 25 CPU-minutes for its 43 runs, against 5 CPU-s a run.
      - Blocks sign-off
-     - ``benches/loop_offsets.py`` bisects in one ngspice session, stops each trial once the outputs have parted, spans 8 LSB either side on the 1/32 LSB grid, and starts the second common mode from the first one's interval. One run takes 2.8 to 3.4 CPU-s at typical, and the weights 2.5 CPU-s of ngspice. At typical without mismatch it agrees with the ``offset`` bench on the comparator alone within one 4.6 uV grid step. The noise inside the core has no method within the budget yet, and the noise bench's static check is to run once at typical (the comparator rebuild's own item).
-     - ``tests/test_loop_offsets.py``, ``tests/test_loop_weights.py``; open: ``hearthlay:bench:loop``, ``hearthlay:study:cost``
+     - ``benches/loop_offsets.py`` bisects in one ngspice session, stops each trial once the outputs have parted, spans 8 LSB either side on the 1/32 LSB grid, and starts the second common mode from the first one's interval. ``benches/loop_noise.py`` runs all four decision transients in one session at a 20 ps step and stops each once decided. The ``noise`` bench stops its transients the same way at a 10 ps step and runs its static case once, at typical without mismatch, and the ``offset`` bench stops its trials too. In the ``signoff run`` of commit 5c36af2 ``loop`` took 9.75 to 15.13 CPU-s of ngspice a run; one typical run of ``noise`` took 4.80 CPU-s and of ``offset`` 2.61 CPU-s. ``loop`` and ``noise`` take about 12.2 CPU-minutes for their 43 runs, within their 14; with ``offset`` the three take about 14.3 (Loop bench, Cost).
+     - ``tests/test_loop_offsets.py``, ``tests/test_loop_noise.py``, ``tests/test_noise.py::test_decision_transient_stops_once_decided``, ``tests/test_offset.py::test_each_trial_stops_once_decided``; open: ``hearthlay:study:cost``
    * - S36
      - Signoff's mismatch draws each device's parameters in netlist order from the run's seed, so sample k of a bench on the extracted core is another random sample of the comparator than sample k of the ``offset`` bench on the comparator alone. Sample 6 gives the comparator alone +30.52 mV and the comparator inside the core -11.74 mV.
      - Misleads a comparison
      - None needed. A sample's figures are compared only within one netlist, and the statistics agree: over the 40 samples the switching point's standard deviation is 11.03 mV inside the core against 11.05 mV alone, and the two common modes' points differ by at most 0.031 LSB.
      - ``python3 -m benches.loop_offsets`` with each of the 40 typical samples' headers of the last ``signoff run``, run once outside CI
+   * - S37
+     - Inside the core the comparator's inputs are floating plates, and the open sampling switches' leakage noise falls on them and rises toward low frequency. The ``.noise`` run of the ``loop`` bench integrates stage one's noise from DC, its density held flat below 1 kHz, while a plate gathers that noise only between the end of sampling and the decision. At slow_hot the four PMOS devices of the open switches are the largest contributors to the drains' noise at the plates, and stage one's share is 0.2218 mV inside the core against 0.1776 mV alone (``signoff run`` of commit 5c36af2).
+     - Costs margin
+     - None. The figure overstates the noise that a conversion sees, so the loop's SNDR is on the safe side: the comparator's noise in the loop is 0.4505 mV at slow_hot against 0.4238 mV alone, and SNDR 48.555 dB against 45 dB. At typical and fast_cold the totals agree within 1.2%.
+     - Loop bench, Noise inside the core against the comparator alone; ``signoff run`` (``loop`` bench, ``core_vn_stage_one_first_mv``)
+   * - S38
+     - The ``offset`` bench wrote its common modes as an ngspice vector and indexed it, and ngspice cannot index a vector of one, so a bisection at a single common mode stopped with an error. Neither scheme of the list has a single distinct common mode, but a scheme whose first and last decisions shared one would reach it through the ``noise`` bench's bisection.
+     - Costs rework
+     - The vector holds the last level once more and the loop runs over the levels given.
+     - ``tests/test_offset.py::test_one_common_mode_is_bisected_alone``

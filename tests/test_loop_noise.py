@@ -1,5 +1,4 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +9,9 @@ from benches.common import BenchError, Corner, read_table
 from sar8 import core, switching
 from sizing.adc import TYPICAL
 from sizing.spice import header
+from signoff_cell import extracted, made
 from deck_text import points, sources, statements
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 HEADER = CASES / "offset_header.sp"
 CORE = CASES / "loop_offsets_core.spice"
@@ -241,27 +240,17 @@ def test_the_switching_points_are_those_of_the_first_and_last_decisions(tmp_path
 
 # the extracted core at typical against the noise bench on the comparator alone
 
-def made(target):
-    if not (ROOT / target).is_file():
-        result = subprocess.run(["make", str(target)], cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, f"make {target} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    return ROOT / target
-
-
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory, scheme):
     netlist = made(EXTRACTED)
     made(COMPARATOR)
     folder = tmp_path_factory.mktemp("loop_noise")
-    extracted = subprocess.run(["signoff", "extract", "signoff/sar8.toml", noise.CELL, "--out",
-                                str(folder / "signoff"), "--to", str(folder / "extracted")],
-                               cwd=ROOT, capture_output=True, text=True)
-    assert extracted.returncode == 0, f"signoff extract failed:\n{extracted.stdout[-2000:]}{extracted.stderr[-2000:]}"
+    comparator = extracted(noise.CELL, folder)
     models = folder / "header.spice"
     models.write_text(header(TYPICAL))
     points = loop_offsets.measure(models, netlist, TYPICAL.vdd, folder, scheme)
     inside = loop_noise.measure(models, netlist, TYPICAL.vdd, folder, scheme, points.offsets)
-    corner = Corner(TYPICAL.vdd, models, folder / "extracted" / f"{noise.CELL}.spice", folder / "alone")
+    corner = Corner(TYPICAL.vdd, models, comparator, folder / "alone")
     levels = scheme.common_modes(TYPICAL.vdd)
     alone = noise.decide(corner, "first", levels[0], noise.balances(corner, [levels[0]])[0])
     return inside, alone

@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,9 +8,9 @@ from benches.loop_offsets import EDGE, FALL, OPEN, RISE, STEPS
 from sar8 import core, switching
 from sizing.adc import TYPICAL
 from sizing.spice import header
+from signoff_cell import extracted, made
 from deck_text import points, sources, statements
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 HEADER = CASES / "offset_header.sp"
 CORE = CASES / "loop_offsets_core.spice"
@@ -299,13 +298,6 @@ KICKBACK = 4e-6
 STEP_ERROR = 5e-6
 
 
-def made(target):
-    if not (ROOT / target).is_file():
-        result = subprocess.run(["make", str(target)], cwd=ROOT, capture_output=True, text=True)
-        assert result.returncode == 0, f"make {target} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    return ROOT / target
-
-
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory, scheme):
     """The core's switching points at typical, and the offset bench's point on the extracted comparator alone at
@@ -313,15 +305,12 @@ def typical(tmp_path_factory, scheme):
     netlist = made(EXTRACTED)
     made(COMPARATOR)
     folder = tmp_path_factory.mktemp("loop_offsets")
-    extracted = subprocess.run(["signoff", "extract", "signoff/sar8.toml", offset.CELL, "--out",
-                                str(folder / "signoff"), "--to", str(folder / "extracted")],
-                               cwd=ROOT, capture_output=True, text=True)
-    assert extracted.returncode == 0, f"signoff extract failed:\n{extracted.stdout[-2000:]}{extracted.stderr[-2000:]}"
+    comparator = extracted(offset.CELL, folder)
     models = folder / "header.spice"
     models.write_text(header(TYPICAL))
 
     measured = loop_offsets.measure(models, netlist, TYPICAL.vdd, folder, scheme, FINE_STEPS)
-    corner = Corner(TYPICAL.vdd, models, folder / "extracted" / f"{offset.CELL}.spice", folder)
+    corner = Corner(TYPICAL.vdd, models, comparator, folder)
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(offset, "STEPS", OFFSET_STEPS)
         levels, alone = offset.measure(corner, scheme)

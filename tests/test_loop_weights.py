@@ -1,6 +1,5 @@
 import copy
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,6 +11,7 @@ from benches.loop_weights import EDGE, FALL, START, WINDOW, Row
 from sar8 import cdac, core, switching
 from sizing.adc import TYPICAL
 from sizing.spice import header
+from signoff_cell import made
 from deck_text import NANO, points, sources, statements
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -284,9 +284,7 @@ def test_bench_exits_non_zero_without_signoff(monkeypatch, capsys):
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory, scheme):
     """One transient of the extracted core at typical, and the DAC check's figures of the same netlist."""
-    if not (ROOT / EXTRACTED).is_file():
-        made = subprocess.run(["make", str(EXTRACTED)], cwd=ROOT, capture_output=True, text=True)
-        assert made.returncode == 0, f"make {EXTRACTED} failed:\n{made.stdout[-2000:]}{made.stderr[-2000:]}"
+    made(EXTRACTED)
     folder = tmp_path_factory.mktemp("loop_weights")
     models = folder / "header.spice"
     models.write_text(header(TYPICAL))
