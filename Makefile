@@ -6,9 +6,9 @@ SWITCH ?= plain
 CORE := sar8_core-$(SWITCH)
 SOURCES := $(wildcard hearthlay/*.py hearthlay/checks/*.py sar8/*.py) sar8/sizes.toml sar8/switching.toml
 
-.PHONY: all layouts netlists gallery logic check-logic check-rings check-wiring check-dac check-core check-mirror test signoff studies clean sizing
+.PHONY: all layouts netlists gallery logic adc check-logic check-rings check-wiring check-dac check-core check-adc check-mirror test signoff studies clean sizing
 
-all: layouts netlists gallery logic
+all: layouts netlists gallery logic adc
 
 layouts: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(CORE).gds
 
@@ -18,7 +18,7 @@ $(BUILD)/gds/$(CORE).gds: $(SOURCES)
 $(BUILD)/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m sar8.build $* --out $(BUILD)
 
-netlists: $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/$(CORE).spice
+netlists: $(CELLS:%=$(BUILD)/netlist/%.spice) $(BUILD)/netlist/$(CORE).spice $(BUILD)/netlist/sar8_adc.spice
 
 xschem/%.sch: $(SOURCES) hearthlay/xschem.py
 	$(PYTHON) -m sar8.views write
@@ -41,6 +41,26 @@ logic: $(LOGIC)
 
 $(LOGIC): $(SOURCES)
 	$(PYTHON) -m sar8.logic --out $(BUILD)/logic --symbol --gds $@
+
+# the ADC's schematic places the loop's primitive symbol, which make logic writes
+$(BUILD)/netlist/sar8_adc.spice: $(LOGIC)
+
+# the ADC: the built core and loop placed and wired by its template
+ADC := $(BUILD)/gds/sar8_adc.gds
+
+adc: $(ADC)
+
+$(ADC): $(BUILD)/gds/$(CORE).gds $(LOGIC) $(SOURCES)
+	$(PYTHON) -m sar8.build sar8_adc --switch $(SWITCH) --out $(BUILD)
+
+ADC_EXTRACTED := $(BUILD)/adc/extracted/sar8_adc.spice
+
+$(ADC_EXTRACTED): $(ADC) signoff/sar8.toml
+	signoff extract signoff/sar8.toml sar8_adc --out $(BUILD)/adc/signoff --to $(BUILD)/adc/extracted
+
+# the core's weights and top plates again, with the loop and its wiring beside them
+check-adc: adc $(ADC_EXTRACTED)
+	$(PYTHON) -m sar8.adc check $(ADC_EXTRACTED) --weight 0.1 --pair 0.4 --hand 0.3
 
 # the loop at gate level with the kit's cell models: every code, the wake and a common rise, both lists
 check-logic:
@@ -103,7 +123,8 @@ studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/sample_gate_set
 	$(BUILD)/studies/wiring.txt $(BUILD)/studies/clock_edge.txt $(BUILD)/studies/dac_wiring.txt \
 	$(BUILD)/studies/dac_settle.txt $(BUILD)/studies/dac_drive.txt $(BUILD)/studies/mirror.txt \
 	$(BUILD)/studies/mirror_wiring.txt $(BUILD)/studies/logic_timing.txt $(BUILD)/studies/switch_resistance.txt \
-	$(BUILD)/studies/sample_wiring.txt $(BUILD)/studies/core_wiring.txt $(BUILD)/studies/core_settle.txt
+	$(BUILD)/studies/sample_wiring.txt $(BUILD)/studies/core_wiring.txt $(BUILD)/studies/core_settle.txt \
+	$(BUILD)/studies/adc_wiring.txt
 
 # needs the offset runs of a signoff run
 OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16
@@ -181,6 +202,12 @@ $(BUILD)/studies/core_wiring.txt: benches/studies/wiring.py $(CORE_EXTRACTED)
 	cat $@
 
 LOGIC_EXTRACTED := $(BUILD)/logic/extracted/sar8_logic.spice
+
+# the routed nets' wiring in the extracted ADC against the core's and the loop's own extractions
+$(BUILD)/studies/adc_wiring.txt: hearthlay/checks/wiring.py sar8/adc.py $(ADC_EXTRACTED) $(CORE_EXTRACTED) $(LOGIC_EXTRACTED)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m sar8.adc wiring $(ADC_EXTRACTED) $(CORE_EXTRACTED) $(LOGIC_EXTRACTED) > $@ || { rm -f $@; exit 1; }
+	cat $@
 
 $(LOGIC_EXTRACTED): $(LOGIC) signoff/sar8.toml
 	signoff extract signoff/sar8.toml sar8_logic --out $(BUILD)/logic/signoff --to $(BUILD)/logic/extracted

@@ -307,3 +307,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - Costs rework
      - The vector holds the last level once more and the loop runs over the levels given.
      - ``tests/test_offset.py::test_one_common_mode_is_bisected_alone``
+   * - S39
+     - The ADC's routing adds about 13 fF to each of the comparator's outputs (23.27 fF on ``outp`` and 23.77 fF on ``outn`` in the extracted ADC), while the comparator's sizing loaded each output with the loop's 5.64 fF alone. The latch's tail is current-limited, so its decision time grows with the load, and the summed decision time in the ADC will exceed the sizing's.
+     - Misses a row in use
+     - None yet. ``convert`` measures the conversion time on the extracted ADC; if ``conv_time`` misses at slow_hot, the sizing runs again with the ADC's extracted load.
+     - Top level, Wiring; open: ``sar8:spec:conv_time``, ``hearthlay:bench:convert``

@@ -55,6 +55,25 @@ class NetlistError(RuntimeError):
     pass
 
 
+class Outside:
+    """A cell that is placed by name but whose symbol and netlist come from its own generator: a primitive
+    symbol in the views' folder, never descended into, its subcircuit given to LVS by its own sign-off entry."""
+
+    def __init__(self, name, ports, kinds):
+        self.name = name
+        self.ports = list(ports)
+        self.kinds = dict(kinds)
+        if unknown := [port for port in self.ports if self.kinds.get(port) not in ("ipin", "opin", "iopin")]:
+            raise tech.RuleError(f"outside cell {name}: port {unknown[0]} has no direction among ipin, opin and iopin")
+
+    def __eq__(self, other):
+        return isinstance(other, Outside) and (self.name, self.ports, self.kinds) == (other.name, other.ports,
+                                                                                     other.kinds)
+
+    def __hash__(self):
+        return hash(self.name)
+
+
 # checks
 
 def handed(cells):
@@ -119,6 +138,8 @@ def hierarchy(cell, cells=()):
             if instance.model in SYMBOLS:
                 continue
             child = placed_cell(instance, known)
+            if isinstance(child, Outside):
+                continue
             if child.name in path:
                 raise tech.RuleError(f"cell {path[0]} places itself: {' > '.join(path + [child.name])}")
             if child.name not in found:
@@ -170,6 +191,8 @@ def pin_names(instance, cells):
 
 def directions(cell, cells=()):
     """ipin for a port on gates only, opin for one on drains without sources or bulks, iopin otherwise."""
+    if isinstance(cell, Outside):
+        return dict(cell.kinds)
     roles = {port: set() for port in cell.ports}
     for instance in cell.instances:
         for pin, net in zip(pin_names(instance, cells), instance.nets):
@@ -212,9 +235,9 @@ def pin_places(ports, kinds):
     return place, top, bottom
 
 
-def port_symbol(ports, kinds, note=NOTE):
+def port_symbol(ports, kinds, note=NOTE, primitive=False):
     """A box symbol: inputs and supplies on the left, outputs on the right, pins in port order. kinds maps each
-    port to ipin, opin or iopin."""
+    port to ipin, opin or iopin. A primitive symbol is netlisted as its instance line alone."""
     if unknown := [port for port in ports if kinds.get(port) not in ("ipin", "opin", "iopin")]:
         raise tech.RuleError(f"port {unknown[0]} has no direction among ipin, opin and iopin")
     place, top, bottom = pin_places(ports, kinds)
@@ -223,7 +246,8 @@ def port_symbol(ports, kinds, note=NOTE):
     dirs = {"ipin": "in", "opin": "out", "iopin": "inout"}
 
     version = VERSION.replace(NOTE, note)
-    lines = [version, "G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
+    lines = [version, "G {}", f"K {{type={'primitive' if primitive else 'subcircuit'}", 'format="@name @pinlist @symname"',
+             'template="name=x1"', "}",
              "V {}", "S {}", "E {}"]
     lines += [f"L 4 {-edge} {top} {edge} {top} {{}}", f"L 4 {edge} {top} {edge} {bottom} {{}}",
               f"L 4 {edge} {bottom} {-edge} {bottom} {{}}", f"L 4 {-edge} {bottom} {-edge} {top} {{}}"]
@@ -366,10 +390,15 @@ def write_all(cells, folder):
     cell is checked before any file is written.
     """
     cells = list(cells)
-    for cell in cells:
+    inside = [cell for cell in cells if not isinstance(cell, Outside)]
+    for cell in inside:
         check_cell(cell, cells)
-    written = []
     for cell in cells:
+        if isinstance(cell, Outside) and not (Path(folder) / f"{cell.name}.sym").is_file():
+            raise tech.RuleError(f"outside cell {cell.name} has no symbol {Path(folder) / f'{cell.name}.sym'}; its "
+                                 "own generator writes it")
+    written = []
+    for cell in inside:
         written += write_views(cell, folder, cells)
     for path in sorted(Path(folder).glob("*.sch")) + sorted(Path(folder).glob("*.sym")):
         if path not in written and written_here(path):

@@ -5,9 +5,11 @@ from pathlib import Path
 import klayout.db as db
 
 from hearthlay import tech
-from sar8 import cdac, comparator, core, sample
+from sar8 import adc, cdac, comparator, core, sample
 
-CELLS = {"sar8_comparator": comparator, "sar8_cdac": cdac, "sar8_sample": sample, "sar8_core": core}
+# the ADC last, since it places the built core and loop
+CELLS = {"sar8_comparator": comparator, "sar8_cdac": cdac, "sar8_sample": sample, "sar8_core": core,
+         "sar8_adc": adc}
 
 
 def write(module, sizes, gds, subckt):
@@ -28,6 +30,9 @@ def build(name, folder, sizes_path=comparator.SIZES, switch="plain"):
     if module is core:
         sizes = core.load_sizes(sizes_path, switch=switch)
         stem = f"{name}-{switch}"
+    elif module is adc:
+        sizes = adc.load_sizes(sizes_path, switch=switch, folder=folder)
+        stem = name
     else:
         sizes = module.load_sizes(sizes_path)
         stem = name
@@ -36,7 +41,7 @@ def build(name, folder, sizes_path=comparator.SIZES, switch="plain"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sar8.build")
-    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
     parser.add_argument("--out", default="build")
     parser.add_argument("--sizes", default=str(comparator.SIZES))
     parser.add_argument("--switch", default="plain", help="the core's sampling cell: plain or boot")

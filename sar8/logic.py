@@ -218,13 +218,19 @@ def spice(logic, kit=tech.KIT):
 SYMBOL = Path(__file__).resolve().parent.parent / "xschem" / f"{NAME}.sym"
 
 
+def kinds(logic):
+    found = {port: "iopin" for port in logic.supplies}
+    found.update({port: "ipin" for port in logic.inputs})
+    found.update({port: "opin" for port in logic.outputs})
+    return found
+
+
 def symbol(logic):
+    """A primitive symbol, since the loop's netlist is the structural one written here and not xschem's."""
     from hearthlay import xschem
 
-    kinds = {port: "iopin" for port in logic.supplies}
-    kinds.update({port: "ipin" for port in logic.inputs})
-    kinds.update({port: "opin" for port in logic.outputs})
-    return xschem.port_symbol(logic.ports, kinds, note="written by python3 -m sar8.logic, do not edit")
+    return xschem.port_symbol(logic.ports, kinds(logic), note="written by python3 -m sar8.logic, do not edit",
+                              primitive=True)
 
 
 def write(folder, scheme=None):

@@ -2,7 +2,13 @@ import argparse
 import sys
 
 from hearthlay import tech, xschem
-from sar8 import cdac, comparator, core, sample
+from sar8 import adc, cdac, comparator, core, logic, sample
+
+
+def logic_cell():
+    """The loop, placed by the ADC's schematic through the symbol that sar8.logic writes."""
+    built = logic.build()
+    return xschem.Outside(logic.NAME, built.ports, logic.kinds(built))
 
 
 def cells():
@@ -12,6 +18,8 @@ def cells():
         cdac.subckt(cdac.load_sizes()),
         sample.subckt(sample.load_sizes()),
         core.subckt(core.load_sizes()),
+        logic_cell(),
+        adc.subckt(adc.load_sizes()),
     ]
 
 

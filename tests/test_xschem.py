@@ -9,8 +9,9 @@ from hearthlay import netlist, tech, xschem
 from sar8 import comparator, logic, views
 
 CASES = Path(__file__).parent / "cases"
+FOLDER_FOR_NOTHING = Path("/nonexistent")
 HANDED = views.handed()
-CELLS = {cell.name: cell for cell in HANDED}
+CELLS = {cell.name: cell for cell in HANDED if not isinstance(cell, xschem.Outside)}
 
 
 def comparator_cell():
@@ -54,6 +55,38 @@ def test_logic_symbol_is_current_and_survives_a_rewrite(tmp_path):
     copy.write_text(logic.SYMBOL.read_text())
     views.write(tmp_path)
     assert copy.exists()
+
+
+def test_logic_is_placed_through_its_own_primitive_symbol():
+    assert [cell.name for cell in HANDED if isinstance(cell, xschem.Outside)] == [logic.NAME]
+    assert "K {type=primitive" in logic.SYMBOL.read_text()
+    assert not (xschem.FOLDER / f"{logic.NAME}.sch").exists()
+
+
+def test_outside_cell_without_its_symbol_is_refused(tmp_path):
+    with pytest.raises(tech.RuleError, match=f"outside cell {logic.NAME} has no symbol"):
+        views.write(tmp_path)
+
+
+def test_outside_port_without_a_direction_is_refused():
+    with pytest.raises(tech.RuleError, match="port clk has no direction"):
+        xschem.Outside("loop", ["vdd", "clk"], {"vdd": "iopin", "clk": "input"})
+
+
+def test_outside_cell_with_the_wrong_net_count_is_refused():
+    loop = xschem.Outside("loop", ["a", "y"], {"a": "ipin", "y": "opin"})
+    top = netlist.Subckt("top", ["a", "y"])
+    top.add("L", ["a"], "loop")
+    with pytest.raises(tech.RuleError, match="1 nets for loop, which has 2 ports"):
+        xschem.write_all([loop, top], FOLDER_FOR_NOTHING)
+
+
+def test_adc_netlist_places_the_loop_and_defines_the_core(tmp_path):
+    path = views.netlist("sar8_adc", tmp_path)
+    text = path.read_text().replace("\n+", " ")
+    assert re.search(rf"^XLOGIC .* {logic.NAME}$", text, re.M)
+    assert f".subckt {logic.NAME}" not in text
+    assert ".subckt sar8_core" in text
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -120,8 +153,10 @@ def test_write_removes_its_own_stale_views_only(tmp_path):
 
 
 def test_write_command_writes_every_view(tmp_path, capsys):
+    (tmp_path / logic.SYMBOL.name).write_text(logic.SYMBOL.read_text())
     assert views.main(["write", str(tmp_path)]) == 0
-    assert {path.name for path in tmp_path.iterdir()} == {f"{name}.{suffix}" for name in CELLS for suffix in ("sym", "sch")}
+    assert {path.name for path in tmp_path.iterdir()} == {f"{name}.{suffix}" for name in CELLS
+                                                          for suffix in ("sym", "sch")} | {logic.SYMBOL.name}
     assert len(capsys.readouterr().out.split()) == 2 * len(CELLS)
 
 

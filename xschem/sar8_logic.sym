@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2
 * written by python3 -m sar8.logic, do not edit
 }
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 }
