@@ -124,7 +124,16 @@ studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/sample_gate_set
 	$(BUILD)/studies/dac_settle.txt $(BUILD)/studies/dac_drive.txt $(BUILD)/studies/mirror.txt \
 	$(BUILD)/studies/mirror_wiring.txt $(BUILD)/studies/logic_timing.txt $(BUILD)/studies/switch_resistance.txt \
 	$(BUILD)/studies/sample_wiring.txt $(BUILD)/studies/core_wiring.txt $(BUILD)/studies/core_settle.txt \
-	$(BUILD)/studies/adc_wiring.txt
+	$(BUILD)/studies/adc_wiring.txt $(BUILD)/studies/steady_code.txt
+
+# needs the loop and convert runs at typical of a signoff run
+STEADY_RUNS := $(BUILD)/signoff/sar8/spec
+
+$(BUILD)/studies/steady_code.txt: benches/studies/steady_code.py benches/loop_model.py $(STEADY_RUNS)/loop/typical/command.log
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.steady_code --loop $(STEADY_RUNS)/loop/typical/command.log \
+		--convert $(STEADY_RUNS)/convert/typical/post.log --vdd 1.2 --out $(BUILD)/studies/steady_code > $@ || { rm -f $@; exit 1; }
+	cat $@
 
 # needs the offset runs of a signoff run
 OFFSET_SAMPLE := $(BUILD)/signoff/sar8/spec/offset/typical_sample_16

@@ -2,7 +2,7 @@
 
 hearthlay is a Python library of layout generators for the IHP SG13G2 process. It draws its own sg13_lv_nmos, sg13_lv_pmos, cap_cmim and tap devices with klayout.db, builds guard rings, matched pairs, routed device rows, symmetric blocks, current mirrors, common-centroid capacitor arrays in rings of dummies and inverter banks from them, and writes the xschem symbol and schematic of what it draws. No kit PCell or kit macro is placed or copied.
 
-The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The blocks drawn so far are the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair, the capacitor DAC, `sar8_cdac`, both sides' arrays of 128 unit MIMs with the bottom-plate drivers of every switched group, the plain sampling switches, `sar8_sample`, a transmission gate a side, the analog core, `sar8_core`, which places the DAC, the switches and the comparator with their wiring, and the loop logic, `sar8_logic`, from the kit's standard cells, placed in rows by the library and routed by OpenROAD.
+The library is proved on sar8, an 8-bit asynchronous SAR ADC at 1.2 V that sleeps between bursts and must convert correctly on its first sample after wake. Its specification is `signoff/sar8.limits.toml`. The blocks drawn so far are the comparator, `sar8_comparator`, a two-stage dynamic latch comparator (double tail) with an NMOS input pair, the capacitor DAC, `sar8_cdac`, both sides' arrays of 128 unit MIMs with the bottom-plate drivers of every switched group, the plain sampling switches, `sar8_sample`, a transmission gate a side, the analog core, `sar8_core`, which places the DAC, the switches and the comparator with their wiring, the loop logic, `sar8_logic`, from the kit's standard cells, placed in rows by the library and routed by OpenROAD, and the whole converter, `sar8_adc`, which places the core and the loop with their wiring.
 
 ## Setting up
 
@@ -38,7 +38,7 @@ which ends SIGNOFF PARTIAL at best, because its cells have no LEF, Liberty or Ve
 | `sar8/` | the block generators, their sizes (`sizes.toml`) and the DAC's switching scheme (`switching.toml`) |
 | `xschem/` | generated symbols and schematics, and the project's `xschemrc` |
 | `sizing/` | the sizing method |
-| `benches/` | the benches (`noise`, `offset`, and `loop` with its parts `loop_weights`, `loop_offsets`, `loop_noise` and `loop_model`), the loop logic's gate-level testbench (`logic/`), and the design review's studies |
+| `benches/` | the benches (`convert`, `noise`, `offset`, and `loop` with its parts `loop_weights`, `loop_offsets`, `loop_noise` and `loop_model`), the loop logic's gate-level testbench (`logic/`), and the design review's studies |
 | `signoff/` | the sign-off configurations (`sar8.toml`, the gallery's `library.toml`), the locked limits and the pending list |
-| `doc/` | the library, the design review, the comparator and its sizing, the capacitor DAC, the sampling switches and core, the loop logic, the top level, the loop bench, the crossings |
+| `doc/` | the library, the design review, the comparator and its sizing, the capacitor DAC, the sampling switches and core, the loop logic, the top level, the conversion bench, the loop bench, the crossings |
 | `tests/` | pytest, with `cases/`, `fixtures/` and the fault patches in `faults/` |
