@@ -55,7 +55,7 @@ $(ADC): $(BUILD)/gds/$(CORE).gds $(LOGIC) $(SOURCES)
 
 ADC_EXTRACTED := $(BUILD)/adc/extracted/sar8_adc.spice
 
-$(ADC_EXTRACTED): $(ADC) signoff/sar8.toml
+$(ADC_EXTRACTED): $(ADC) $(BUILD)/netlist/sar8_adc.spice signoff/sar8.toml
 	signoff extract signoff/sar8.toml sar8_adc --out $(BUILD)/adc/signoff --to $(BUILD)/adc/extracted
 
 # the core's weights and top plates again, with the loop and its wiring beside them
@@ -212,10 +212,14 @@ $(BUILD)/studies/core_wiring.txt: benches/studies/wiring.py $(CORE_EXTRACTED)
 
 LOGIC_EXTRACTED := $(BUILD)/logic/extracted/sar8_logic.spice
 
-# the routed nets' wiring in the extracted ADC against the core's and the loop's own extractions
-$(BUILD)/studies/adc_wiring.txt: hearthlay/checks/wiring.py sar8/adc.py $(ADC_EXTRACTED) $(CORE_EXTRACTED) $(LOGIC_EXTRACTED)
+# the routed nets' devices and wiring in the extracted ADC against the core's and the loop's own extractions
+$(BUILD)/studies/adc_wiring.txt: benches/studies/wiring.py hearthlay/checks/wiring.py sar8/adc.py $(ADC_EXTRACTED) \
+	$(CORE_EXTRACTED) $(LOGIC_EXTRACTED)
 	mkdir -p $(BUILD)/studies
-	$(PYTHON) -m sar8.adc wiring $(ADC_EXTRACTED) $(CORE_EXTRACTED) $(LOGIC_EXTRACTED) > $@ || { rm -f $@; exit 1; }
+	$(PYTHON) -m benches.studies.wiring table $(ADC_EXTRACTED) --out $(BUILD)/studies/adc_wiring \
+		> $(BUILD)/studies/adc_devices.txt || { rm -f $(BUILD)/studies/adc_devices.txt; exit 1; }
+	$(PYTHON) -m sar8.adc wiring $(ADC_EXTRACTED) $(CORE_EXTRACTED) $(LOGIC_EXTRACTED) \
+		--devices $(BUILD)/studies/adc_devices.txt > $@ || { rm -f $@; exit 1; }
 	cat $@
 
 $(LOGIC_EXTRACTED): $(LOGIC) signoff/sar8.toml

@@ -17,6 +17,10 @@ vclk clk 0 pwl(0 0 62n 0 62.1n {vdd} 112n {vdd} 112.1n 0 262n 0 262.1n {vdd} 312
 
 xadc vdd vss vinp vinn clk pd d7 d6 d5 d4 d3 d2 d1 d0 done sar8_adc
 
+* typical sample 16 stops at 118 ns with the default gmin of 1e-12 (timestep too small at the floating node
+* between two series devices of the loop). 1e-11 on every junction leaks under 0.01 LSB from a plate per conversion.
+.option gmin=1e-11
+
 * the plates hold a sample of negative full scale. Left alone, the operating point with the switches open puts them
 * wherever leakage does (topp at 0.73 V at slow_hot).
 .ic v(xadc.xcore.topp)={vdd * (1 - gain) / 2} v(xadc.xcore.topn)={vdd * (1 + gain) / 2}

@@ -61,160 +61,196 @@ Top plates
 Wiring
 ------
 
-The table gives each routed net's extracted wiring in the ADC, the part that the core and the loop carry alone, and the rest, which the routing adds. Every coupling is counted on both of its nets. The figures are from ``make studies`` (``build/studies/adc_wiring.txt``: ``python3 -m sar8.adc wiring`` on the netlist of ``make check-adc`` and on the core's and the loop's own ``signoff extract`` netlists), built from the same sources as the run above. ``benches/studies/wiring.py``, which gives the other blocks' tables their device column, holds no bias for the ADC and refuses its netlist, so the device column is left out here.
+The table gives each routed net's own device capacitance, its extracted wiring in the ADC, the part of that wiring that the core and the loop carry alone, and the rest, which the routing adds. Every coupling is counted on both of its nets. The device column is the sum, over every transistor terminal on the net in the flat extracted ADC, of the kit model's capacitance at typical, the loop's standard cells included and the overlaps counted on both their nets. The operating point is the ADC sampling mid-supply (``clk`` high, ``pd`` low, ``vinp`` and ``vinn`` at 0.6 V), in which the loop is cleared. Every ``_vss`` control is then high and every ``_vdd`` control low, and ``ck`` is low with the comparator in reset.
+
+The figures are from ``make build/studies/adc_wiring.txt``, one of the targets of ``make studies``, built from the same sources as the run above. ``python3 -m benches.studies.wiring table`` on the netlist of ``make check-adc`` gives the device figures (``build/studies/adc_devices.txt``), and ``python3 -m sar8.adc wiring --devices`` sets them beside the wiring of that netlist and of the core's and the loop's own ``signoff extract`` netlists.
+
+The kit's cells leave one state of the operating point open. With ``clk`` high the loop's arm flop (``sg13g2_dfrbpq_1``) holds whatever it took at the rising edge, and both values solve the operating point. ngspice settles on ``armed`` high, the state after a rising edge with ``pd`` low, and the testbench adds no source or nodeset to get it. ``armed`` reaches no net of the table through a device terminal, and a run with the flop's master latch held the other way by a source in a copy of the netlist gave every device figure of the table unchanged.
 
 .. list-table::
    :header-rows: 1
 
    * - net
+     - devices (fF)
      - ADC (fF)
      - core (fF)
      - loop (fF)
      - routing (fF)
    * - ``cp1_vss``
+     - 6.49
      - 18.17
      - 2.85
      - 12.92
      - 2.40
    * - ``cn1_vss``
+     - 6.49
      - 15.17
      - 2.85
      - 7.47
      - 4.85
    * - ``cp1_vdd``
+     - 7.28
      - 23.14
      - 2.69
      - 17.50
      - 2.95
    * - ``cn1_vdd``
+     - 5.89
      - 18.74
      - 2.69
      - 9.35
      - 6.69
    * - ``cp2_vss``
+     - 5.35
      - 25.61
      - 2.93
      - 18.92
      - 3.76
    * - ``cn2_vss``
+     - 5.35
      - 21.40
      - 2.93
      - 11.59
      - 6.89
    * - ``cp2_vdd``
+     - 6.27
      - 20.41
      - 2.55
      - 12.21
      - 5.64
    * - ``cn2_vdd``
+     - 4.88
      - 20.58
      - 2.55
      - 10.84
      - 7.19
    * - ``cp3_vss``
+     - 4.88
      - 15.35
      - 2.62
      - 6.63
      - 6.09
    * - ``cn3_vss``
+     - 4.88
      - 23.84
      - 2.62
      - 13.77
      - 7.44
    * - ``cp3_vdd``
+     - 5.98
      - 31.55
      - 2.64
      - 21.65
      - 7.26
    * - ``cn3_vdd``
+     - 4.59
      - 22.92
      - 2.64
      - 12.17
      - 8.11
    * - ``cp4_vss``
+     - 4.81
      - 17.77
      - 2.65
      - 6.84
      - 8.28
    * - ``cn4_vss``
+     - 4.81
      - 20.57
      - 2.65
      - 9.92
      - 8.00
    * - ``cp4_vdd``
+     - 5.98
      - 30.99
      - 2.65
      - 18.95
      - 9.39
    * - ``cn4_vdd``
+     - 4.59
      - 20.16
      - 2.65
      - 9.30
      - 8.21
    * - ``cp5_vss``
+     - 4.81
      - 23.74
      - 2.65
      - 10.30
      - 10.79
    * - ``cn5_vss``
+     - 4.81
      - 19.47
      - 2.65
      - 8.34
      - 8.48
    * - ``cp5_vdd``
+     - 5.98
      - 31.62
      - 2.65
      - 17.43
      - 11.54
    * - ``cn5_vdd``
+     - 4.59
      - 15.44
      - 2.65
      - 4.11
      - 8.68
    * - ``cp6_vss``
+     - 4.81
      - 28.50
      - 2.65
      - 13.17
      - 12.68
    * - ``cn6_vss``
+     - 4.81
      - 17.92
      - 2.65
      - 5.99
      - 9.28
    * - ``cp6_vdd``
+     - 5.98
      - 33.89
      - 2.65
      - 17.10
      - 14.15
    * - ``cn6_vdd``
+     - 4.59
      - 19.60
      - 2.65
      - 7.67
      - 9.27
    * - ``cp7_vss``
+     - 4.81
      - 19.81
      - 2.61
      - 7.44
      - 9.76
    * - ``cn7_vss``
+     - 4.81
      - 25.52
      - 2.61
      - 16.53
      - 6.38
    * - ``outp``
+     - 4.79
      - 23.27
      - 7.69
      - 2.61
      - 12.97
    * - ``outn``
+     - 4.79
      - 23.77
      - 7.72
      - 2.98
      - 13.06
    * - ``ck``
+     - 39.07
      - 51.25
      - 20.12
      - 15.06
      - 16.08
 
 The routing adds 104.7 fF to the p side's controls and 99.5 fF to the n side's, and a p-side control's share grows with its horizontal run. Most of the difference between two partners lies inside the loop, whose own extraction gives the controls 4.11 to 21.65 fF. Each output carries about 13 fF of routing, more than the core and the loop give it together. Note that the comparator's sizing has seen only the loop's 5.64 fF on each output (Comparator sizing), so the decision time in the ADC is longer than the sizing's until the sizing is run again with these figures.
+
+A p-side ``_vdd`` control carries 1.39 fF more device capacitance than its partner because it also drives the buffer that gives its bit to the code. ``ck``'s figure is for the comparator's tail off, and its four 0.45 by 10 um devices hold 277 fF at Cox W L once they turn on. By hand, ``cp4_vss`` (at vdd) carries 5.36 fF against the table's 4.81 fF, counting Cox W L at the kit's 2.24 nm oxide on its two NMOS gates that are on (0.3 and 0.74 by 0.13 um, 2.08 fF), the kit's overlap of 0.29 fF/um (PMOS) and 0.31 fF/um (NMOS) on its 8.5 um of gate and diffusion edges (2.52 fF), and its three drain junctions at zero bias (0.76 fF).

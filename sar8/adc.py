@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -400,9 +401,45 @@ def sides(scheme):
     return found
 
 
-def wiring_table(netlist, core_netlist, logic_netlist, scheme):
-    """Each routed net's extracted wiring in the ADC, in the core and the loop alone, and the rest, the routing's,
-    as an rst table."""
+def read_devices(path):
+    """{net: F} from the devices column of the table that python3 -m benches.studies.wiring prints."""
+    from hearthlay.checks import wiring
+
+    path = Path(path)
+    if not path.is_file():
+        raise wiring.CheckError(f"no device table at {path}; python3 -m benches.studies.wiring table on the "
+                                f"extracted {NAME} writes it")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.startswith("* - "):
+            rows.append([(number, stripped[4:])])
+        elif stripped.startswith("- ") and rows:
+            rows[-1].append((number, stripped[2:]))
+    header = [cell for _, cell in rows[0]] if rows else []
+    if "devices (fF)" not in header:
+        raise wiring.CheckError(f"{path}: no table with a 'devices (fF)' column")
+    column = header.index("devices (fF)")
+    found = {}
+    for cells in rows[1:]:
+        net = cells[0][1].strip("`")
+        if len(cells) != len(header):
+            raise wiring.CheckError(f"{path} line {cells[0][0]}: the row of {net} has {len(cells)} cells, not "
+                                    f"{len(header)}")
+        number, text = cells[column]
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value < 0:
+            raise wiring.CheckError(f"{path} line {number}: {text!r} on {net} is not a capacitance in fF")
+        found[net] = value * wiring.FEMTO
+    return found
+
+
+def wiring_table(netlist, core_netlist, logic_netlist, scheme, devices):
+    """Each routed net's own device capacitance, its extracted wiring in the ADC, in the core and the loop alone,
+    and the rest, the routing's, as an rst table."""
     from hearthlay.checks import wiring
 
     sums = [wiring.per_net(found) for found in (netlist, core_netlist, logic_netlist)]
@@ -410,11 +447,14 @@ def wiring_table(netlist, core_netlist, logic_netlist, scheme):
     for found, values in zip((netlist, core_netlist, logic_netlist), sums):
         if missing := [net for net in nets if net not in values]:
             raise wiring.CheckError(f"{found.path}: no net {', '.join(missing)} in {found.name}")
+    if missing := [net for net in nets if net not in devices]:
+        raise wiring.CheckError(f"the device table gives no figure for {', '.join(missing)}")
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    rows = [("net", "ADC (fF)", "core (fF)", "loop (fF)", "routing (fF)")]
+    rows = [("net", "devices (fF)", "ADC (fF)", "core (fF)", "loop (fF)", "routing (fF)")]
     for net in nets:
         whole, inside, loop = (values[net] / wiring.FEMTO for values in sums)
-        rows.append((f"``{net}``", f"{whole:.2f}", f"{inside:.2f}", f"{loop:.2f}", f"{whole - inside - loop:.2f}"))
+        rows.append((f"``{net}``", f"{devices[net] / wiring.FEMTO:.2f}", f"{whole:.2f}", f"{inside:.2f}",
+                     f"{loop:.2f}", f"{whole - inside - loop:.2f}"))
     for row in rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
@@ -431,6 +471,7 @@ def main(argv=None):
     table = commands.add_parser("wiring", help="wiring of the routed nets against the core's and the loop's own")
     for name in ("netlist", "core", "logic"):
         table.add_argument(name)
+    table.add_argument("--devices", required=True, help="benches.studies.wiring's table of the extracted ADC")
     args, rest = parser.parse_known_args(argv)
     scheme = switching.load()
     if args.command == "check":
@@ -439,7 +480,7 @@ def main(argv=None):
         parser.error(f"unrecognized arguments: {' '.join(rest)}")
     try:
         found = [wiring.read(path) for path in (args.netlist, args.core, args.logic)]
-        print(wiring_table(*found, scheme))
+        print(wiring_table(*found, scheme, read_devices(args.devices)))
     except wiring.CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from benches.studies import wiring as study
 from hearthlay import tech
 from hearthlay.checks import wiring
 from hearthlay.shapes import METALS
@@ -221,14 +222,28 @@ def routed_nets(scheme):
     return [net for pair in adc.pairs(scheme) for net in pair] + ["outp", "outn", "ck"]
 
 
+def device_table(path, rows):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - net", "     - devices (fF)", "     - wiring (fF)"]
+    for net, value in rows:
+        lines += [f"   * - ``{net}``", f"     - {value}", "     - 1.00"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def test_the_wiring_table_leaves_the_routing_what_the_cells_alone_do_not_carry(tmp_path):
     scheme = switching.load()
     nets = routed_nets(scheme)
     found = [flat_netlist(tmp_path / f"{name}.spice", name, nets, value)
              for name, value in ((adc.NAME, "10f"), (core.NAME, "2f"), (logic.NAME, "3f"))]
-    text = adc.wiring_table(*found, scheme)
-    assert "   * - ``cp1_vss``\n     - 10.00\n     - 2.00\n     - 3.00\n     - 5.00" in text
+    devices = adc.read_devices(device_table(tmp_path / "devices.txt", [(net, "4.50") for net in nets]))
+    text = adc.wiring_table(*found, scheme, devices)
+    assert "   * - ``cp1_vss``\n     - 4.50\n     - 10.00\n     - 2.00\n     - 3.00\n     - 5.00" in text
     assert text.count("   * - ``") == len(nets) == 29
+
+
+def test_the_wiring_table_takes_its_nets_from_the_study():
+    scheme = switching.load()
+    assert study.adc_nets() == tuple(routed_nets(scheme))
 
 
 def test_the_wiring_table_names_a_net_the_extraction_lacks(tmp_path):
@@ -236,5 +251,37 @@ def test_the_wiring_table_names_a_net_the_extraction_lacks(tmp_path):
     nets = routed_nets(scheme)
     whole = flat_netlist(tmp_path / "adc.spice", adc.NAME, nets, "10f")
     short = flat_netlist(tmp_path / "core.spice", core.NAME, [net for net in nets if net != "ck"], "2f")
+    devices = dict.fromkeys(nets, 1e-15)
     with pytest.raises(wiring.CheckError, match=r"core\.spice: no net ck in sar8_core"):
-        adc.wiring_table(whole, short, whole, scheme)
+        adc.wiring_table(whole, short, whole, scheme, devices)
+    del devices["ck"]
+    with pytest.raises(wiring.CheckError, match=r"the device table gives no figure for ck$"):
+        adc.wiring_table(whole, whole, whole, scheme, devices)
+
+
+def test_a_missing_device_table_is_refused(tmp_path):
+    with pytest.raises(wiring.CheckError, match=r"no device table at .*absent\.txt"):
+        adc.read_devices(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("- 4.50", "- 4.5x", r"line 8: '4\.5x' on ck is not a capacitance in fF"),
+    ("- 4.50", "- -1.00", r"line 8: '-1\.00' on ck is not a capacitance in fF"),
+    ("     - 1.00\n", "", r"line 7: the row of ck has 2 cells, not 3"),
+    ("- devices (fF)", "- devices", r"no table with a 'devices \(fF\)' column"),
+])
+def test_a_garbled_device_table_is_refused(tmp_path, old, new, message):
+    path = device_table(tmp_path / "devices.txt", [("ck", "4.50")])
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(wiring.CheckError, match=message):
+        adc.read_devices(path)
+
+
+def test_the_command_refuses_a_missing_device_table(tmp_path, capsys):
+    nets = routed_nets(switching.load())
+    paths = []
+    for name in (adc.NAME, core.NAME, logic.NAME):
+        flat_netlist(tmp_path / f"{name}.spice", name, nets, "1f")
+        paths.append(str(tmp_path / f"{name}.spice"))
+    assert adc.main(["wiring", *paths, "--devices", str(tmp_path / "absent.txt")]) == 1
+    assert "error: no device table at" in capsys.readouterr().err

@@ -406,3 +406,10 @@ def test_deck_starts_the_plates_at_the_sample_of_negative_full_scale():
     start = {plate: float(value) for plate, value in re.findall(r"v\(xadc\.xcore\.(top[pn])\)=(\S+)", text)}
     assert start == pytest.approx({"topp": points(found["vinp"])[1], "topn": points(found["vinn"])[1]})
     assert start["topp"] - start["topn"] == pytest.approx(-VDD * GAIN)
+
+
+def test_deck_gmin_moves_a_held_plate_by_under_a_hundredth_of_an_lsb():
+    gmin, = re.findall(r"(?m)^\.option gmin=(\S+)$", DECK.read_text())
+    junctions, longest, plate = 4, 300e-9, 315e-15
+    drift = junctions * float(gmin) * VDD * longest / plate
+    assert drift < 0.01 * VDD * GAIN / 128

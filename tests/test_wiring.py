@@ -7,6 +7,7 @@ from benches.common import BenchError
 from benches.studies import wiring as study
 from hearthlay import tech
 from hearthlay.checks import wiring
+from sar8 import adc
 
 CASES = Path(__file__).parent / "cases"
 FEMTO = 1e-15
@@ -151,3 +152,21 @@ def test_drain_junction_at_zero_bias_matches_the_kit(tmp_path):
     netlist = wiring.read(CASES / "wiring_junction.spice")
     measured = study.measure(netlist, ["outp"], tmp_path / "op")["outp"] / FEMTO
     assert measured == pytest.approx(hand, rel=0.1)
+
+
+# the ADC's bias
+
+def test_adc_bias_refuses_a_netlist_without_one_of_its_ports(tmp_path):
+    ports = [port for port in adc.PORTS if port != "pd"]
+    path = tmp_path / "sar8_adc.spice"
+    path.write_text(f".subckt sar8_adc {' '.join(ports)}\nX1 cp1_vss clk vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                    "Cw1 cp1_vss vss 1f\n.ends\n")
+    netlist = wiring.read(path)
+    with pytest.raises(BenchError, match=r"sar8_adc\.spice: sar8_adc has no port pd$"):
+        study.deck(netlist, study.devices_of(netlist), 1.2)
+
+
+def test_adc_bias_drives_every_input_and_leaves_the_outputs():
+    sources = study.adc_bias(1.2)
+    assert set(sources) == set(adc.PORTS) - set(adc.CODE) - {"done"}
+    assert (sources["clk"], sources["pd"], sources["vinp"], sources["vinn"]) == (1.2, 0.0, 0.6, 0.6)

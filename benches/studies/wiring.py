@@ -89,10 +89,21 @@ def core_nets():
     return ("topp", "topn", "vinp", "vinn", "clk", "pd", "ck", "outp", "outn")
 
 
+def adc_bias(vdd):
+    """The ADC sampling mid-supply: clk high clears the loop, so ck is low and the comparator in reset."""
+    return {"vdd": vdd, "vss": 0.0, "clk": vdd, "pd": 0.0, "vinp": vdd / 2, "vinn": vdd / 2}
+
+
+def adc_nets():
+    from sar8 import adc, switching
+
+    return tuple([net for pair in adc.pairs(switching.load()) for net in pair] + ["outp", "outn", "ck"])
+
+
 # cell: (bias, nets of its table)
 CELLS = {"sar8_comparator": (bias, lambda: NETS), "sar8_cdac": (dac_bias, dac_nets),
          "sar8_sample": (sample_bias, sample_nets), "sar8_core": (core_bias, core_nets),
-         "lib_mirror_typical": (mirror_bias, lambda: ("g", "d1", "s"))}
+         "sar8_adc": (adc_bias, adc_nets), "lib_mirror_typical": (mirror_bias, lambda: ("g", "d1", "s"))}
 
 
 def devices_of(netlist):
