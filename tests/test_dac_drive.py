@@ -58,5 +58,5 @@ def test_mims_count_on_both_plates_by_the_model():
 
 def test_dac_table_needs_a_known_cell(tmp_path):
     netlist = check_wiring.read(CASES / "dac_groups.spice")
-    with pytest.raises(BenchError, match=r"knows the bias of sar8_comparator, sar8_cdac, sar8_sample, sar8_core, lib_mirror_typical, not of dac"):
+    with pytest.raises(BenchError, match=r"knows the bias of sar8_comparator, sar8_cdac, sar8_sample, sar8_core, sar8_adc, lib_mirror_typical, not of dac"):
         wiring.cell_of(netlist)
