@@ -112,6 +112,24 @@ def read_table(path, names):
 
 # the extracted core
 
+# waveforms
+
+def crossings(time, values, level, rising):
+    """Times at which values pass level in the given sense, by linear interpolation."""
+    below = values < level
+    if rising:
+        found = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        found = np.nonzero(~below[:-1] & below[1:])[0]
+    start, end = values[found], values[found + 1]
+    return time[found] + (level - start) / (end - start) * (time[found + 1] - time[found])
+
+
+def first_after(times, moment):
+    later = times[times > moment]
+    return float(later[0]) if later.size else None
+
+
 def check_core_netlist(path, scheme):
     """The netlist's one subcircuit must be sar8_core with the scheme's ports and both top plates."""
     from hearthlay.checks import wiring

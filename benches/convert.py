@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.common import BenchError, read_table
+from benches.common import BenchError, crossings, first_after, read_table
 from sar8 import logic, switching
 
 BITS = logic.BITS
@@ -42,22 +42,6 @@ class Edges:
 
 
 # waveforms
-
-def crossings(time, values, level, rising):
-    """Times at which values pass level in the given sense, by linear interpolation."""
-    below = values < level
-    if rising:
-        found = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        found = np.nonzero(~below[:-1] & below[1:])[0]
-    start, end = values[found], values[found + 1]
-    return time[found] + (level - start) / (end - start) * (time[found + 1] - time[found])
-
-
-def first_after(times, moment):
-    later = times[times > moment]
-    return float(later[0]) if later.size else None
-
 
 def at(time, values, moment):
     return float(np.interp(moment, time, values))

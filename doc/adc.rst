@@ -49,7 +49,7 @@ Each control leaves its driver input on Metal2 straight down to its track, runs 
 Sign-off
 --------
 
-The ADC is 102.38 by 138.15 um, 14144 um2 (figure ``sar8_adc.area_um2`` of ``signoff run signoff/sar8.toml --only drc,lvs,pex`` on commit a4676153f799b69e234d8370877b675d639edb90, with the working-tree changes of ``sar8_adc``). In that run drc, lvs and pex pass on ``sar8_adc`` and on every other drawn cell. LVS matches 710 devices and 15 ports, the core's 114 devices and the loop's 596, and the extraction holds 1961 fF of wiring.
+The ADC is 102.38 by 138.15 um, 14144 um2 (figure ``sar8_adc.area_um2`` of the ``signoff run`` of commit cc36de0 in ``.ci/run``). In that run drc, lvs and pex pass on ``sar8_adc`` and on every other drawn cell. netgen matches 724 devices on each side, after it merges parallel devices, and the 15 ports, and the extraction holds 1961 fF of wiring. The area meets the stretch row ``area`` (50000 um2).
 
 The schematic is ``xschem/sar8_adc.sch``, written by ``python3 -m sar8.views write`` from the ADC's subcircuit, and LVS compares the layout with xschem's netlist of it, ``build/netlist/sar8_adc.spice``. It places the core's symbol, whose schematics go down to the kit's devices, and the loop's symbol. The loop's netlist is the structural one of kit cells that ``sar8.logic`` writes, not xschem's, so its symbol is a primitive: xschem writes its instance line and no subcircuit for it, and signoff takes the loop's subcircuit from ``sar8_logic``'s own entry (``build/logic/sar8_logic.spice``) and its cells from the kit, as it does when it checks the loop alone. The loop is compared device by device and never as a black box.
 

@@ -70,7 +70,7 @@ The post script exits with an error, printing no figure, if ``convert.txt`` is m
 Time step
 ---------
 
-The comparator's decisions of small residues move with the simulator's step. With steps of up to 1 ns the conversion at typical read code 156 in 38.5 ns, and with 500 ps it read 145, where a run at 20 ps reads 149 in 66.5 ns. The deck uses the trapezoidal rule with steps of at most 150 ps, which gives the codes of the 20 ps runs at the three corners. The table compares the two on the stitched netlist of the Results below. The 20 ps rows are the deck with only its step changed, run outside ``signoff`` with the model header and netlist that ``signoff`` writes, and the 150 ps rows are ``signoff sim``'s.
+The comparator's decisions of small residues move with the simulator's step. With steps of up to 1 ns the conversion at typical read code 156 in 38.5 ns, and with 500 ps it read 145, where a run at 20 ps reads 149 in 66.5 ns. The deck uses the trapezoidal rule with steps of at most 150 ps, which gives the codes of the 20 ps runs at the three corners. The table compares the two on the stitched netlist of Routing below. The 20 ps rows are the deck with only its step changed, run outside ``signoff`` with the model header and netlist that ``signoff`` writes, and the 150 ps rows are ``signoff sim``'s.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +122,63 @@ At 150 ps every figure lies above the 20 ps one, by at most 1.9 ns (2.9%) in ``t
 
 Other settings were tried at typical before the plates were given their initial condition, which moves the figures at 150 ps by at most 0.42 ns and 0.1 uA. Steps of at most 100 and 200 ps gave errors of the same size as 150 ps, at 90 and 60 CPU-s a run. The Gear rule at 100 ps came within 0.5 ns and 0.7 uA of the 20 ps run, at 131 CPU-s over a longer run. Steps of up to 1 ns left the first conversion's last decision unresolved under the Gear rule with ``trtol=1``, and read code 150 under the trapezoidal rule with ``chgtol=1e-16``. With ``klu`` ngspice found no operating point.
 
+The deck sets ``gmin`` to 1e-11 S, ten times ngspice's default. With the default, typical sample 16 of a ``signoff run`` stopped at 118.03 ns, in the first conversion, with a timestep too small at ``xlogic_xhold_gatep4_net1``, the node between the two series NMOS devices of one of the loop's hold gates, which floats while both are off. The same deck with ``gmin`` at 1e-11 runs through, as it does with ``rshunt`` at 1e15 Ohm, and both give that sample the same figures (71.789 ns, 66.799 uA, 181.565 ns, code 149). At typical without mismatch the figures are those of the default to the last digit printed. Four switch junctions on a held plate at the full supply leak 48 pA through 1e-11 S each way at most, which moves a 315 fF plate by 0.005 LSB over 300 ns. With six other runs beside it, the typical run took 91.9 CPU-s with ``gmin`` at 1e-11 and 96.2 CPU-s with the default. The Gear rule (``maxord=2``) and a damped trapezoidal rule (``xmu=0.4``) at 150 ps also ran the sample through, in 111.5 and 97.2 CPU-s with two other runs beside each, and ``xmu=0.45`` stopped the typical run at 154 ns.
+
 Results
 -------
 
-The figures below are from ``signoff sim`` with the bench entered in a copy of ``signoff/sar8.toml`` outside the repository, at each corner without mismatch, on commit 45cf5be with this bench's files added. The drawn ADC is that commit's ``sar8_adc``, extracted by ``signoff``. The stitched netlist holds the extracted ``sar8_core`` and ``sar8_logic`` of ``signoff extract`` on the same commit in a hand-written ``sar8_adc`` subcircuit with the ADC's ports and nets, without the ADC's routing. It was entered as the ADC's schematic in the copy, so ``signoff`` simulated it as it stands.
+The figures are from the ``signoff run`` of commit cc36de0 in ``.ci/run``, on the drawn ``sar8_adc`` extracted by ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``t_conv_ns``
+     - ``idd_avg_ua``
+     - ``t_wake_ns``
+     - ``wake_code_error_lsb``
+     - Code
+     - ``topp_error_lsb``
+     - ``topn_error_lsb``
+   * - typical
+     - 71.275
+     - 66.384
+     - 181.948
+     - 0
+     - 149
+     - -0.1068
+     - -0.0094
+   * - slow_hot
+     - 116.483
+     - 59.198
+     - 227.144
+     - 0
+     - 151
+     - -0.1478
+     - -0.0218
+   * - fast_cold
+     - 45.383
+     - 76.578
+     - 155.927
+     - 0
+     - 147
+     - -0.0772
+     - -0.0036
+   * - 40 typical samples
+     - 70.340 to 72.138 (sample 23)
+     - 65.952 to 66.806 (sample 36)
+     - 181.006 to 182.807 (sample 23)
+     - 0
+     - 146 to 153
+     - -0.1123 to -0.1041
+     - -0.0127 to -0.0085
+
+``conv_time``, ``wake_time`` and ``wake_code`` are met at the three corners and in every sample, with the conversion 33.5 ns under its 150 ns at slow_hot and the wake 72.9 ns under its 300 ns. ``supply_current`` is missed at typical, at fast_cold and in every sample against 60 uA. The comparator's own 31.4 uA and the loop's 27 uA at typical are the misses already listed for those blocks (Comparator sizing, Clock load, and Loop logic, Timing). The first code equals the steady code everywhere, and ``ck`` and ``done`` stay low until the wake sample ends. The steady codes follow the full scale, which grows with vdd.
+
+Routing
+-------
+
+The table compares the drawn ADC with a stitched netlist. Its figures are from ``signoff sim`` with the bench entered in a copy of ``signoff/sar8.toml`` outside the repository, at each corner without mismatch, on commit 45cf5be with this bench's files added. The drawn ADC is that commit's ``sar8_adc``, extracted by ``signoff``. The stitched netlist holds the extracted ``sar8_core`` and ``sar8_logic`` of ``signoff extract`` on the same commit in a hand-written ``sar8_adc`` subcircuit with the ADC's ports and nets, without the ADC's routing. It was entered as the ADC's schematic in the copy, so ``signoff`` simulated it as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -194,14 +247,66 @@ The figures below are from ``signoff sim`` with the bench entered in a copy of `
      - -0.0103
      - 0.0007
 
-On the drawn ADC ``conv_time``, ``wake_time`` and ``wake_code`` are met at the three corners, and ``supply_current`` is missed at typical (66.4 uA) and fast_cold (76.6 uA) against 60 uA. The comparator's own 31.4 uA and the loop's 27 uA at typical are the misses already listed for those blocks (Comparator sizing, Clock load, and Loop logic, Timing). The first code equals the steady code at every corner, and ``ck`` and ``done`` stay low until the wake sample ends. The ADC's routing slows the conversion by 1.7 to 5.2 ns against the stitched netlist, as the heavier load on the comparator's outputs leads one to expect (Design review, S39), and adds 2.2 to 3.4 uA. The p plate's larger error on the drawn ADC comes from ``clk`` and ``pd``, which pass under the p side's riser (Top level, Top plates), and it stays within a third of the LSB/2 allowed.
+The ADC's routing slows the conversion by 1.7 to 5.2 ns against the stitched netlist, as the heavier load on the comparator's outputs leads one to expect (Design review, S39), and adds 2.2 to 3.4 uA. The p plate's larger error on the drawn ADC comes from ``clk`` and ``pd``, which pass under the p side's riser (Top level, Top plates), and it stays within a third of the LSB/2 allowed.
 
-The steady codes follow the full scale, which grows with vdd. Three mismatch samples at typical (``signoff sim`` with ``--samples 3``, the same copy and commit, drawn ADC) gave ``t_conv_ns`` from 70.340 to 71.313 ns, ``idd_avg_ua`` from 66.244 to 66.498 uA, ``t_wake_ns`` from 181.006 to 181.970 ns and steady codes from 146 to 150, with the first code equal to the steady code in each. The 40 samples of the ``_mc`` rows have not been run, nor has the fault ``tail_quarter``.
+Steady code
+-----------
+
+``make studies`` compares the steady code of the typical run with the code that the ``loop`` bench's model gives for the same input, from the weights and switching points that ``loop`` measured on the extracted core in the same ``signoff run`` (``benches/studies/steady_code.py``, ``build/studies/steady_code.txt``). The model converts the slowest input, 177.7148 mV, without noise. On the run of commit cc36de0 both codes are 149, where the check allows 1 LSB. The model does not see the ADC's routing, which the bench's netlist holds.
+
+Quarter tail
+------------
+
+The ``tail_quarter`` fault cuts the comparator's tail to one of its four fingers, and its entry requires ``conv_time`` to fail at slow_hot. The fault is not caught. In the ``signoff run`` of commit cc36de0 the bench gives these figures under the fault:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``t_conv_ns``, fault
+     - ``t_conv_ns``, design
+     - ``idd_avg_ua``, fault
+     - ``idd_avg_ua``, design
+   * - typical
+     - 73.534
+     - 71.275
+     - 61.316
+     - 66.384
+   * - slow_hot
+     - 121.832
+     - 116.483
+     - 55.755
+     - 59.198
+   * - fast_cold
+     - 46.254
+     - 45.383
+     - 69.933
+     - 76.578
+
+The comparator's quarter-tail study predicted 89.298 ns at slow_hot, 1.34 times slower decisions and 60.7 ns of margin (Comparator sizing, Quarter tail). The bench gives 121.832 ns and 28.2 ns of margin. Most of the 32.5 ns by which it exceeds the study is the loop. The study adds the shortest loop of cell delays, 9.9 ns, and the loop as drawn takes 40.4 ns of Tf and Tr over the eight bits into the comparator's clock load (Loop logic, Timing). The fault itself costs 5.35 ns, not the study's 20 ns. The waveforms of the two slow_hot runs show why (``ck`` through vdd/2 in the second conversion):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at slow_hot
+     - Design
+     - Fault
+   * - ``ck`` high, summed over the eight decisions
+     - 80.20 ns
+     - 93.90 ns
+   * - ``ck`` low, summed between decisions
+     - 35.85 ns
+     - 27.51 ns
+   * - ``ck`` rise, 10 to 90%
+     - 0.897 ns
+     - 0.461 ns
+
+The decisions take 1.17 times as long, not 1.34, and the time between them falls by 8.34 ns. The tail's gate is most of the clock's load (Comparator sizing, Clock load), so with one finger the loop's buffer raises ``ck`` in half the time, and the time between decisions, which that buffer and the comparator's reset set, is shorter. The design is not weakened to catch the fault, which stays open in ``signoff/pending``. Under the fault the supply current falls by 5.07 uA at typical, against the 6.60 uA that three of the four fingers' gates draw at typical (three quarters of 8.80 uA).
 
 Cost
 ----
 
-ngspice alone took 65.4 CPU-s at typical and 65.6 CPU-s at slow_hot on the drawn ADC, and 71.8 and 75.7 CPU-s on the stitched netlist (``/usr/bin/time``, user and system, the four runs side by side on 8 cores with little else running). A whole ``signoff sim`` of the bench on the drawn ADC, with the extraction and the post script, took 71.3 CPU-s at typical and 77.2 CPU-s at slow_hot, the two side by side. A run therefore stays within the 80 CPU-s budgeted for it at typical, and the bench's 46 runs (three corners, 40 samples and three for ``tail_quarter``) take about 55 CPU-minutes against the 61 budgeted. The stop after the measured period matters here: with steps of at most 100 ps a typical run took 89.8 CPU-s with it and 107.0 CPU-s to a fixed 562.5 ns.
+A run takes about 69 CPU-s over the typical run and its 40 samples, and 59.99 to 73.59 CPU-s alone at the three corners, against the 80 CPU-s budgeted for it. The bench's 46 runs with those of ``tail_quarter`` take about 53 CPU-minutes against 61 (Cost). Before ``gmin`` was set, ngspice alone took 65.4 CPU-s at typical on the drawn ADC and 71.8 CPU-s on the stitched netlist. The stop after the measured period matters here: with steps of at most 100 ps a typical run took 89.8 CPU-s with it and 107.0 CPU-s to a fixed 562.5 ns.
 
 Tests
 -----

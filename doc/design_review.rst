@@ -15,13 +15,13 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R1
      - A ``convert`` run that held 21 conversions (three, plus three bisections of six transitions) would need 900 to 1,150 CPU-minutes, against 60 minutes of CI.
      - Blocks sign-off
-     - ``convert`` makes three conversions. Carry transitions move to ``carry`` on ``sar8_core`` with forced bit sequences and to ``carry_adc`` at three corners. The budget is kept in CPU-minutes for 2 cores.
-     - Open: ``hearthlay:bench:convert``, ``hearthlay:study:cost``
+     - ``convert`` makes two conversions over about 460 ns, and stops once the second has raised ``done`` after the measured period. Carry transitions move to ``carry`` on ``sar8_core`` with forced bit sequences and to ``carry_adc`` at three corners. The budget is kept in CPU-minutes for 2 cores. A ``convert`` run takes about 70 CPU-s against its 80 (Cost).
+     - Cost; open: ``hearthlay:bench:carry``, ``hearthlay:bench:carry_adc``
    * - R2
      - At 5 MS/s the next rising ``clk`` starts a sample 150 ns after the falling edge, so a slow conversion never raises ``done``. The measure fails and the run is void, which counts as a crash and not as a catch.
      - Blocks sign-off
-     - ``t_conv_ns`` is taken from a conversion with ``clk`` held low for 500 ns. The 5 MS/s frame stays for the supply current and the steady code.
-     - Open: ``hearthlay:bench:convert``, ``hearthlay:fault:tail_quarter``
+     - ``t_conv_ns`` is taken from the second conversion, after which ``clk`` stays low. The run stops at the first step after 462.5 ns at which ``done`` is high, and otherwise runs on to 612.5 ns, so a conversion of up to 300 ns gives its own time. The supply current is averaged over the 200 ns from the second sample, and a conversion cut short leaves it printed (Conversion bench, Figures).
+     - ``tests/test_convert.py::test_a_second_conversion_cut_short_leaves_the_current``; ``signoff run`` rows ``conv_time`` and ``conv_time_mc``; fault ``tail_quarter`` (open: ``sar8:faults:tail_quarter``)
    * - R3
      - One deleted unit of 64 gives a DNL of 0.504 LSB without mismatch, so a catch at three corners rests on a margin of 0.004 LSB.
      - Blocks sign-off
@@ -40,8 +40,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R6
      - ``pd`` falling 149 ns before a rising ``clk`` gives a wake of 304 ns, and the bench tested only the best phase.
      - Misses a row in use
-     - The ``pd`` window is 20 ns to 60 ns before the rising edge. The bench wakes at the early end, which is the longest wake, and a sweep of the phase over a whole period runs outside CI.
-     - Open: ``hearthlay:bench:convert``, ``hearthlay:study:pd_phase``
+     - The ``pd`` window is 20 ns to 60 ns before the rising edge. The bench wakes at the early end, which is the longest wake, and a sweep of the phase over a whole period runs outside CI. In the ``signoff run`` of commit cc36de0 the wake takes at most 227.14 ns at slow_hot and 182.81 ns over the 40 typical samples, against 300 ns.
+     - ``signoff run`` rows ``wake_time`` and ``wake_time_mc``; open: ``hearthlay:study:pd_phase``
    * - R7
      - With one variant run in CI, the ``bootstrap`` deck measured the transmission gate and the bootstrapped layout had no DRC or LVS.
      - False stretch rows
@@ -55,18 +55,18 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R9
      - 45 uA at 1.2 V and 5 MS/s is 10.8 pJ a conversion, not the 6.5 pJ of the power basis.
      - Costs rework
-     - The budget is 10.8 pJ and the estimate 6.5 pJ (27 uA).
-     - Open: ``sar8:spec:supply_current``, ``sar8:spec:supply_current_mc``
+     - The budget is 10.8 pJ and the estimate 6.5 pJ (27 uA). The extracted ADC draws 66.38 uA at typical, 59.20 uA at slow_hot and 76.58 uA at fast_cold, and up to 66.81 uA over the 40 typical samples (the ``signoff run`` of commit cc36de0), so the rows miss. The comparator's 31.44 uA and the loop's 27 uA at typical are each over their shares (row S5, and Loop logic, Timing).
+     - ``signoff run`` rows ``supply_current`` and ``supply_current_mc``; open: ``sar8:spec:supply_current``, ``sar8:spec:supply_current_mc``, ``hearthlay:power:comparator``, ``hearthlay:power:logic``
    * - C1
      - No bench makes the sampling switch settle from a different voltage. ``convert`` starts with the top plates already near the test input, so a switch that is too slow passes ``wake_code``. At ss, -40 C and 1.08 V the plain gate (1/0.13 um and 2/0.13 um) has 122 kOhm at vdd/2, and with 250 fF a side the top plates are still 3.2 LSB apart (differential) after 50 ns when they start from opposite full scale. The case held, with a smaller error than the 24 LSB of a small-signal estimate, because the gate is far stronger over most of the step.
      - Misses a row at a crossing
-     - ``convert`` will hold the inputs at opposite full scale until ``pd`` falls, then apply the test input, and require the top plates to be within LSB/2 of it when sampling ends. It runs at the crossings too.
-     - ``make studies`` (``benches/studies/plain_gate_settle.sp``; on the extracted core ``benches/studies/core_settle.py``, -4.6787 LSB at ss, -40 C, 1.08 V and +0.0654 LSB at slow_hot at the slowest input, row R5); the bench rule is open as ``hearthlay:review:settle_from_full_scale``
+     - ``convert`` holds the inputs at opposite full scale until ``pd`` falls, then applies the test input, and leaves the wake figures out unless each top plate lies within LSB/2 of its input when the wake sample ends. In the ``signoff run`` of commit cc36de0 the plates end within 0.15 LSB at the three corners. The bench has not run at the crossings, where the plain gate misses (row R5).
+     - ``make studies`` (``benches/studies/plain_gate_settle.sp``; on the extracted core ``benches/studies/core_settle.py``, -4.6787 LSB at ss, -40 C, 1.08 V and +0.0654 LSB at slow_hot at the slowest input, row R5); ``tests/test_convert.py::test_a_plate_just_outside_half_an_lsb_fails_the_wake``; open: ``hearthlay:review:settle_from_full_scale``
    * - C2
      - Releasing ``pd`` while ``clk`` is low leaves the loop in the same state as just after a falling edge of ``clk``, so it can start a conversion of whatever the plates hold and raise ``done`` with a meaningless code before the first sample.
      - Misses a row in use
-     - After ``pd`` falls the loop stays idle, with ``done`` low, until ``clk`` has risen and fallen. ``convert`` will fail if ``done`` or the comparator clock rises before then.
-     - Not built yet: ``hearthlay:review:no_start_before_clk``
+     - After ``pd`` falls the loop stays idle, with ``done`` low, until ``clk`` has risen and fallen. ``convert`` leaves the wake figures out, so that their rows fail, if ``done`` or the comparator clock rises before then.
+     - ``tests/test_convert.py::test_a_rise_before_clk_has_risen_and_fallen_fails_the_wake``; ``signoff run`` rows ``wake_time`` and ``wake_code`` with their ``_mc`` rows; ``make check-logic``
    * - C3
      - Comparator noise taken at one common mode. Monotonic switching raises the common mode from vdd/2 at the first decision to nearly vdd at the eighth, where the input pair leaves saturation sooner, and the latch's own noise is left out.
      - Misses a row in use
@@ -75,8 +75,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - C4
      - The cost table's rows add up to 70 + 12 + 14 + 14 + 25 = 135 CPU-minutes, which is 67.5 minutes on 2 cores even with perfect sharing, over the 60 minutes of CI.
      - Blocks sign-off
-     - ``convert`` will merge its second and third conversions. With ``clk`` held low it reads ``t_conv_ns``, the steady code and the supply current over the first 200 ns, which brings the total to about 111 CPU-minutes.
-     - Not built yet: ``hearthlay:review:convert_two_conversions``, ``hearthlay:study:cost``
+     - ``convert`` merges its second and third conversions. With ``clk`` held low it reads ``t_conv_ns``, the steady code and the supply current over the first 200 ns. The measured costs are in Cost.
+     - Cost; ``tests/test_convert.py::test_deck_runs_through_the_measured_period_and_writes_the_table``
    * - R10
      - The tail search never acted. At a length of 0.5 um the smallest tail (0.6 um) summed 3.6 ns at the slowest input against 60 ns at slow_hot, so the search ended at its lower bound, stage one's gain at the latch's release stayed 1.7 to 2.6, and ``tail_quarter`` could not fail 150 ns.
      - Blocks sign-off
@@ -110,8 +110,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - R16
      - The cold crossing sets the tail, so the fault's catch is thin: with ss at -40 C 1.13 times slower, a quarter tail would give about 140 ns, plus a shortest loop of 19 ns, a 6% catch.
      - Costs rework
-     - slow_hot binds in the extracted comparator (ss_cold sums 40.525 ns with the kept tail). The ``tail_quarter`` study adds the shortest loop of measured cell delays at slow_hot to the quarter tail's decisions: 80.011 ns and 10.109 ns, 90.120 ns in all, 39.9% under 150 ns. The quarter tail is only 1.34 times slower, so the conversion-time row does not catch the fault. The design is not weakened to catch it; the fault stays open with that figure, and the three-budget study shows how alpha_cmp moves it.
-     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail, run ``sizing-dcf09c9c4d``); ``tests/test_quarter.py``; open: ``hearthlay:fault:tail_quarter``, ``hearthlay:study:sizing_budgets``
+     - slow_hot binds in the extracted comparator (ss_cold sums 40.525 ns with the kept tail). The ``tail_quarter`` study adds the shortest loop of measured cell delays at slow_hot to the quarter tail's decisions: 80.011 ns and 10.109 ns, 90.120 ns in all, 39.9% under 150 ns. The quarter tail is only 1.34 times slower, so the conversion-time row does not catch the fault. On the extracted ADC ``convert`` gives 121.83 ns at slow_hot under the fault against 116.48 ns without it (the ``signoff run`` of commit cc36de0), 28.17 ns under the limit. The comparator's clock is high 93.90 ns in all against 80.20 ns, so the decisions slow by 1.17 times, less than the study's 1.34 because the clock now rises into one finger's gate in 0.461 ns (10 to 90%) against 0.897 ns. The same lighter load shortens the clock's low time between decisions from 35.85 to 27.51 ns, which takes back 8.34 ns of the 13.70 ns. The design is not weakened to catch the fault; it stays open with that figure, and the three-budget study shows how alpha_cmp moves it.
+     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail, run ``sizing-dcf09c9c4d``); ``tests/test_quarter.py``; ``signoff run`` fault ``tail_quarter``; open: ``sar8:faults:tail_quarter``, ``hearthlay:study:sizing_budgets``
    * - R17
      - The DAC's weights cannot be read by a linear analysis: in .ac an inverter at its rail has no gain, and in .op released top plates float.
      - Costs rework
@@ -140,7 +140,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S5
      - The comparator draws 31.55 uA at typical, 28.15 uA at slow_hot and 35.50 uA at fast_cold at 5 MS/s (run ``sizing-dcf09c9c4d``), against its 10 uA share of the power budget. The tail's gate is 8.80 uA of it at typical. Most of the rest is supply charge while clk is high: stage two's reset switches hold outp and outn low until stage one has fallen, while the latch's tail and PMOS already pull them up, and the long tail makes that fall slow.
      - Misses a row in use
-     - None yet. The supply-current rows are measured by ``convert``, which is not built; the comparator's share is open until its charge per decision is cut.
+     - None yet. ``convert`` measures 66.38 uA for the whole ADC at typical (the ``signoff run`` of commit cc36de0), over the 60 uA of ``supply_current``. The comparator's share is open until its charge per decision is cut.
      - ``make sizing`` (``doc/sizing.rst``, section Clock load, run ``sizing-dcf09c9c4d``); open: ``hearthlay:power:comparator``
    * - S6
      - At a short tail the extracted comparator decides the wrong way. With the smallest width at 0.5 um (slow_hot and ss_cold) and at 1 um (ss_cold), at the second decision's common mode (0.81 V) the decision does not change sides between -67.5 and +67.5 mV, so its offset there is larger than vdd/16.
@@ -291,7 +291,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The ``loop`` bench must measure the comparator's offsets and noise inside the extracted core within about 10 CPU-s a run. A 21 ns decision transient of the extracted core at typical, from its operating point, takes 1.4 CPU-s, so the ``offset`` bench's bisection (about 34 transients of a 30 ns window) would take 30 to 47 CPU-s a run. The ``noise`` bench took 35 to 40 CPU-s a run on the comparator alone, 25 CPU-minutes for its 43 runs, against 5 CPU-s a run.
      - Blocks sign-off
      - ``benches/loop_offsets.py`` bisects in one ngspice session, stops each trial once the outputs have parted, spans 8 LSB either side on the 1/32 LSB grid, and starts the second common mode from the first one's interval. ``benches/loop_noise.py`` runs all four decision transients in one session at a 20 ps step and stops each once decided. The ``noise`` bench stops its transients the same way at a 10 ps step and runs its static case once, at typical without mismatch, and the ``offset`` bench stops its trials too. In the ``signoff run`` of commit 5c36af2 ``loop`` took 9.75 to 15.13 CPU-s of ngspice a run; one typical run of ``noise`` took 4.80 CPU-s and of ``offset`` 2.61 CPU-s. ``loop`` and ``noise`` take about 12.2 CPU-minutes for their 43 runs, within their 14; with ``offset`` the three take about 14.3 (Loop bench, Cost).
-     - ``tests/test_loop_offsets.py``, ``tests/test_loop_noise.py``, ``tests/test_noise.py::test_decision_transient_stops_once_decided``, ``tests/test_offset.py::test_each_trial_stops_once_decided``; open: ``hearthlay:study:cost``
+     - ``tests/test_loop_offsets.py``, ``tests/test_loop_noise.py``, ``tests/test_noise.py::test_decision_transient_stops_once_decided``, ``tests/test_offset.py::test_each_trial_stops_once_decided``; Cost
    * - S36
      - Signoff's mismatch draws each device's parameters in netlist order from the run's seed, so sample k of a bench on the extracted core is another random sample of the comparator than sample k of the ``offset`` bench on the comparator alone. Sample 6 gives the comparator alone +30.52 mV and the comparator inside the core -11.74 mV.
      - Misleads a comparison
@@ -310,5 +310,15 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S39
      - The ADC's routing adds about 13 fF to each of the comparator's outputs (23.27 fF on ``outp`` and 23.77 fF on ``outn`` in the extracted ADC), while the comparator's sizing loaded each output with the loop's 5.64 fF alone. The latch's tail is current-limited, so its decision time grows with the load, and the summed decision time in the ADC will exceed the sizing's.
      - Misses a row in use
-     - None yet. ``convert`` measures the conversion time on the extracted ADC; if ``conv_time`` misses at slow_hot, the sizing runs again with the ADC's extracted load.
-     - Top level, Wiring; open: ``sar8:spec:conv_time``, ``hearthlay:bench:convert``
+     - None needed. ``convert`` gives 116.48 ns at slow_hot on the extracted ADC and at most 72.14 ns over the 40 typical samples (the ``signoff run`` of commit cc36de0), within 150 ns. Against the core and the loop stitched without the routing, the routing adds 1.7 to 5.2 ns (Conversion bench, Results).
+     - ``signoff run`` rows ``conv_time`` and ``conv_time_mc``; Top level, Wiring
+   * - S40
+     - In the ``convert`` bench, ngspice stopped typical sample 16 at 118.03 ns with a timestep too small at ``xlogic_xhold_gatep4_net1``, the node between two series NMOS devices of a hold gate in the loop, which floats while both are off. Signoff counts the run as one that gave no value, so the four ``_mc`` rows of ``convert`` fail.
+     - Blocks sign-off
+     - The deck sets ``gmin`` to 1e-11 S. The sample then runs through with the same figures as with ``rshunt`` at 1e15 Ohm, and the typical run's figures are those of the default to the last digit printed. The leakage that it adds moves a held plate by at most 0.005 LSB over 300 ns (Conversion bench, Time step). In the ``signoff run`` of commit cc36de0 all 40 samples give every figure.
+     - ``tests/test_convert.py::test_deck_gmin_moves_a_held_plate_by_under_a_hundredth_of_an_lsb``; ``signoff run`` rows ``conv_time_mc``, ``supply_current_mc``, ``wake_time_mc`` and ``wake_code_mc``
+   * - S41
+     - ``.ci/run`` takes 91.3 CPU-minutes of its 110 before ``carry`` and ``carry_adc`` exist, whose budgets add 23. ``loop`` takes 8.72 CPU-minutes against 7, and the build, checks, pytest and faults other than ``tail_quarter``, with the 40 ``loop`` runs of ``msb_unit_deleted_dnl``, about 24.9 against 12 (Cost).
+     - Blocks sign-off
+     - None yet. ``convert`` runs 8 CPU-minutes under its 61, and ``noise`` with ``offset`` 2.15 under their 7, which does not cover the rest. ``loop`` and the rest are shortened before the carry benches are added.
+     - Cost (``bash benches/cost.sh``); open: ``hearthlay:cost:budget``

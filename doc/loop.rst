@@ -211,4 +211,4 @@ Cost
 
 The ``noise`` bench on the comparator alone took 35 CPU-s a run before this landing, 43 runs in 25 CPU-minutes, because each of its decision transients ran the whole 30 ns window at a 2 ps step and each sample repeated the static case. It now stops each transient once one output has passed 0.9 vdd and the other is below 0.1 vdd, takes steps of at most 10 ps (the figures at typical moved by less than 0.05%), runs both transients of a decision in one session and runs the static case once, at typical without mismatch. One run at typical then took 4.80 CPU-s in all (``/usr/bin/time`` on ``python3 -m benches.noise`` with a sample's seed set, beside the same ``signoff run``). The ``offset`` bench stops its trials the same way and took 2.61 CPU-s at typical against 8.15 CPU-s before, run one after the other, with the same switching points.
 
-With about 12 s for ``loop`` and 5 s for ``noise`` a run, the two take 12.2 CPU-minutes for their 43 runs each, within the 14 CPU-minutes of their budget. With ``offset``'s 3 s the three take 14.3 CPU-minutes against the plan's 14 for ``loop``, ``noise`` and ``offset`` together (Cost), and ``loop`` alone is over its 10 s a run by about 2 s. The fault ``msb_unit_deleted_dnl`` runs ``loop`` 40 times more, about 8 CPU-minutes, which falls in the budget of the other faults.
+With about 12 s for ``loop`` and 5 s for ``noise`` a run, the two take 12.2 CPU-minutes for their 43 runs each, within the 14 CPU-minutes of their budget. With ``offset``'s 3 s the three take 14.3 CPU-minutes against the plan's 14 for ``loop``, ``noise`` and ``offset`` together (Cost), and ``loop`` alone is over its 10 s a run by about 2 s. The fault ``msb_unit_deleted_dnl`` runs ``loop`` 40 times more, about 8 CPU-minutes, which the plan's budget for the other faults does not hold (Cost).

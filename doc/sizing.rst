@@ -499,7 +499,7 @@ The ``tail_quarter`` fault as a study, until the ``convert`` bench exists. The t
      - 89.298
      - 
 
-With a quarter tail the conversion takes 89.298 ns at the sized comparator's slowest input, where its decisions sum 1.34 times the sized comparator's 59.365 ns. At the quarter tail's own slowest input the curves sum 79.389 ns. The conversion stays 60.702 ns (40.5%) under the limit of 150 ns, so the conversion-time row does not catch this fault, which would need the conversion 20% over the limit.
+With a quarter tail the conversion takes 89.298 ns at the sized comparator's slowest input, where its decisions sum 1.34 times the sized comparator's 59.365 ns. At the quarter tail's own slowest input the curves sum 79.389 ns. The conversion stays 60.702 ns (40.5%) under the limit of 150 ns, so the conversion-time row does not catch this fault, which would need the conversion 20% over the limit. On the extracted ADC the ``convert`` bench gives 121.832 ns at slow_hot under the fault, against 116.483 ns without it, so the fault is not caught there either (Conversion bench, Quarter tail).
 
 Simulations
 -----------

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.common import BenchError, read_table, read_values, run_ngspice
+from benches.common import BenchError, crossings, first_after, read_table, read_values, run_ngspice
 from hearthlay import spice, tech
 from hearthlay.checks import wiring
 from sar8 import logic, switching
@@ -210,22 +210,6 @@ def sleep_deck(netlist, corner, ports):
 
 
 # waveforms
-
-def crossings(time, values, level, rising):
-    """Times at which values pass level in the given sense, by linear interpolation."""
-    below = values < level
-    if rising:
-        found = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        found = np.nonzero(~below[:-1] & below[1:])[0]
-    start, end = values[found], values[found + 1]
-    return time[found] + (level - start) / (end - start) * (time[found + 1] - time[found])
-
-
-def first_after(times, moment):
-    later = times[times > moment]
-    return float(later[0]) if later.size else None
-
 
 def last_before(times, moment):
     earlier = times[times < moment]
