@@ -124,7 +124,7 @@ studies: $(BUILD)/studies/plain_gate_settle.log $(BUILD)/studies/sample_gate_set
 	$(BUILD)/studies/dac_settle.txt $(BUILD)/studies/dac_drive.txt $(BUILD)/studies/mirror.txt \
 	$(BUILD)/studies/mirror_wiring.txt $(BUILD)/studies/logic_timing.txt $(BUILD)/studies/switch_resistance.txt \
 	$(BUILD)/studies/sample_wiring.txt $(BUILD)/studies/core_wiring.txt $(BUILD)/studies/core_settle.txt \
-	$(BUILD)/studies/adc_wiring.txt $(BUILD)/studies/steady_code.txt
+	$(BUILD)/studies/adc_wiring.txt $(BUILD)/studies/steady_code.txt $(BUILD)/studies/tail_quarter_clock.txt
 
 # needs the loop and convert runs at typical of a signoff run
 STEADY_RUNS := $(BUILD)/signoff/sar8/spec
@@ -133,6 +133,15 @@ $(BUILD)/studies/steady_code.txt: benches/studies/steady_code.py benches/loop_mo
 	mkdir -p $(BUILD)/studies
 	$(PYTHON) -m benches.studies.steady_code --loop $(STEADY_RUNS)/loop/typical/command.log \
 		--convert $(STEADY_RUNS)/convert/typical/post.log --vdd 1.2 --out $(BUILD)/studies/steady_code > $@ || { rm -f $@; exit 1; }
+	cat $@
+
+# needs the convert runs at slow_hot of a signoff run, with and without the tail_quarter fault
+QUARTER_RUNS := $(STEADY_RUNS)/convert/slow_hot $(BUILD)/signoff/sar8/faults/tail_quarter/run/spec/convert/slow_hot
+
+$(BUILD)/studies/tail_quarter_clock.txt: benches/studies/clock_phases.py benches/convert.py \
+	$(QUARTER_RUNS:%=%/convert.txt)
+	mkdir -p $(BUILD)/studies
+	$(PYTHON) -m benches.studies.clock_phases --vdd 1.08 $(QUARTER_RUNS) > $@ || { rm -f $@; exit 1; }
 	cat $@
 
 # needs the offset runs of a signoff run

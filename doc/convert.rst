@@ -257,7 +257,7 @@ Steady code
 Quarter tail
 ------------
 
-The ``tail_quarter`` fault cuts the comparator's tail to one of its four fingers, and its entry requires ``conv_time`` to fail at slow_hot. The fault is not caught. In the ``signoff run`` of commit cc36de0 the bench gives these figures under the fault:
+The ``tail_quarter`` fault cuts the comparator's tail to one of its four fingers, and its entry requires ``conv_time`` to fail at slow_hot. The fault is not caught. In the ``signoff run`` of commit cc36de0 the bench gives these figures under the fault (``python3 -m benches.convert`` on the fault's runs, of which ``signoff`` prints only ``conv_time``):
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ The ``tail_quarter`` fault cuts the comparator's tail to one of its four fingers
      - 69.933
      - 76.578
 
-The comparator's quarter-tail study predicted 89.298 ns at slow_hot, 1.34 times slower decisions and 60.7 ns of margin (Comparator sizing, Quarter tail). The bench gives 121.832 ns and 28.2 ns of margin. Most of the 32.5 ns by which it exceeds the study is the loop. The study adds the shortest loop of cell delays, 9.9 ns, and the loop as drawn takes 40.4 ns of Tf and Tr over the eight bits into the comparator's clock load (Loop logic, Timing). The fault itself costs 5.35 ns, not the study's 20 ns. The waveforms of the two slow_hot runs show why (``ck`` through vdd/2 in the second conversion):
+The comparator's quarter-tail study predicted 89.298 ns at slow_hot, 1.34 times slower decisions and 60.7 ns of margin (Comparator sizing, Quarter tail). The bench gives 121.832 ns and 28.2 ns of margin. Most of the 32.5 ns by which it exceeds the study is the loop. The study adds the shortest loop of cell delays, 9.9 ns, and the loop as drawn takes 40.4 ns of Tf and Tr over the eight bits into the comparator's clock load (Loop logic, Timing). The fault itself costs 5.35 ns, not the study's 20 ns. The waveforms of the two slow_hot runs show why. ``make studies`` measures ``ck`` through vdd/2 in the second conversion of each (``benches/studies/clock_phases.py``, ``build/studies/tail_quarter_clock.txt``). The figures are from the runs of the ``signoff run`` of commit 4a166c7, whose figures under the fault are those of commit cc36de0 above to the last digit:
 
 .. list-table::
    :header-rows: 1

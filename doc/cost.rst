@@ -56,7 +56,7 @@ The library's gallery is built in 0.96 CPU-s (``make -B gallery``) and judged by
 Whole run
 ---------
 
-``.ci/run`` on a clean clone of commit cc36de0 took 1198 s of wall time and 5477.9 CPU-s, 91.3 CPU-minutes (``/usr/bin/time``, user 5377.14 s and system 100.73 s), on this machine's 8 cores with nothing else running. pytest ran 1316 tests in 84 s of its wall time. The ``signoff run`` of ``signoff/sar8.toml`` spent 559 s of wall time in the spec group and 497 s in the faults group. At review the CI run with the comparator alone took 22.7 CPU-minutes.
+``.ci/run`` on a clean clone of commit cc36de0 took 1198 s of wall time and 5477.9 CPU-s, 91.3 CPU-minutes (``/usr/bin/time``, user 5377.14 s and system 100.73 s), on this machine's 8 cores with nothing else running. pytest ran 1316 tests in 84 s of its wall time. The ``signoff run`` of ``signoff/sar8.toml`` spent 559 s of wall time in the spec group and 497 s in the faults group. A second ``.ci/run`` on a clean clone of commit 4a166c7, which changed only documents and the cost script, took 1044 s and 4656.1 CPU-s, 77.6 CPU-minutes (user 4561.38 s, system 94.67 s), with every figure of the specification the same, so the whole run's CPU time moves by about a sixth between runs. At review the CI run with the comparator alone took 22.7 CPU-minutes.
 
 .. list-table::
    :header-rows: 1

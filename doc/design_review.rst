@@ -111,7 +111,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The cold crossing sets the tail, so the fault's catch is thin: with ss at -40 C 1.13 times slower, a quarter tail would give about 140 ns, plus a shortest loop of 19 ns, a 6% catch.
      - Costs rework
      - slow_hot binds in the extracted comparator (ss_cold sums 40.525 ns with the kept tail). The ``tail_quarter`` study adds the shortest loop of measured cell delays at slow_hot to the quarter tail's decisions: 80.011 ns and 10.109 ns, 90.120 ns in all, 39.9% under 150 ns. The quarter tail is only 1.34 times slower, so the conversion-time row does not catch the fault. On the extracted ADC ``convert`` gives 121.83 ns at slow_hot under the fault against 116.48 ns without it (the ``signoff run`` of commit cc36de0), 28.17 ns under the limit. The comparator's clock is high 93.90 ns in all against 80.20 ns, so the decisions slow by 1.17 times, less than the study's 1.34 because the clock now rises into one finger's gate in 0.461 ns (10 to 90%) against 0.897 ns. The same lighter load shortens the clock's low time between decisions from 35.85 to 27.51 ns, which takes back 8.34 ns of the 13.70 ns. The design is not weakened to catch the fault; it stays open with that figure, and the three-budget study shows how alpha_cmp moves it.
-     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail, run ``sizing-dcf09c9c4d``); ``tests/test_quarter.py``; ``signoff run`` fault ``tail_quarter``; open: ``sar8:faults:tail_quarter``, ``hearthlay:study:sizing_budgets``
+     - ``make sizing`` (``doc/sizing.rst``, section Quarter tail, run ``sizing-dcf09c9c4d``); ``tests/test_quarter.py``; ``signoff run`` fault ``tail_quarter``; ``make studies`` (``benches/studies/clock_phases.py``), ``tests/test_clock_phases.py``; open: ``sar8:faults:tail_quarter``, ``hearthlay:study:sizing_budgets``
    * - R17
      - The DAC's weights cannot be read by a linear analysis: in .ac an inverter at its rail has no gain, and in .op released top plates float.
      - Costs rework
