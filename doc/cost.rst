@@ -83,6 +83,6 @@ Whole run
      - 91.3
      - 110
 
-The rest is the whole run less the benches and the fault's ``loop`` runs, each at its cost alone from the table above. The plan budgets 12 CPU-minutes for the rest with every fault but ``tail_quarter``, and the rest and ``msb_unit_deleted_dnl`` take about 24.9. The whole run is within its 110 CPU-minutes only because ``carry`` and ``carry_adc``, 23 CPU-minutes of the plan, are not written yet. With them at their budgets it would take about 114, so ``loop``, the fault's 40 runs of it and the rest are shortened before those benches are added (``hearthlay:cost:budget``).
+The rest is the whole run less the benches and the fault's ``loop`` runs, each at its cost alone from the table above. The plan budgets 12 CPU-minutes for the rest with every fault but ``tail_quarter``, and the rest and ``msb_unit_deleted_dnl`` take about 24.9. The whole run is within its 110 CPU-minutes only because ``carry`` and ``carry_adc``, 23 CPU-minutes of the plan, are not written yet. With them at their budgets the first run would have taken about 114 and the second about 101, so the margin rests on the spread between runs, and ``loop``, the fault's 40 runs of it and the rest are shortened before those benches are added (``hearthlay:cost:budget``).
 
 On 2 cores the whole run's CPU time spread evenly would take 45.7 minutes. pytest runs on one core, and the spec and faults groups run their simulations side by side, so the run stays within the 60 minutes if those two groups keep both cores busy. It has not been run on 2 cores.

@@ -318,7 +318,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
      - The deck sets ``gmin`` to 1e-11 S. The sample then runs through with the same figures as with ``rshunt`` at 1e15 Ohm, and the typical run's figures are those of the default to the last digit printed. The leakage that it adds moves a held plate by at most 0.005 LSB over 300 ns (Conversion bench, Time step). In the ``signoff run`` of commit cc36de0 all 40 samples give every figure.
      - ``tests/test_convert.py::test_deck_gmin_moves_a_held_plate_by_under_a_hundredth_of_an_lsb``; ``signoff run`` rows ``conv_time_mc``, ``supply_current_mc``, ``wake_time_mc`` and ``wake_code_mc``
    * - S41
-     - ``.ci/run`` takes 91.3 CPU-minutes of its 110 before ``carry`` and ``carry_adc`` exist, whose budgets add 23. ``loop`` takes 8.72 CPU-minutes against 7, and the build, checks, pytest and faults other than ``tail_quarter``, with the 40 ``loop`` runs of ``msb_unit_deleted_dnl``, about 24.9 against 12 (Cost).
+     - ``.ci/run`` takes 77.6 to 91.3 CPU-minutes of its 110 in two runs before ``carry`` and ``carry_adc`` exist, whose budgets add 23. ``loop`` takes 8.72 CPU-minutes against 7, and the build, checks, pytest and faults other than ``tail_quarter``, with the 40 ``loop`` runs of ``msb_unit_deleted_dnl``, about 24.9 against 12 (Cost).
      - Blocks sign-off
      - None yet. ``convert`` runs 8 CPU-minutes under its 61, and ``noise`` with ``offset`` 2.15 under their 7, which does not cover the rest. ``loop`` and the rest are shortened before the carry benches are added.
      - Cost (``bash benches/cost.sh``); open: ``hearthlay:cost:budget``
