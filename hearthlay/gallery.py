@@ -89,12 +89,6 @@ MIRROR_PORTS = ["vss", "bias", "tail"]
 WELLS_PORTS = ["vdd", "inp", "inn", "outp", "outn"]
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def draw(entry, layout):
     """The case's top cell in layout, its subcircuit and its ports."""
     size, primitive = dict(entry.size), entry.primitive
@@ -202,7 +196,7 @@ def build(folder=FOLDER, cases=CASES):
     folder = Path(folder)
     written = []
     for entry in cases:
-        layout = new_layout()
+        layout = tech.new_layout()
         try:
             _, cell, _ = draw(entry, layout)
         except tech.RuleError as error:
@@ -217,7 +211,7 @@ def build(folder=FOLDER, cases=CASES):
 
 
 def ports(entry):
-    return draw(entry, new_layout())[2]
+    return draw(entry, tech.new_layout())[2]
 
 
 def config_text(cases=CASES, folder=FOLDER):

@@ -5,9 +5,17 @@ import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
 
+import klayout.db as db
+
 KIT = "ihp-sg13g2"
 GRID = 5  # nm
 DBU = 0.001  # um per database unit
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
 
 
 class KitError(RuntimeError):

@@ -8,6 +8,7 @@ import klayout.db as db
 
 from hearthlay import tech
 from hearthlay.netlist import Subckt
+from hearthlay.rst import list_table
 from hearthlay.route import MARGIN, PITCH
 from hearthlay.shapes import METALS, Canvas, min_area, via_pad
 from sar8 import cdac, core, logic, sample, switching
@@ -197,8 +198,7 @@ class Router:
 
 def layout(sizes, layout=None):
     if layout is None:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+        layout = tech.new_layout()
     scheme = sizes["scheme"]
     placed_core = read_built(sizes["core_gds"], core.NAME, layout,
                              f"python3 -m sar8.build {core.NAME} --switch {sizes['switch']}")
@@ -449,16 +449,12 @@ def wiring_table(netlist, core_netlist, logic_netlist, scheme, devices):
             raise wiring.CheckError(f"{found.path}: no net {', '.join(missing)} in {found.name}")
     if missing := [net for net in nets if net not in devices]:
         raise wiring.CheckError(f"the device table gives no figure for {', '.join(missing)}")
-    lines = [".. list-table::", "   :header-rows: 1", ""]
     rows = [("net", "devices (fF)", "ADC (fF)", "core (fF)", "loop (fF)", "routing (fF)")]
     for net in nets:
         whole, inside, loop = (values[net] / wiring.FEMTO for values in sums)
         rows.append((f"``{net}``", f"{devices[net] / wiring.FEMTO:.2f}", f"{whole:.2f}", f"{inside:.2f}",
                      f"{loop:.2f}", f"{whole - inside - loop:.2f}"))
-    for row in rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines)
+    return list_table(rows)
 
 
 def main(argv=None):

@@ -2,8 +2,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 from hearthlay import tech
 from sar8 import adc, cdac, comparator, core, sample
 
@@ -14,8 +12,7 @@ CELLS = {"sar8_comparator": comparator, "sar8_cdac": cdac, "sar8_sample": sample
 
 def write(module, sizes, gds, subckt):
     """A cell's layout and subcircuit at the given sizes; a cell that places others writes theirs too."""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+    layout = tech.new_layout()
     module.layout(sizes, layout)
     for path in (gds, subckt):
         Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -148,8 +148,7 @@ def layout(sizes, layout=None):
     from hearthlay.shapes import Canvas, via_pad
 
     if layout is None:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+        layout = tech.new_layout()
     scheme = sizes["scheme"]
     side, array, bank, shift, (bank_x, bank_y) = side_layout(sizes, layout)
     canvas = Canvas(layout, NAME)

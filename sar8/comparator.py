@@ -148,14 +148,11 @@ def rows(sizes):
 
 
 def layout(sizes, layout=None):
-    import klayout.db as db
-
     from hearthlay.symmetric import SymmetricBlock
     from hearthlay.shapes import Canvas
 
     if layout is None:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+        layout = tech.new_layout()
     canvas = Canvas(layout, NAME)
     block = SymmetricBlock(canvas, PARTNERS, order=ORDER)
     for row in rows(sizes):

@@ -83,13 +83,10 @@ def ring_level(guard):
 
 
 def layout(sizes, layout=None):
-    import klayout.db as db
-
     from hearthlay.shapes import Canvas, via_pad
 
     if layout is None:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+        layout = tech.new_layout()
     scheme = sizes["scheme"]
     module = switch_module(sizes["switch"])
     dac, _, _ = cdac.layout(sizes["cdac"], layout)

@@ -108,14 +108,11 @@ def rows(sizes):
 
 
 def layout(sizes, layout=None):
-    import klayout.db as db
-
     from hearthlay.shapes import Canvas
     from hearthlay.symmetric import SymmetricBlock
 
     if layout is None:
-        layout = db.Layout()
-        layout.dbu = tech.DBU
+        layout = tech.new_layout()
     canvas = Canvas(layout, NAME)
     block = SymmetricBlock(canvas, partners(), order=ORDER)
     for row in rows(sizes):

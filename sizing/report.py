@@ -2,6 +2,8 @@ import os
 import re
 import tomllib
 
+from hearthlay.rst import list_table
+
 from .adc import BITS, CORNERS, SCHEME, SLOW_HOT, T_CONV, SizingError, common_modes
 from .clock import PERIOD, RAMP, RATE, TOP, oxide_capacitance
 from .flow import BALANCE_SPAN, CLOCK_TO_OUTPUT, EDGES, GATE, TAIL_COARSE, TAIL_FINE
@@ -66,11 +68,7 @@ def rewrite_sizes(text, changes):
 
 
 def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append("   * - " + str(row[0]))
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
+    return list_table([header] + rows) + "\n"
 
 
 def folder(run):

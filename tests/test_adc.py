@@ -14,12 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 JOINED = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def labels(cell):
     layout = cell.layout()
     found = {}
@@ -44,13 +38,13 @@ def sizes():
 
 @pytest.fixture(scope="module")
 def drawn(sizes):
-    return adc.layout(sizes, new_layout())
+    return adc.layout(sizes, tech.new_layout())
 
 
 @pytest.fixture(scope="module")
 def nets(drawn):
     """The drawn ADC flattened and its metal joined through the vias: a net at a point on a metal."""
-    layout = new_layout()
+    layout = tech.new_layout()
     flat = layout.create_cell("flat")
     flat.copy_tree(drawn.canvas.cell)
     flat.flatten(-1, True)
@@ -167,11 +161,11 @@ def test_a_missing_built_core_is_refused(tmp_path):
     sizes = adc.load_sizes(folder=tmp_path)
     with pytest.raises(tech.RuleError, match=r"no built sar8_core at .*sar8_core-plain\.gds; the ADC places built "
                                              r"cells only, so python3 -m sar8\.build sar8_core --switch plain must"):
-        adc.layout(sizes, new_layout())
+        adc.layout(sizes, tech.new_layout())
 
 
 def test_a_core_without_a_port_label_is_refused(tmp_path, sizes):
-    layout = new_layout()
+    layout = tech.new_layout()
     layout.read(str(sizes["core_gds"]))
     cell = layout.cell(core.NAME)
     for index in layout.layer_indexes():
@@ -182,17 +176,17 @@ def test_a_core_without_a_port_label_is_refused(tmp_path, sizes):
     path.parent.mkdir()
     layout.write(str(path))
     with pytest.raises(tech.RuleError, match=r"sar8_core has no pin ck, which the ADC wires"):
-        adc.layout(dict(sizes, core_gds=path), new_layout())
+        adc.layout(dict(sizes, core_gds=path), tech.new_layout())
 
 
 def test_a_loop_whose_cells_share_a_name_with_the_core_is_refused(tmp_path, sizes):
-    layout = new_layout()
+    layout = tech.new_layout()
     layout.read(str(sizes["logic_gds"]))
     layout.cell("sg13g2_inv_1").name = "sar8_cdac"
     path = tmp_path / "sar8_logic.gds"
     layout.write(str(path))
     with pytest.raises(tech.RuleError, match=r"holds cells named as cells already placed \(sar8_cdac\)"):
-        adc.layout(dict(sizes, logic_gds=path), new_layout())
+        adc.layout(dict(sizes, logic_gds=path), tech.new_layout())
 
 
 def test_the_build_writes_the_layout_and_the_subcircuit(tmp_path, sizes):

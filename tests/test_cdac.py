@@ -13,12 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 SPLIT = [32, 32, 16, 16, 8, 8, 4, 4, 2, 2, 1, 1, 1, 1]
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def region(cell, name):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layer(name))))
 
@@ -35,31 +29,31 @@ def signoff_drc_lvs(tmp_path, name, layout, schematic):
 
 def test_mim_just_under_mim_a_is_refused_and_at_it_is_drawn():
     with pytest.raises(tech.RuleError, match=r"w = 1.135 um is under the least MIM width 1.14 um \(MIM.a\)"):
-        devices.cap_cmim(new_layout(), 1.135, 2.0)
-    device = devices.cap_cmim(new_layout(), 1.14, 1.145)
+        devices.cap_cmim(tech.new_layout(), 1.135, 2.0)
+    device = devices.cap_cmim(tech.new_layout(), 1.14, 1.145)
     assert region(device.cell, "MIM").bbox() == db.Box(0, 0, 1140, 1145)
 
 
 def test_mim_just_under_mim_f_is_refused_and_just_over_is_drawn():
     assert 1.14 * 1.14 < tech.rule("Mim_f") < 1.14 * 1.145
     with pytest.raises(tech.RuleError, match=r"1.2996 um2, under the least MIM area 1.3 um2 \(MIM.f\)"):
-        devices.cap_cmim(new_layout(), 1.14, 1.14)
-    devices.cap_cmim(new_layout(), 1.145, 1.14)
+        devices.cap_cmim(tech.new_layout(), 1.14, 1.14)
+    devices.cap_cmim(tech.new_layout(), 1.145, 1.14)
 
 
 def test_mim_over_mim_g_is_refused():
     with pytest.raises(tech.RuleError, match=r"over the largest MIM area 5625 um2 \(MIM.g\)"):
-        devices.cap_cmim(new_layout(), 76.0, 76.0)
+        devices.cap_cmim(tech.new_layout(), 76.0, 76.0)
 
 
 def test_mim_off_grid_is_refused():
     with pytest.raises(tech.RuleError, match=r"off the 5 nm grid"):
-        devices.cap_cmim(new_layout(), 1.142, 1.145)
+        devices.cap_cmim(tech.new_layout(), 1.142, 1.145)
 
 
 @pytest.mark.parametrize("side", [1.145, 3.0, 10.0])
 def test_mim_keeps_the_kit_rules(side):
-    device = devices.cap_cmim(new_layout(), side, side)
+    device = devices.cap_cmim(tech.new_layout(), side, side)
     r = tech.mim_rules()
     mim = region(device.cell, "MIM").bbox()
     vias = region(device.cell, "Vmim")
@@ -165,11 +159,11 @@ def test_shape_is_the_most_nearly_square():
 
 def test_a_column_with_more_groups_than_lines_is_refused():
     with pytest.raises(tech.RuleError, match=r"column 0 of the array holds 7 groups, more than the 6 bit lines"):
-        structures.cap_array(new_layout(), [2] * 7, rows=14)
+        structures.cap_array(tech.new_layout(), [2] * 7, rows=14)
 
 
 def test_array_draws_units_dummies_and_a_track_a_group():
-    layout = new_layout()
+    layout = tech.new_layout()
     array = structures.cap_array(layout, [2, 1, 1], ["a", "b", "c"], rows=2)
     units, dummies = 4, 2 * 2 + 2 * 2
     assert region(array.canvas.cell, "MIM").count() == units + dummies
@@ -182,13 +176,13 @@ def test_array_draws_units_dummies_and_a_track_a_group():
 
 def test_array_refuses_names_that_do_not_match_the_counts():
     with pytest.raises(tech.RuleError, match=r"2 names for 3 groups"):
-        structures.cap_array(new_layout(), [2, 1, 1], ["a", "b"], rows=2)
+        structures.cap_array(tech.new_layout(), [2, 1, 1], ["a", "b"], rows=2)
     with pytest.raises(tech.RuleError, match=r"repeat a name"):
-        structures.cap_array(new_layout(), [2, 1, 1], ["a", "a", "b"], rows=2)
+        structures.cap_array(tech.new_layout(), [2, 1, 1], ["a", "a", "b"], rows=2)
 
 
 def test_small_array_passes_signoff_drc_and_lvs(tmp_path):
-    layout = new_layout()
+    layout = tech.new_layout()
     array = structures.cap_array(layout, [2, 1, 1], ["a", "b", "c"], rows=2, name="array_inner")
     top = Canvas(layout, "array")
     top.place(array.canvas)
@@ -231,17 +225,17 @@ SIZE = {"n": {"w": 0.3, "l": 0.13}, "p": {"w": 0.6, "l": 0.13, "fingers": 1}}
 
 def test_bank_refuses_bad_sizes():
     with pytest.raises(tech.RuleError, match=r"at least one inverter"):
-        structures.inverters(new_layout(), [])
+        structures.inverters(tech.new_layout(), [])
     with pytest.raises(tech.RuleError, match=r"inverter 0: .* needs exactly an n and a p size"):
-        structures.inverters(new_layout(), [{"n": SIZE["n"]}])
+        structures.inverters(tech.new_layout(), [{"n": SIZE["n"]}])
     with pytest.raises(tech.RuleError, match=r"inverter 1 p = .* takes w, l and fingers"):
-        structures.inverters(new_layout(), [SIZE, {"n": SIZE["n"], "p": {"w": 0.6}}])
+        structures.inverters(tech.new_layout(), [SIZE, {"n": SIZE["n"], "p": {"w": 0.6}}])
     with pytest.raises(tech.RuleError, match=r"under the least Activ width"):
-        structures.inverters(new_layout(), [{"n": {"w": 0.145, "l": 0.13}, "p": SIZE["p"]}])
+        structures.inverters(tech.new_layout(), [{"n": {"w": 0.145, "l": 0.13}, "p": SIZE["p"]}])
 
 
 def test_bank_has_a_pin_each_way_an_inverter_in_closed_rings(tmp_path):
-    layout = new_layout()
+    layout = tech.new_layout()
     bank = structures.inverters(layout, [SIZE, {"n": {"w": 1.0, "l": 0.13, "fingers": 2}, "p": SIZE["p"]}])
     assert len(bank.inputs) == len(bank.outputs) == 2
     assert [ring.kind for ring in bank.rings] == ["p", "n"]
@@ -293,7 +287,7 @@ def test_sizes_without_a_driver_are_refused(tmp_path):
 
 def test_plain_list_draws_a_clean_dac(tmp_path):
     sizes = cdac.load_sizes(scheme=switching.load("plain"))
-    layout = new_layout()
+    layout = tech.new_layout()
     cdac.layout(sizes, layout)
     passed, report = signoff_drc_lvs(tmp_path, cdac.NAME, layout, cdac.subckt(sizes).text())
     assert passed, report

@@ -13,12 +13,6 @@ SWITCH = {"n": {"w": 1.2, "l": 0.13}, "p": {"w": 2.4, "l": 0.13, "fingers": 2},
 NETS = {"a": "a", "b": "b", "en": "en", "enb": "enb", "vss": "vss", "vdd": "vdd"}
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def labels(cell):
     layout = cell.layout()
     found = set()
@@ -36,7 +30,7 @@ def sizes():
 
 @pytest.fixture(scope="module")
 def drawn(sizes):
-    layout = new_layout()
+    layout = tech.new_layout()
     return core.layout(sizes, layout)
 
 
@@ -91,7 +85,7 @@ def test_switch_without_a_driver_rail_is_refused():
 
 
 def test_a_column_order_that_drops_a_terminal_is_refused():
-    layout = new_layout()
+    layout = tech.new_layout()
     n_units, _ = structures.switch_units(SWITCH, NETS)
     block = SymmetricBlock(Canvas(layout, "bad"), {})
     block.add_row(SymmetricRow("n", "p", "vss", units=n_units, columns={"MNS": "dg"},
@@ -132,12 +126,12 @@ def test_sample_sizes_that_are_missing_are_refused(tmp_path):
 
 
 def test_sample_layout_labels_every_port(sizes):
-    canvas, _ = sample.layout(sizes["sample"], new_layout())
+    canvas, _ = sample.layout(sizes["sample"], tech.new_layout())
     assert labels(canvas.cell) == set(sample.PORTS)
 
 
 def test_sample_input_and_top_plate_tracks_are_apart(sizes):
-    _, block = sample.layout(sizes["sample"], new_layout())
+    _, block = sample.layout(sizes["sample"], tech.new_layout())
     tracks = [entry for entry, _ in block.tracks[0]]
     assert tracks[0] == ("vinp", "vinn") and tracks[-1] == ("topp", "topn")
 

@@ -10,12 +10,6 @@ UNDER_ARRAY = [(1.655, 1.655, 4, 4), (1.66, 1.655, 5, 4), (1.655, 1.66, 4, 5)]
 LARGEST_TAP = (4.0, 4.0)
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def least_width():
     return tech.rule("Act_a")
 
@@ -24,13 +18,13 @@ def least_width():
 def test_width_just_under_least_is_refused(kind):
     width = round(least_width() - 0.005, 3)
     with pytest.raises(tech.RuleError, match=rf"w = {width} um.*under the least Activ width 0.15 um \(Act.a\)"):
-        devices.mos(new_layout(), kind, width, 0.13)
+        devices.mos(tech.new_layout(), kind, width, 0.13)
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_width_just_over_least_is_drawn(kind):
     width = round(least_width() + 0.005, 3)
-    device = devices.mos(new_layout(), kind, width, 0.13)
+    device = devices.mos(tech.new_layout(), kind, width, 0.13)
     layout = device.cell.layout()
     active = db.Region(device.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
     poly = db.Region(device.cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly"))))
@@ -43,35 +37,35 @@ def test_least_width_reads_the_kit():
 
 def test_length_off_grid_is_refused():
     with pytest.raises(tech.RuleError, match=r"l = 0.132 um is off the 5 nm grid"):
-        devices.mos(new_layout(), "nmos", 1.0, 0.132)
+        devices.mos(tech.new_layout(), "nmos", 1.0, 0.132)
 
 
 def test_length_under_least_is_refused():
     length = round(tech.rule("Gat_a1") - 0.005, 3)
     with pytest.raises(tech.RuleError, match=r"under the kit's least gate length"):
-        devices.mos(new_layout(), "nmos", 1.0, length)
+        devices.mos(tech.new_layout(), "nmos", 1.0, length)
 
 
 def test_zero_fingers_is_refused():
     with pytest.raises(tech.RuleError, match=r"fingers = 0"):
-        devices.mos(new_layout(), "nmos", 1.0, 0.13, 0)
+        devices.mos(tech.new_layout(), "nmos", 1.0, 0.13, 0)
 
 
 def test_finger_width_off_grid_is_refused():
     with pytest.raises(tech.RuleError, match=r"off the 5 nm grid"):
-        devices.mos(new_layout(), "nmos", 1.0, 0.13, 3)
+        devices.mos(tech.new_layout(), "nmos", 1.0, 0.13, 3)
 
 
 def test_unknown_kind_is_refused():
     with pytest.raises(tech.RuleError, match=r"unknown device kind 'nfet'"):
-        devices.mos(new_layout(), "nfet", 1.0, 0.13)
+        devices.mos(tech.new_layout(), "nfet", 1.0, 0.13)
     with pytest.raises(tech.RuleError, match=r"unknown tap kind 'ptie'"):
-        devices.tap(new_layout(), "ptie", 0.3, 1.0)
+        devices.tap(tech.new_layout(), "ptie", 0.3, 1.0)
 
 
 def test_tap_under_least_is_refused():
     with pytest.raises(tech.RuleError, match=r"under the least contacted tap"):
-        devices.tap(new_layout(), "ptap", 0.295, 1.0)
+        devices.tap(tech.new_layout(), "ptap", 0.295, 1.0)
 
 
 def cut_array(device):
@@ -97,7 +91,7 @@ def cuts_at_cnt_b(side):
 def test_tap_past_the_array_limit_is_spaced_by_cnt_b1(kind, w, l, columns, rows):
     limit = round(tech.rule("Cnt_b1_nr"))
     assert cuts_at_cnt_b(w) > limit and cuts_at_cnt_b(l) > limit
-    drawn = cut_array(devices.tap(new_layout(), kind, w, l))
+    drawn = cut_array(devices.tap(tech.new_layout(), kind, w, l))
     assert drawn == (columns, rows, {tech.nm("Cnt_b1")}, {tech.nm("Cnt_b1")})
 
 
@@ -106,7 +100,7 @@ def test_tap_past_the_array_limit_is_spaced_by_cnt_b1(kind, w, l, columns, rows)
 def test_tap_within_the_array_limit_keeps_cnt_b(kind, w, l, columns, rows):
     assert min(columns, rows) == round(tech.rule("Cnt_b1_nr"))
     assert (columns, rows) == (cuts_at_cnt_b(w), cuts_at_cnt_b(l))
-    drawn = cut_array(devices.tap(new_layout(), kind, w, l))
+    drawn = cut_array(devices.tap(tech.new_layout(), kind, w, l))
     assert drawn == (columns, rows, {tech.nm("Cnt_b")}, {tech.nm("Cnt_b")})
 
 
@@ -114,13 +108,13 @@ def test_tap_without_cnt_b1_fails_clearly(monkeypatch):
     values = {name: value for name, value in tech.rules().items() if name != "Cnt_b1"}
     monkeypatch.setattr(tech, "rules", lambda kit=tech.KIT: values)
     with pytest.raises(tech.KitError, match=r"has no rule Cnt_b1"):
-        devices.tap(new_layout(), "ptap", 0.3, 1.0)
+        devices.tap(tech.new_layout(), "ptap", 0.3, 1.0)
 
 
 def test_taps_pass_signoff_drc(tmp_path):
     sizes = [(w, l) for w, l, _, _ in PAST_ARRAY + UNDER_ARRAY] + [LARGEST_TAP]
     assert max(max(size) for size in sizes) == min(LARGEST_TAP)
-    layout = new_layout()
+    layout = tech.new_layout()
     top = Canvas(layout, "taps")
     for row, kind in enumerate(["ptap", "ntap"]):
         for column, (w, l) in enumerate(sizes):
@@ -168,7 +162,7 @@ def test_mim_floor_is_the_larger_of_width_and_area():
 
 
 def test_mos_terminals_and_fingers():
-    layout = new_layout()
+    layout = tech.new_layout()
     device = devices.mos(layout, "nmos", 2.0, 0.15, 2)
     poly = db.Region(device.cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly"))))
     active = db.Region(device.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
@@ -201,9 +195,9 @@ def test_pair_refusal_names_the_width_a_side(fingers):
     with pytest.raises(tech.RuleError, match=split + r", under the least Activ width"):
         structures.pair_units("nmos", under, 0.15, fingers, units, {}, {})
     with pytest.raises(tech.RuleError, match=split):
-        structures.pair(new_layout(), "nmos", under, 0.15, fingers, units)
+        structures.pair(tech.new_layout(), "nmos", under, 0.15, fingers, units)
     over = round((least + tech.GRID) * units * fingers / 1000, 3)
-    layout = new_layout()
+    layout = tech.new_layout()
     canvas, _ = structures.pair(layout, "nmos", over, 0.15, fingers, units)
     gates = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly")))) & \
         db.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
@@ -219,7 +213,7 @@ def test_pair_refusal_message_reads_whole():
 
 
 def test_ring_is_one_closed_loop():
-    layout = new_layout()
+    layout = tech.new_layout()
     guard = structures.ring(layout, "p", db.Box(0, 0, 4000, 3000), "vss", "test")
     active = db.Region(guard.canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ")))).merged()
     assert active.count() == 1
@@ -237,7 +231,7 @@ def test_subckt_refuses_m_on_own_cells():
 def test_pair_draws_its_units_in_a_closed_ring(tmp_path):
     from hearthlay.checks import rings
 
-    layout = new_layout()
+    layout = tech.new_layout()
     canvas, _ = structures.pair(layout, "nmos", 4.0, 0.15, 2, 2, "ABBA", name="pair_test")
     gates = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("GatPoly")))) & \
         db.Region(canvas.cell.begin_shapes_rec(layout.layer(*tech.layer("Activ"))))
@@ -251,7 +245,7 @@ def test_pair_draws_its_units_in_a_closed_ring(tmp_path):
 def test_via_stack_from_cont_to_top_metal_keeps_the_kit_rules():
     from hearthlay import shapes
 
-    layout = new_layout()
+    layout = tech.new_layout()
     canvas = shapes.Canvas(layout, "stack")
     canvas.via(0, 6, 0, 0)
     top = db.Region(canvas.cell.shapes(canvas.index("TopMetal1"))).bbox()
@@ -277,7 +271,7 @@ def test_via_stack_from_cont_to_top_metal_keeps_the_kit_rules():
 
 
 def test_device_shorthands_match_mos():
-    layout = new_layout()
+    layout = tech.new_layout()
     assert devices.nmos(layout, 1.0, 0.13).params["model"] == "sg13_lv_nmos"
     assert devices.pmos(layout, 1.0, 0.13).params["model"] == "sg13_lv_pmos"
     assert devices.ptap(layout, 0.3, 1.0).kind == "ptap"

@@ -42,12 +42,6 @@ RINGS = [
 ]
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
 
@@ -58,7 +52,7 @@ def escaped(rule):
 
 @pytest.mark.parametrize("kind, w, l, rule", TAPS)
 def test_tap_floor(kind, w, l, rule):
-    layout = new_layout()
+    layout = tech.new_layout()
     if rule is None:
         tap = devices.tap(layout, kind, w, l)
         active = region(layout, tap.cell, "Activ")
@@ -69,14 +63,14 @@ def test_tap_floor(kind, w, l, rule):
 
 
 def test_ntap_has_no_implant_floor():
-    devices.tap(new_layout(), "ntap", 0.35, 0.35)
+    devices.tap(tech.new_layout(), "ntap", 0.35, 0.35)
     with pytest.raises(tech.RuleError, match=r"ptap w = 0.35 um by l = 0.35 um .*\(pSD\.k\)"):
-        devices.tap(new_layout(), "ptap", 0.35, 0.35)
+        devices.tap(tech.new_layout(), "ptap", 0.35, 0.35)
 
 
 @pytest.mark.parametrize("kind, width, height, rule", RINGS)
 def test_ring_floor(kind, width, height, rule):
-    layout = new_layout()
+    layout = tech.new_layout()
     inner = db.Box(0, 0, width, height)
     if rule is None:
         guard = ring(layout, kind, inner, "vss", "name")
@@ -90,7 +84,7 @@ def test_ring_floor(kind, width, height, rule):
 
 def test_narrow_p_ring_names_the_implant_opening():
     with pytest.raises(tech.RuleError) as refusal:
-        ring(new_layout(), "p", db.Box(0, 0, 360, 3000), "vss", "name")
+        ring(tech.new_layout(), "p", db.Box(0, 0, 360, 3000), "vss", "name")
     assert str(refusal.value) == ("ring name (p): inside 0.36 by 3 um leaves a pSD opening 0.3 by 2.94 um inside its "
                                   "0.03 um margin (pSD.c1), narrower than the least pSD space 0.31 um (pSD.b)")
 
@@ -98,8 +92,8 @@ def test_narrow_p_ring_names_the_implant_opening():
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_short_gate_floor(kind):
     with pytest.raises(tech.RuleError, match=rf"^short {kind} l = 0.295 um .*neck 0.3 um .*Gat\.d, Cnt\.f"):
-        devices.mos(new_layout(), kind, 0.15, 0.295, short=True)
-    layout = new_layout()
+        devices.mos(tech.new_layout(), kind, 0.15, 0.295, short=True)
+    layout = tech.new_layout()
     device = devices.mos(layout, kind, 0.15, 0.3, short=True)
     gate = region(layout, device.cell, "GatPoly") & region(layout, device.cell, "Activ")
     assert gate.bbox().width() == 300
@@ -135,10 +129,10 @@ def test_rule_file_without_a_floor_is_refused(monkeypatch):
 
 def test_tap_floor_follows_the_rule_file(monkeypatch):
     with pytest.raises(tech.RuleError, match=r"\(pSD\.k\)"):
-        devices.tap(new_layout(), "ptap", 0.4, 0.4)
+        devices.tap(tech.new_layout(), "ptap", 0.4, 0.4)
     values = dict(tech.rules(), pSD_k=0.2)
     monkeypatch.setattr(tech, "rules", lambda kit=tech.KIT: values)
-    devices.tap(new_layout(), "ptap", 0.4, 0.4)
+    devices.tap(tech.new_layout(), "ptap", 0.4, 0.4)
 
 
 # dog-bone fingers
@@ -151,13 +145,13 @@ def test_least_finger_and_contacted_width():
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_finger_under_act_a_is_refused(kind):
     with pytest.raises(tech.RuleError, match=r"w = 0.145 um .*under the least Activ width 0.15 um \(Act\.a\)"):
-        devices.mos(new_layout(), kind, 0.145, 0.13)
+        devices.mos(tech.new_layout(), kind, 0.145, 0.13)
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("w, fingers", [(0.15, 1), (0.2, 1), (0.295, 1), (0.3, 2)])
 def test_dog_bone_widens_round_each_contact(kind, w, fingers):
-    layout = new_layout()
+    layout = tech.new_layout()
     device = devices.mos(layout, kind, w, 0.13, fingers)
     finger = round(w * 1000) // fingers
     active = region(layout, device.cell, "Activ").merged()
@@ -177,7 +171,7 @@ def test_dog_bone_widens_round_each_contact(kind, w, fingers):
 
 
 def test_contacted_finger_is_one_rectangle():
-    layout = new_layout()
+    layout = tech.new_layout()
     device = devices.mos(layout, "nmos", 0.3, 0.13)
     shapes = list(device.cell.shapes(layout.layer(*tech.layer("Activ"))).each())
     assert len(shapes) == 1 and shapes[0].is_box()
@@ -185,7 +179,7 @@ def test_contacted_finger_is_one_rectangle():
 
 
 def test_dog_bone_pmos_implant_and_well_enclose_the_bones():
-    layout = new_layout()
+    layout = tech.new_layout()
     device = devices.mos(layout, "pmos", 0.15, 0.13)
     active = region(layout, device.cell, "Activ").merged()
     assert active.bbox().height() > 150
@@ -199,7 +193,7 @@ def test_dog_bone_pmos_implant_and_well_enclose_the_bones():
 # refusals that name the device
 
 def build_block(row, ports):
-    block = SymmetricBlock(Canvas(new_layout(), "top"), PARTNERS)
+    block = SymmetricBlock(Canvas(tech.new_layout(), "top"), PARTNERS)
     block.add_row(row)
     block.build(ports)
 

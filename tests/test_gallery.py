@@ -27,12 +27,6 @@ FLOORS = [
 ]
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def case_named(name):
     found = [entry for entry in gallery.CASES if entry.name == name]
     assert len(found) == 1, name
@@ -93,16 +87,16 @@ def test_build_writes_every_case(tmp_path, config):
 def test_least_cases_sit_on_the_floors(name, size, keys, rule):
     entry = case_named(name)
     assert {key: entry.size[key] for key in size} == size
-    gallery.draw(entry, new_layout())
+    gallery.draw(entry, tech.new_layout())
     under = stepped(entry, keys)
     with pytest.raises(tech.RuleError, match=re.escape(f"({rule})")):
-        gallery.draw(under, new_layout())
+        gallery.draw(under, tech.new_layout())
 
 
 def test_unknown_primitive_is_refused():
     entry = gallery.Case("lib_widget_least", "widget", {"w": 1.0, "l": 1.0})
     with pytest.raises(tech.RuleError, match=r"^case lib_widget_least: unknown primitive 'widget'"):
-        gallery.draw(entry, new_layout())
+        gallery.draw(entry, tech.new_layout())
 
 
 def test_bad_size_names_the_case(tmp_path):

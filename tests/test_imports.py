@@ -1,7 +1,6 @@
 import ast
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from hearthlay import route, structures, tech
@@ -98,8 +97,7 @@ def test_route_does_not_import_structures(library):
 
 
 def test_block_draws_the_ring_it_is_handed():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+    layout = tech.new_layout()
     drawn = []
 
     def ring(*arguments):
@@ -116,8 +114,7 @@ def test_block_draws_the_ring_it_is_handed():
 
 
 def test_block_refuses_units_without_devices():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+    layout = tech.new_layout()
     unit = structures.Unit("M1", "nmos", 1.0, 0.13, 1, {"d": "d", "g": "g", "s": "s"})
     block = route.Block(Canvas(layout, "top"), structures.ring, structures.RING_CLEARANCE)
     block.add_row("single", [unit], "p", "b")

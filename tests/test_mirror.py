@@ -6,12 +6,6 @@ import pytest
 from hearthlay import netlist, structures, tech
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def offsets(counts):
     order, exact = structures.mirror_order(counts)
     return structures.mirror_offsets(order), order, exact
@@ -86,7 +80,7 @@ def test_bad_counts_are_refused(counts, named):
     with pytest.raises(tech.RuleError, match=named):
         structures.mirror_order(counts)
     with pytest.raises(tech.RuleError, match=named):
-        structures.mirror(new_layout(), "nmos", 0.15, 1.0, counts)
+        structures.mirror(tech.new_layout(), "nmos", 0.15, 1.0, counts)
 
 
 @pytest.mark.parametrize("counts", [[1, 1], [1, 4], [1, 1, 2], [2, 3, 1], [1, 3, 3]], ids=str)
@@ -117,7 +111,7 @@ def labels(layout, cell):
 
 
 def test_mirror_one_to_four_is_drawn_with_a_shared_centroid():
-    layout = new_layout()
+    layout = tech.new_layout()
     mirror = structures.mirror(layout, "nmos", 0.15, 1.0, [1, 4])
     cell = mirror.canvas.cell
     assert {"g", "d1", "s", "b"} <= labels(layout, cell)
@@ -155,7 +149,7 @@ def test_unit_under_act_a_is_refused():
     with pytest.raises(tech.RuleError, match=named):
         structures.mirror_units("nmos", 0.145, 1.0, [1, 4])
     with pytest.raises(tech.RuleError, match=named):
-        structures.mirror(new_layout(), "nmos", 0.145, 1.0, [1, 4])
+        structures.mirror(tech.new_layout(), "nmos", 0.145, 1.0, [1, 4])
     with pytest.raises(tech.RuleError, match=named):
         netlist.mirror_subckt("nmos", 0.145, 1.0, [1, 4])
 

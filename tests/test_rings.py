@@ -17,8 +17,7 @@ def cut(canvas, box):
 
 def write(tmp_path, gaps=(None,), name="block", with_device=True):
     """A top cell with one device inside each ring; gaps[i] is a gap width in nm cut from ring i's left side."""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+    layout = tech.new_layout()
     top = Canvas(layout, name)
     device = devices.mos(layout, "nmos", 1.0, 0.13)
     for index, gap in enumerate(gaps):
@@ -67,8 +66,7 @@ def test_ring_around_nothing_fails(tmp_path):
 
 
 def test_layout_without_ring_fails(tmp_path):
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+    layout = tech.new_layout()
     top = Canvas(layout, "bare")
     top.place(devices.mos(layout, "nmos", 1.0, 0.13).canvas)
     path = tmp_path / "bare.gds"

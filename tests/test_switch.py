@@ -15,12 +15,6 @@ PORTS = ["a", "b", "en", "vdd", "vss"]
 STEP = tech.GRID / 1000
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def sized(role, **change):
     sizes = copy.deepcopy(TYPICAL)
     sizes[role].update(change)
@@ -32,7 +26,7 @@ def length_rule(role):
 
 
 def refused(sizes, message):
-    layout = new_layout()
+    layout = tech.new_layout()
     with pytest.raises(tech.RuleError, match=message):
         structures.switch(layout, sizes)
     assert layout.cells() == 0
@@ -40,7 +34,7 @@ def refused(sizes, message):
 
 @pytest.fixture(scope="module")
 def typical():
-    layout = new_layout()
+    layout = tech.new_layout()
     return structures.switch(layout, TYPICAL, name="switch_typical")
 
 
@@ -53,7 +47,7 @@ def test_width_just_under_act_a_is_refused_and_at_it_is_drawn(role):
     refused(sized(role, w=under, fingers=1),
             rf"^switch {role}: w = {under} um over 1 finger gives {under:g} um a finger, under the least Activ "
             rf"width {floor:g} um \(Act\.a\)")
-    drawn = structures.switch(new_layout(), sized(role, w=floor, fingers=1))
+    drawn = structures.switch(tech.new_layout(), sized(role, w=floor, fingers=1))
     assert drawn.sizes[role] == (floor, TYPICAL[role]["l"], 1)
 
 
@@ -65,13 +59,13 @@ def test_length_just_under_the_least_gate_length_is_refused_and_at_it_is_drawn(r
     refused(sized(role, l=under),
             rf"^switch {role}: l = {under} um is under the kit's least gate length {floor} um "
             rf"\({re.escape(rule.replace('_', '.'))}\)")
-    structures.switch(new_layout(), sized(role, l=floor))
+    structures.switch(tech.new_layout(), sized(role, l=floor))
 
 
 @pytest.mark.parametrize("role", structures.SWITCH_ROLES)
 def test_no_fingers_is_refused_and_one_is_drawn(role):
     refused(sized(role, fingers=0), rf"^switch {role}: fingers = 0: a device has a whole number of fingers, at least 1")
-    drawn = structures.switch(new_layout(), sized(role, fingers=1))
+    drawn = structures.switch(tech.new_layout(), sized(role, fingers=1))
     assert drawn.sizes[role][2] == 1
 
 
@@ -153,7 +147,7 @@ def test_every_port_is_labelled_on_a_metal_pin(typical):
 def test_default_name_carries_every_size():
     name = structures.switch_name(TYPICAL)
     assert name == "switch_n1200x130_p2400x130f2_dn300x130_dp600x130"
-    assert structures.switch(new_layout(), TYPICAL).canvas.cell.name == name
+    assert structures.switch(tech.new_layout(), TYPICAL).canvas.cell.name == name
     assert netlist.switch_subckt(TYPICAL).name == name
 
 
@@ -217,7 +211,7 @@ def test_gallery_lists_the_switch_cases():
 
 def test_least_switch_passes_drc_and_lvs(tmp_path):
     entry = next(entry for entry in gallery.CASES if entry.name == "lib_switch_least")
-    layout = new_layout()
+    layout = tech.new_layout()
     _, cell, _ = gallery.draw(entry, layout)
     run = run_checks(tmp_path, entry.name, layout, ["drc", "lvs"], cell.text())
     report = run.stdout + run.stderr

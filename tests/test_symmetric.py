@@ -10,18 +10,12 @@ PARTNERS = {"ap": "an", "an": "ap", "bp": "bn", "bn": "bp"}
 METALS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    return layout
-
-
 def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
 
 
 def build(rows, ports, order=()):
-    layout = new_layout()
+    layout = tech.new_layout()
     canvas = Canvas(layout, "top")
     block = SymmetricBlock(canvas, PARTNERS, order=list(order))
     for row in rows:
@@ -94,7 +88,7 @@ def test_shared_columns_set_the_track_order_whichever_is_preferred(order):
 
 
 def test_column_conflicts_in_a_cycle_are_refused():
-    block = SymmetricBlock(Canvas(new_layout(), "top"), PARTNERS)
+    block = SymmetricBlock(Canvas(tech.new_layout(), "top"), PARTNERS)
     pins = [Pin("ap", 540, 0, "up", []), Pin("bp", 540, 1, "down", []),
             Pin("bp", 1080, 0, "up", []), Pin("ap", 1080, 1, "down", [])]
     channels = {"ap": {0: [pins[0], pins[3]]}, "bp": {0: [pins[1], pins[2]]}}
@@ -104,7 +98,7 @@ def test_column_conflicts_in_a_cycle_are_refused():
 
 def test_row_with_units_and_centre_is_refused():
     unit = Unit("M", "nmos", 0.6, 0.13, 1, {"d": "a", "g": "b", "s": "vss"})
-    block = SymmetricBlock(Canvas(new_layout(), "top"), PARTNERS)
+    block = SymmetricBlock(Canvas(tech.new_layout(), "top"), PARTNERS)
     with pytest.raises(tech.RuleError, match=r"row mixed: a row holds mirrored units or centre units, not both"):
         block.add_row(SymmetricRow("mixed", "p", "vss", units=[unit], centre=[unit]))
     with pytest.raises(tech.RuleError, match=r"unknown ring kind 'q'"):
@@ -141,7 +135,7 @@ def test_short_centre_line_too_narrow_for_its_columns_is_refused():
 
 
 def test_short_device_keeps_a_long_gate_off_the_field():
-    layout = new_layout()
+    layout = tech.new_layout()
     full, short = devices.mos(layout, "nmos", 0.4, 8.0), devices.mos(layout, "nmos", 0.4, 8.0, short=True)
     field = {}
     for name, device in (("full", full), ("short", short)):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from benches.common import BenchError, read_values, run_ngspice
 from hearthlay import tech
+from hearthlay.rst import list_table
 from hearthlay.checks import wiring
 from sar8 import build, comparator
 from sizing.adc import SLOW_HOT, TYPICAL, SizingError
@@ -146,11 +147,7 @@ def table(rows):
     heading = ["multiple", "clock_n / clock_p (um)", "corner"]
     heading += [f"{name}, {kind} (ps)" for kind in NETLISTS for name in MEASURES]
     heading += ["clkb wiring (fF)", "total wiring (fF)"]
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for cells in [heading] + [columns(row) for row in rows]:
-        text.append(f"   * - {cells[0]}")
-        text += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(text)
+    return list_table([heading] + [columns(row) for row in rows])
 
 
 def multiple_value(text):

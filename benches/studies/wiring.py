@@ -5,6 +5,7 @@ from pathlib import Path
 
 from benches.common import BenchError, read_values, run_ngspice
 from hearthlay.checks import dac, wiring
+from hearthlay.rst import list_table
 from sizing.adc import TYPICAL, SizingError
 from sizing.extract import extract
 from sizing.spice import header
@@ -212,14 +213,10 @@ def measure(netlist, nets, folder, vdd=TYPICAL.vdd):
 
 
 def table(nets, devices, wires):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
     rows = [("net", "devices (fF)", "wiring (fF)", "wiring / devices")]
     rows += [(f"``{net}``", f"{devices[net] / FEMTO:.2f}", f"{wires[net] / FEMTO:.2f}",
               f"{wires[net] / devices[net]:.2f}") for net in nets]
-    for row in rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines)
+    return list_table(rows)
 
 
 def main(argv=None):
