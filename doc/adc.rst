@@ -20,7 +20,7 @@ Top level
      - samples while high, and the conversion starts on the falling edge; Metal3 pin at the foot of its riser left of the arrays
    * - ``pd``
      - input
-     - power-down while high; Metal3 pin beside ``clk``'s
+     - power-down while high. On wake ``pd`` must fall 20 to 60 ns before the rising edge of ``clk`` that starts the first sample, and ``wake_time`` holds only inside that window. Metal3 pin beside ``clk``'s
    * - ``d7`` … ``d0``
      - output
      - the code, offset binary, valid while ``done`` is high; Metal3 pins at the right edge

@@ -380,6 +380,8 @@ The held point of stage two is taken at one moment, the middle of T_2, as stage 
 
 An even weighting over T_2 understates the latch's share. The latch amplifies early noise more than late noise, by exp(-t/tau), and the signal current alike. Over a window T_2 this weighting has the noise bandwidth of an even one of length 2 tau tanh(T_2 / (2 tau)). With tau read from the slope of ln|outp - outn| over the second half of T_2 in the last decision's transient of that ``signoff run`` (104 ps at typical, 178 ps at slow_hot and 64 ps at fast_cold), the latch's share would be 1.15, 1.13 and 1.22 times larger, and the largest total 0.47 mV at slow_hot. Over the 40 typical samples the factor is 1.12 to 1.25 wherever tau can be read, and the largest total would be 0.42 mV (sample 7). On the previous layout the factor was 1.19, 1.34 and 1.29 at the three corners. The bench keeps the even weighting because tau cannot be read reliably in every sample: in samples 2, 6 and 23 the output split lies 33 mV to 80 mV the other way at the release and passes through zero during T_2, so no single tau describes the window. For the same reason T_2 ends at the first output through vdd/2 and not at a split of vdd/2, which comes 247 ps, 382 ps and 187 ps after the release and would understate the share further. The tau and the split were read from the transients that the ``signoff run`` left, with the bench's own window functions.
 
+The two held windows leave out the noise that the devices add outside them, for example while the drains reset and while MSP and MSN hold the outputs against the latch's tail through the whole integration. The total is therefore not an upper bound on the noise of a decision.
+
 Results
 ~~~~~~~
 
@@ -452,7 +454,7 @@ The figures are those that ``signoff run signoff/sar8.toml`` printed in ``.ci/ru
      - 163.16
      - 6.080
 
-``vn_rms_mv`` is 0.2869 mV at typical and 0.2589 mV at fast_cold, from the last decision, and 0.4238 mV at slow_hot, from the first. Stage one alone gives 0.1450, 0.1776 and 0.1359 mV at the decision with the larger total. The latch's share is 1.6 to 2.2 times stage one's. A stage-one gain of 4.1 to 6.1 divides it more than the 2.8 to 3.7 of the previous layout, but it still makes up most of the total. The row ``comparator_noise`` is met with a margin of 2.4 times at slow_hot. On the previous layout (sizes of run ``sizing-40375872f9``) the bench, run outside ``signoff`` on that layout's extracted comparator and model headers, gave 0.3334, 0.4098 and 0.3018 mV.
+``vn_rms_mv`` is 0.2869 mV at typical and 0.2589 mV at fast_cold, from the last decision, and 0.4238 mV at slow_hot, from the first. Stage one alone gives 0.1450, 0.1776 and 0.1359 mV at the decision with the larger total. The latch's share is 1.6 to 2.2 times stage one's. A stage-one gain of 4.1 to 6.1 divides it more than the 2.8 to 3.7 of the previous layout, but it still makes up most of the total. The row ``comparator_noise`` is met at every corner. On the previous layout (sizes of run ``sizing-40375872f9``) the bench, run outside ``signoff`` on that layout's extracted comparator and model headers, gave 0.3334, 0.4098 and 0.3018 mV.
 
 Over the 40 typical samples (``comparator_noise_mc``) the largest total is 0.3497 mV, in sample 12, whose A_1 is the least of the samples (4.897) and whose latch's share is 0.3175 mV. Stage one alone gives at most 0.1520 mV (sample 25), and A_1 lies between 4.897 and 6.358.
 

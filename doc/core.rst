@@ -330,6 +330,6 @@ Settling from opposite full scale
      - +19.153
      - -4.6787
 
-At slow_hot the plain gate settles with room to spare, as the hand calculation says. At ss, -40 C and 1.08 V it misses LSB/2 by far when the sample ends near mid-scale, where both of its devices are weakest: each plate still lies about 19 mV short of its input. The same gate on two ideal 353 fF plates, its gates driven by ideal clocks, leaves -4.220 LSB (``make studies``, ``benches/studies/sample_gate_settle.sp``), 10% less than the extracted core, which adds its clock gate's delay and the plates' real wiring. The plain gate therefore cannot be the switch of the signed-off ADC at the cold crossing, and ``sar8_sample_boot`` becomes that switch (Crossings). The plain gate stays as the variant that CI runs until the bootstrapped cell is drawn, and ``hearthlay:review:settle_from_full_scale`` stays listed.
+At slow_hot the plain gate settles with room to spare, as the hand calculation says. At ss, -40 C and 1.08 V it misses LSB/2 by far when the sample ends near mid-scale, where both of its devices are weakest: each plate still lies about 19 mV short of its input. Near mid-scale the sample ends more than LSB/2 short in every conversion and not only after full scale, so with the plain gate the converter also fails steady conversion at this crossing. The same gate on two ideal 353 fF plates, its gates driven by ideal clocks, leaves -4.220 LSB (``make studies``, ``benches/studies/sample_gate_settle.sp``), 10% less than the extracted core, which adds its clock gate's delay and the plates' real wiring. The plain gate therefore cannot be the switch of the signed-off ADC at the cold crossing, and ``sar8_sample_boot`` becomes that switch (Crossings). The plain gate stays as the variant that CI runs until the bootstrapped cell is drawn, and ``hearthlay:review:settle_from_full_scale`` stays listed.
 
 The errors of the two plates at 177.715 mV are unequal at both corners. At 0.5 mV the p plate is the one that rises toward mid-supply and the n plate falls to it, and the gate pulls the falling plate through its PMOS about as well as the rising one through its NMOS, so the differential error is twice a plate's.

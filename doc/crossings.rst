@@ -17,7 +17,7 @@ The corners of the specification are typical, slow_hot (ss, 125 C, 1.08 V) and f
      - ss, -40 C, 1.08 V
      - -4.6787 LSB at an input of 0.5 mV after negative full scale; -0.1543 LSB at 177.715 mV
      - LSB/2
-     - Missed. ``sar8_sample_boot`` becomes the switch of the signed-off ADC (Sampling switches and core, Settling from opposite full scale); open as ``hearthlay:review:settle_from_full_scale``
+     - Missed. Near mid-scale the plain gate leaves the sample more than LSB/2 short in every conversion and not only after full scale, so with it the converter also fails steady conversion at this crossing. ``sar8_sample_boot`` becomes the switch of the signed-off ADC (Sampling switches and core, Settling from opposite full scale); open as ``hearthlay:review:settle_from_full_scale``
    * - ``sar8_comparator``
      - ``make sizing`` (the tail searched at slow_hot and at ss, -40 C, 1.08 V)
      - ss, -40 C, 1.08 V

@@ -175,8 +175,8 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S12
      - The latch's share weights stage two's window T_2 evenly, but the latch amplifies early noise more than late noise. With the latch's time constant read from the last decision's transient, the share would be 1.15, 1.13 and 1.22 times larger at typical, slow_hot and fast_cold, and the largest total 0.47 mV at slow_hot instead of 0.4235 mV (``signoff run``, sizes of run ``sizing-dcf09c9c4d``; 1.19 to 1.34 on the previous layout).
      - Costs margin
-     - None. The time constant cannot be read reliably in every sample: in samples 2, 6 and 23 the output split passes through zero during T_2, so no single time constant describes the window. The understatement is taken from the margin.
-     - Comparator, Noise (Method); the margin of ``comparator_noise``, 2.4 times at slow_hot
+     - None. The time constant cannot be read reliably in every sample: in samples 2, 6 and 23 the output split passes through zero during T_2, so no single time constant describes the window. The understatement is left in the figure (Comparator, Noise, Method).
+     - Comparator, Noise (Method); ``signoff run`` rows ``comparator_noise`` and ``comparator_noise_mc``
    * - S13
      - The input pair is no longer common-centroid. MINP's units lie on the left of the axis and MINN's on the right, their gates' centroids 4.31 um apart, so a linear gradient across the pair shifts the switching point, alike at every decision.
      - Costs margin
@@ -300,7 +300,7 @@ Each row is a way in which the design of sar8 could fail, the severity of that f
    * - S37
      - Inside the core the comparator's inputs are floating plates, and the open sampling switches' leakage noise falls on them and rises toward low frequency. The ``.noise`` run of the ``loop`` bench integrates stage one's noise from DC, its density held flat below 1 kHz, while a plate gathers that noise only between the end of sampling and the decision. At slow_hot the four PMOS devices of the open switches are the largest contributors to the drains' noise at the plates, and stage one's share is 0.2218 mV inside the core against 0.1776 mV alone (``signoff run`` of commit 5c36af2).
      - Costs margin
-     - None. The figure overstates the noise that a conversion sees, so the loop's SNDR is on the safe side: the comparator's noise in the loop is 0.4505 mV at slow_hot against 0.4238 mV alone, and SNDR 48.555 dB against 45 dB. At typical and fast_cold the totals agree within 1.2%.
+     - None. The comparator's noise in the loop is 0.4505 mV at slow_hot against 0.4238 mV alone, and SNDR 48.555 dB against 45 dB. At typical and fast_cold the totals agree within 1.2%.
      - Loop bench, Noise inside the core against the comparator alone; ``signoff run`` (``loop`` bench, ``core_vn_stage_one_first_mv``)
    * - S38
      - The ``offset`` bench wrote its common modes as an ngspice vector and indexed it, and ngspice cannot index a vector of one, so a bisection at a single common mode stopped with an error. Neither scheme of the list has a single distinct common mode, but a scheme whose first and last decisions shared one would reach it through the ``noise`` bench's bisection.

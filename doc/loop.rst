@@ -1,7 +1,7 @@
 Loop bench
 ==========
 
-The ``loop`` bench measures the specification's rows ``sndr``, ``dnl`` and ``inl`` and their ``_mc`` rows. It runs once for each corner and mismatch sample on the extracted ``sar8_core``, with the run's model header, and takes from that netlist everything that the converter's linearity and noise depend on: each switched group's top-plate step, the comparator's switching point at each decision's common mode, and the comparator's noise inside the core. It then runs the switching scheme's SAR algorithm in numpy. It is ``python3 -m benches.loop`` (``benches/loop.py``), entered in ``signoff/sar8.toml`` as a command bench on ``sar8_core``.
+The ``loop`` bench measures the specification's rows ``sndr``, ``dnl`` and ``inl`` and their ``_mc`` rows. It runs once for each corner and mismatch sample on the extracted ``sar8_core``, with the run's model header, and takes from that netlist each switched group's top-plate step, the comparator's switching point at each decision's common mode, and the comparator's noise inside the core. It then runs the switching scheme's SAR algorithm in numpy. The sampling switches' tracking is not modelled, so ``sndr_db`` leaves out the plain gate's own distortion near Nyquist. It is ``python3 -m benches.loop`` (``benches/loop.py``), entered in ``signoff/sar8.toml`` as a command bench on ``sar8_core``.
 
 Method
 ------
@@ -170,7 +170,7 @@ The same run's ``noise`` bench on the extracted comparator alone, at the first d
      - 163.24
      - 6.074
 
-Inside the core T_int is 0.5% to 0.7% longer and stage one's gain at the release 3.5% to 5.3% lower, which raises the latch's share. Stage one's own share is 8% to 9% lower at typical and fast_cold: the drains' split per volt between the plates is the same as per volt at the inputs alone within 0.3% (35.1 against 35.2 at low frequency at typical), and the input devices' noise at the drains is 11% lower with a 353 fF plate on their gates than with an ideal source, which the method does not separate further. At slow_hot stage one's share is 25% higher. There the four PMOS devices of the open sampling switches are the largest contributors to the drains' noise at the plates, ahead of the input pair, because their leakage noise falls on a floating plate and rises toward low frequency. The ``.noise`` run integrates it from DC, its density held flat below 1 kHz, while a plate gathers it only between the end of sampling and the decision, at most 150 ns, so at slow_hot the bench overstates the comparator's noise in the loop (Design review, S37). The totals agree within 1.2% at typical and fast_cold and differ by 6.3% at slow_hot.
+Inside the core T_int is 0.5% to 0.7% longer and stage one's gain at the release 3.5% to 5.3% lower, which raises the latch's share. Stage one's own share is 8% to 9% lower at typical and fast_cold: the drains' split per volt between the plates is the same as per volt at the inputs alone within 0.3% (35.1 against 35.2 at low frequency at typical), and the input devices' noise at the drains is 11% lower with a 353 fF plate on their gates than with an ideal source, which the method does not separate further. At slow_hot stage one's share is 25% higher. There the four PMOS devices of the open sampling switches are the largest contributors to the drains' noise at the plates, ahead of the input pair, because their leakage noise falls on a floating plate and rises toward low frequency. The ``.noise`` run integrates it from DC, its density held flat below 1 kHz, while a plate gathers it only between the end of sampling and the decision, at most 150 ns (Design review, S37). The total is still not an upper bound on a decision's noise, because it leaves out the noise outside the two held windows (Comparator, Noise, Method). The totals agree within 1.2% at typical and fast_cold and differ by 6.3% at slow_hot.
 
 Checks against a second method
 ------------------------------
